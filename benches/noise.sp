@@ -18,10 +18,10 @@ korvane noise: input-referred current noise at f0 (an estimate from .noise)
 vdd vdd 0 {vdd}
 irate inn inp dc 0 ac 1
 * thermal noise of the difference amplifier's four resistors (their TC cancels in the ratio)
-xrd1 vtp xd.nm korvane_rrestore w=2 l=97.2 nseg=1
-xrd2 xd.nm fb_d korvane_rrestore w=2 l=97.2 nseg=1
-xrd3 vtn xd.np korvane_rrestore w=2 l=97.2 nseg=1
-xrd4 xd.np vcm korvane_rrestore w=2 l=97.2 nseg=1
+xrd1 vtp xd.nm korvane_rrestore w=2.85 l=139.7 nseg=1
+xrd2 xd.nm fb_d korvane_rrestore w=2.85 l=139.7 nseg=1
+xrd3 vtn xd.np korvane_rrestore w=2.85 l=139.7 nseg=1
+xrd4 xd.np vcm korvane_rrestore w=2.85 l=139.7 nseg=1
 .noise v(outd) irate lin 1 {f0} {f0}
 .control
 * operating point: Newton from the .nodeset guesses; if that fails, a 100 us transient from rest

@@ -15,11 +15,11 @@
 
 .subckt korvane_demod vdd vss ib vcm in clk out fb
 xop vdd vss ib b2 a2 out korvane_opamp ; the shared op-amp
-* the four matched 100 kohm resistors (w = 2: 0.33% mismatch sigma each)
-xr1 a a2 vss sky130_fd_pr__res_xhigh_po w=2 l=97.2 ; 100 kohm (w 2, l 97.2): 0.33% mismatch sigma each, 0.47% on a ratio
-xr2 a2 fb vss sky130_fd_pr__res_xhigh_po w=2 l=97.2 ; 100 kohm (w 2, l 97.2): 0.33% mismatch sigma each, 0.47% on a ratio
-xr3 b b2 vss sky130_fd_pr__res_xhigh_po w=2 l=97.2 ; 100 kohm (w 2, l 97.2): 0.33% mismatch sigma each, 0.47% on a ratio
-xr4 b2 vcm vss sky130_fd_pr__res_xhigh_po w=2 l=97.2 ; 100 kohm (w 2, l 97.2): 0.33% mismatch sigma each, 0.47% on a ratio
+* the four matched 100 kohm resistors (w = 2.85, a kit width: 0.23% mismatch sigma each)
+xr1 a a2 vss sky130_fd_pr__res_xhigh_po w=2.85 l=139.7 ; 100 kohm (w 2.85, a kit width; l 139.7): 0.23% mismatch sigma each, 0.33% on a ratio
+xr2 a2 fb vss sky130_fd_pr__res_xhigh_po w=2.85 l=139.7 ; 100 kohm (w 2.85, a kit width; l 139.7): 0.23% mismatch sigma each, 0.33% on a ratio
+xr3 b b2 vss sky130_fd_pr__res_xhigh_po w=2.85 l=139.7 ; 100 kohm (w 2.85, a kit width; l 139.7): 0.23% mismatch sigma each, 0.33% on a ratio
+xr4 b2 vcm vss sky130_fd_pr__res_xhigh_po w=2.85 l=139.7 ; 100 kohm (w 2.85, a kit width; l 139.7): 0.23% mismatch sigma each, 0.33% on a ratio
 
 * clock inverters: ckb0 = not clk, ck = not ckb0, ckb = not ck; the gates use ck and ckb, which
 * are one inverter apart (about 0.1 ns), far inside the 5 ns edge-delay budget

@@ -6,19 +6,19 @@
 *   out       op-amp output; fb the far end of the feedback resistor. korvane_channel joins them;
 *             a loop bench opens the loop between them (Tian's probe).
 *   ib        bias reference of the op-amp (the bias tree sinks 10 uA).
-* Four matched res_xhigh_po of 100 kohm (w = 2: 0.33% mismatch sigma each, which keeps the gain
+* Four matched res_xhigh_po of 100 kohm (w = 2.85, a kit width: 0.23% mismatch sigma each, which keeps the gain
 * within about 0.5% at one sigma; 100 kohm against 1 Mohm Rf keeps the TIA load light and the
 * resistors' noise, referred to the input current, at about 13 fA/rtHz each).
-* Values from ngspice on the bare kit device: 100.0 kohm at tt for w = 2, l = 97.2.
+* Values from ngspice on the bare kit device: 100.0 kohm at tt for w = 2.85, l = 139.7.
 
 .subckt korvane_diffamp vdd vss ib vcm pos neg out fb
 xop vdd vss ib np nm out korvane_opamp ; the shared op-amp
 * inverting side: neg -> nm, feedback nm -> fb
-xr1 neg nm vss sky130_fd_pr__res_xhigh_po w=2 l=97.2 ; 100 kohm (w 2, l 97.2): 0.33% mismatch sigma; light load on the 1 Mohm TIAs
-xr2 nm fb vss sky130_fd_pr__res_xhigh_po w=2 l=97.2 ; 100 kohm (w 2, l 97.2): 0.33% mismatch sigma; light load on the 1 Mohm TIAs
+xr1 neg nm vss sky130_fd_pr__res_xhigh_po w=2.85 l=139.7 ; 100 kohm (w 2.85, a kit width; l 139.7): 0.23% mismatch sigma; light load on the 1 Mohm TIAs
+xr2 nm fb vss sky130_fd_pr__res_xhigh_po w=2.85 l=139.7 ; 100 kohm (w 2.85, a kit width; l 139.7): 0.23% mismatch sigma; light load on the 1 Mohm TIAs
 * non-inverting side: pos -> np, np -> vcm (the reference)
-xr3 pos np vss sky130_fd_pr__res_xhigh_po w=2 l=97.2 ; 100 kohm (w 2, l 97.2): 0.33% mismatch sigma; light load on the 1 Mohm TIAs
-xr4 np vcm vss sky130_fd_pr__res_xhigh_po w=2 l=97.2 ; 100 kohm (w 2, l 97.2): 0.33% mismatch sigma; light load on the 1 Mohm TIAs
+xr3 pos np vss sky130_fd_pr__res_xhigh_po w=2.85 l=139.7 ; 100 kohm (w 2.85, a kit width; l 139.7): 0.23% mismatch sigma; light load on the 1 Mohm TIAs
+xr4 np vcm vss sky130_fd_pr__res_xhigh_po w=2.85 l=139.7 ; 100 kohm (w 2.85, a kit width; l 139.7): 0.23% mismatch sigma; light load on the 1 Mohm TIAs
 
 * estimated wire loads (schematic only)
 cw_np np vss 10f ; estimated wire load

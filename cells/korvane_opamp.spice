@@ -1,7 +1,7 @@
 * korvane_opamp -- Korvane channel operational amplifier (pickoff TIA, difference amplifier, demodulators)
 * PMOS-input folded cascode first stage (NMOS folding sinks, NMOS cascodes, self-biased PMOS cascode
 * mirror load) + common-source second stage (NMOS driver, PMOS current-source load), Miller
-* compensation Cc (2 x mim 45x45, about 8.2 pF) in series with a nulling resistor Rz (xhigh_po, about 8.8 kohm).
+* compensation Cc (5 x mim 28.4 x 28.4 um, 8.16 pF) in series with a nulling resistor Rz (xhigh_po, about 8.8 kohm).
 * Ports: vdd, vss; ib = bias reference: a PMOS diode from vdd; the bias tree sinks 10 uA from it
 * (V(ib) = 0.59 / 0.84 / 1.07 V at slow / tt / fast); inp, inn = inputs; out = output.
 * Branch currents (nominal): ib 10 uA, cascode-bias branch 10 uA, tail 24 uA (input pair 12 + 12),
@@ -28,7 +28,7 @@
 * ---- bias: ib reference diode and the local cascode-bias branch (its own 10 uA) ----
 xmib ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.6 ps=120.6 nf=1 ; reference diode for 10 uA; W/L 120 keeps |VGS| low (ib 0.59 V at slow) so the tail/loads keep headroom
 xmpb vcn ib vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.6 ps=120.6 nf=1 ; 1:1 copy of ib: the 10 uA cascode-bias branch
-xr1 vcn vbn vss sky130_fd_pr__res_xhigh_po w=1 l=9 ; about 19 kohm: 0.19 V above vbn sets the sink VDS (0.29-0.35 V); wide and long so its voltco cannot make a false op
+xr1 vcn vbn vss sky130_fd_pr__res_xhigh_po w=1.41 l=12.9 ; about 19.1 kohm: 0.19 V above vbn sets the sink VDS; w 1.41 is a kit width (the generator draws only 0.35/0.69/1.41/2.85/5.73), wide and long so its voltco cannot make a false op
 xmnb vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1 ; sink diode, same L and current density as xm3/xm4 (10 uA -> 15 uA with W 20:30)
 * ---- first stage: PMOS input pair, folded into long NMOS sinks ----
 xmt tail ib vdd vdd sky130_fd_pr__pfet_01v8 w=144 l=0.5 ad=41.76 as=41.76 pd=288.6 ps=288.6 nf=1 ; tail 24 uA (2.4 x ib); weak inversion so VSD 0.23 V still saturates at slow, vcm 0.42 V
@@ -47,9 +47,12 @@ xm10 o1 nx a2 vdd sky130_fd_pr__pfet_01v8 w=60 l=0.35 ad=17.4 as=17.4 pd=120.6 p
 * ---- second stage and compensation ----
 xm11 out o1 vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1 ; CS driver 25 uA; gm about 0.6 mS puts the output pole above 3x UGF into 3.5 pF; VGS 0.6-0.72 V keeps xm4/xm6 saturated
 xm12 out ib vdd vdd sky130_fd_pr__pfet_01v8 w=150 l=0.5 ad=43.5 as=43.5 pd=300.6 ps=300.6 nf=1 ; second-stage load 25 uA (2.5 x ib); wide so it stays saturated to VDD-0.15 V
-xrz o1 nz vss sky130_fd_pr__res_xhigh_po w=2 l=8.5 ; nulling resistor about 8.8 kohm (> 1/gm2): left-half-plane zero near UGF lifts PM in the beta=1/2 loops
-xcc0 nz out sky130_fd_pr__cap_mim_m3_1 w=45 l=45 ; Cc half (4.1 pF): UGF = gm1/Cc about 9 MHz at slow (>= 5 MHz)
-xcc1 nz out sky130_fd_pr__cap_mim_m3_1 w=45 l=45 ; Cc half (4.1 pF), separate instance
+xrz o1 nz vss sky130_fd_pr__res_xhigh_po w=2.85 l=12.22 ; nulling resistor about 8.8 kohm (> 1/gm2): left-half-plane zero near UGF lifts PM in the beta=1/2 loops; w 2.85 is a kit width
+xcc0 nz out sky130_fd_pr__cap_mim_m3_1 w=28.4 l=28.4 ; Cc fifth (1.63 pF): five 28.4 um units (the generator draws at most 30 um) give 8.16 pF, the old 2 x 45 um total; UGF = gm1/Cc
+xcc1 nz out sky130_fd_pr__cap_mim_m3_1 w=28.4 l=28.4 ; Cc fifth (1.63 pF): five 28.4 um units (the generator draws at most 30 um) give 8.16 pF, the old 2 x 45 um total; UGF = gm1/Cc
+xcc2 nz out sky130_fd_pr__cap_mim_m3_1 w=28.4 l=28.4 ; Cc fifth (1.63 pF): five 28.4 um units (the generator draws at most 30 um) give 8.16 pF, the old 2 x 45 um total; UGF = gm1/Cc
+xcc3 nz out sky130_fd_pr__cap_mim_m3_1 w=28.4 l=28.4 ; Cc fifth (1.63 pF): five 28.4 um units (the generator draws at most 30 um) give 8.16 pF, the old 2 x 45 um total; UGF = gm1/Cc
+xcc4 nz out sky130_fd_pr__cap_mim_m3_1 w=28.4 l=28.4 ; Cc fifth (1.63 pF): five 28.4 um units (the generator draws at most 30 um) give 8.16 pF, the old 2 x 45 um total; UGF = gm1/Cc
 * ---- estimated wire loads, dropped once the block is drawn ----
 cw_tail tail vss 20f
 cw_f1 f1 vss 10f
