@@ -5,12 +5,16 @@
 #   make BENCH            one bench at one corner (CORNER=tt|slow|fast), e.g. make tia_loop CORNER=slow
 #   make floor            the floor table's sweep (tia_loop at fast, Cpad 2..10 pF)
 #   make clocks           regenerates the bench clock sources (benches/clocks_*.inc)
+#   make layout           draws korvane_opamp and korvane_tia in batch Magic into build/layout/
+#   make layout_png       doc/korvane_tia_layout.png from the built layout
+#   make crossings        the short benches and the trim at crossed corners (outside CI): doc/crossings.md
+#   make mc               30 mismatch samples at tt, slow and fast (outside CI): doc/mc.md
 CORNER ?= tt
 CONFIG := signoff/korvane.toml
-BENCHES := channel trim tia_loop opamp_ugf diffamp_loop demod_loop noise
+BENCHES := channel trim tia_loop opamp_ugf diffamp_loop demod_loop noise startup passives step_check code_needed opamp_offset
 PYTHON ?= python3
 
-.PHONY: all setup check test signoff pending floor clocks $(BENCHES)
+.PHONY: all setup check test signoff pending floor clocks crossings mc layout layout_png schematic cf_table $(BENCHES)
 
 all: check
 
@@ -27,6 +31,44 @@ floor:
 clocks:
 	$(PYTHON) benches/gen_clocks.py
 
+# Crossed corners (signoff/crossings/korvane_crossings.toml, outside CI): the short benches at the
+# locked and crossed corners, then one trim run (no mismatch) at each of XTRIM, at most 3 ngspice
+# runs at a time; scripts/tabulate.py rewrites the table of doc/crossings.md and fails if a run
+# printed no figure. The fs crossing's trim goes last.
+XCONFIG := signoff/crossings/korvane_crossings.toml
+XDIR := build/signoff/crossings
+XSHORT := channel tia_loop opamp_ugf diffamp_loop demod_loop noise startup
+XCORNERS := tt,slow,fast,x_ss_cold_hv,x_ff_hot_lv,x_ss_hot,x_ff_rchigh,x_ss_rclow,x_fs_hot_lv,x_sf_hot_lv,x_ff_cold_lv
+# SIMVIEW=--schematic simulates the schematics even where a block is drawn (doc/crossings.md and
+# doc/mc.md say which view made their tables); empty: the drawn blocks' extracted netlists
+SIMVIEW ?=
+XTRIM ?= x_ss_cold_hv x_ff_hot_lv x_ss_hot x_ff_rchigh x_ss_rclow x_ff_cold_lv x_sf_hot_lv x_fs_hot_lv
+comma := ,
+empty :=
+space := $(empty) $(empty)
+
+crossings:
+	mkdir -p $(XDIR)
+	-signoff sim $(XCONFIG) $(XSHORT) --corner $(XCORNERS) --samples 0 -j 3 $(SIMVIEW) --out $(XDIR)/short
+	-printf '%s\n' $(XTRIM) | xargs -P 3 -I{} sh -c \
+	  'signoff sim $(XCONFIG) trim --corner {} --samples 0 -j 1 $(SIMVIEW) --out $(XDIR)/trim.{} > $(XDIR)/trim.{}.log 2>&1'
+	$(PYTHON) scripts/tabulate.py crossings $(XDIR) doc/crossings.md --trim "$(subst $(space),$(comma),$(strip $(XTRIM)))"
+
+# Mismatch record (outside CI): 30 fixed-seed samples at tt, slow and fast of the code needed at
+# 27 C (the AC pre-search, at the corner's process, supply and res/cap), the TIA op-amps' offset
+# and the TIA loop margin at 10 pF, 3 ngspice runs at a time; scripts/tabulate.py rewrites the
+# table of doc/mc.md and doc/mc_samples.csv and fails if a sample printed no figure.
+MCDIR := build/signoff/mc
+
+mc:
+	rm -rf $(MCDIR); mkdir -p $(MCDIR)
+	-for c in tt slow fast; do \
+	  signoff sim $(CONFIG) code_needed --corner $$c --at temp=27 --samples 30 -j 3 $(SIMVIEW) --out $(MCDIR)/code_needed.$$c; \
+	  signoff sim $(CONFIG) opamp_offset --corner $$c --samples 30 -j 3 $(SIMVIEW) --out $(MCDIR)/opamp_offset.$$c; \
+	  signoff sim $(CONFIG) tia_loop --corner $$c --at cpad=10p --samples 30 -j 3 $(SIMVIEW) --out $(MCDIR)/tia_loop.$$c; \
+	done
+	$(PYTHON) scripts/tabulate.py mc $(MCDIR) doc/mc.md doc/mc_samples.csv
+
 test:
 	$(PYTHON) -m pytest -q tests
 
@@ -34,8 +76,40 @@ pending:
 	@echo "== signoff/pending: what is not met or not built yet"
 	@cat signoff/pending
 
-signoff:
+signoff: layout
 	@for c in signoff/*.toml; do case $$c in *.limits.toml) continue;; esac; \
 	  signoff run $$c || exit $$?; done
 
 check: test pending signoff
+
+# Layout: the Magic scripts (layout/*.tcl) write build/layout/*.mag; a script error fails the target
+PDK_ROOT ?= /opt/pdk
+PYTHON_EXE ?= python3
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout:
+	rm -rf build/layout && mkdir -p build/layout
+	for c in korvane_opamp korvane_tia; do \
+	  (cd build/layout && $(MAGIC) ../../layout/$$c.tcl < /dev/null > $$c.log 2>&1) || exit 1; \
+	  if grep -q "^Error" build/layout/$$c.log || ! test -s build/layout/$$c.mag; then \
+	    cat build/layout/$$c.log; echo "layout: $$c failed"; exit 1; fi; \
+	done
+
+layout_png: layout
+	cd build/layout && printf 'load korvane_tia\ngds write korvane_tia.gds\nquit -noprompt\n' > gds.tcl && \
+	  $(MAGIC) gds.tcl < /dev/null > gds.log 2>&1 && test -s korvane_tia.gds
+	$(PYTHON_EXE) layout/plot.py build/layout/korvane_tia.gds doc/korvane_tia_layout.png
+
+
+# The same benches as the whole run, on the schematic of every cell (outside CI; the README's
+# schematic column): scripts/results.py reads build/signoff/schematic.
+schematic:
+	signoff sim $(CONFIG) channel trim tia_loop opamp_ugf diffamp_loop demod_loop noise startup \
+	  --corner tt,slow,fast --schematic -j 4 --out build/signoff/schematic
+
+# The code needed at 27 C on the extracted TIA at the locked and crossed corners (outside CI;
+# doc/cf_array.md): the trim's AC pre-search (benches/code_needed.sp) at each corner's process,
+# supply and res/cap, no mismatch, two runs at a time.
+cf_table:
+	signoff sim signoff/crossings/korvane_crossings.toml code_needed \
+	  --corner tt,slow,fast,x_ss_cold_hv,x_ff_hot_lv,x_ss_hot,x_ff_rchigh,x_ss_rclow,x_fs_hot_lv,x_sf_hot_lv \
+	  --at temp=27 --samples 0 -j 2 --out build/signoff/cf_table

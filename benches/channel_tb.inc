@@ -24,6 +24,46 @@ vdrv drv vcm sin(0 1 {1/T0} 0 0 {phref})
 xdut vdd 0 ibias vcm inp inn cf3 cf2 cf1 cf0 clki clkq outd outi outq korvane_channel
 xrrp inp xdut.vtp korvane_rrestore w=0.35 l=67.83 nseg=2
 xrrn inn xdut.vtn korvane_rrestore w=0.35 l=67.83 nseg=2
+* the difference amplifier and the demodulators come from cells/ (signoff supplies the op-amp
+* inside them, and the TIA and bias tree: signoff/korvane.toml)
+.include cells/korvane_diffamp.spice
+.include cells/korvane_demod.spice
+* the card's TC on every other res_xhigh_po of the channel (korvane_rtc of benches/rrestore.inc:
+* a noiseless conductance from the card's R0, no replica; transients carry no noise): in each of
+* the five op-amps the bias resistor xr1 (vcn-vbn) and the nulling resistor xrz (o1-nz); the
+* difference amplifier's four; each demodulator's four
+* the TIA op-amps' inner nets have two names: xop_<net> in the extracted TIA (signoff flattens a
+* drawn cell), xop.<net> in its schematic. Both restores are placed; the one whose nets do not
+* exist in the simulated view sits on two nodes of its own (korvane_rtc ties each end to ground
+* by 1e15 ohm) and does nothing; benches/trim.py checks, at every temperature's operating point,
+* that one set sits on the op-amp's real nets (korvane_meas.tc_sets_attached)
+.nodeset v(xdut.xtp.xop_nz)=0.65 v(xdut.xtn.xop_nz)=0.65 v(xdut.xtp.xop_o1)=0.65 v(xdut.xtn.xop_o1)=0.65
+xtctp1f xdut.xtp.xop_vcn xdut.xtp.xop_vbn korvane_rtc w=1.41 l=12.9
+xtctpzf xdut.xtp.xop_o1 xdut.xtp.xop_nz korvane_rtc w=2.85 l=12.22
+xtctn1f xdut.xtn.xop_vcn xdut.xtn.xop_vbn korvane_rtc w=1.41 l=12.9
+xtctnzf xdut.xtn.xop_o1 xdut.xtn.xop_nz korvane_rtc w=2.85 l=12.22
+xtctp1 xdut.xtp.xop.vcn xdut.xtp.xop.vbn korvane_rtc w=1.41 l=12.9
+xtctpz xdut.xtp.xop.o1 xdut.xtp.xop.nz korvane_rtc w=2.85 l=12.22
+xtctn1 xdut.xtn.xop.vcn xdut.xtn.xop.vbn korvane_rtc w=1.41 l=12.9
+xtctnz xdut.xtn.xop.o1 xdut.xtn.xop.nz korvane_rtc w=2.85 l=12.22
+xtcd1 xdut.xd.xop.vcn xdut.xd.xop.vbn korvane_rtc w=1.41 l=12.9
+xtcdz xdut.xd.xop.o1 xdut.xd.xop.nz korvane_rtc w=2.85 l=12.22
+xtci1 xdut.xdi.xop.vcn xdut.xdi.xop.vbn korvane_rtc w=1.41 l=12.9
+xtciz xdut.xdi.xop.o1 xdut.xdi.xop.nz korvane_rtc w=2.85 l=12.22
+xtcq1 xdut.xdq.xop.vcn xdut.xdq.xop.vbn korvane_rtc w=1.41 l=12.9
+xtcqz xdut.xdq.xop.o1 xdut.xdq.xop.nz korvane_rtc w=2.85 l=12.22
+xtcdr1 xdut.vtp xdut.xd.nm korvane_rtc w=2.85 l=139.7
+xtcdr2 xdut.xd.nm outd korvane_rtc w=2.85 l=139.7
+xtcdr3 xdut.vtn xdut.xd.np korvane_rtc w=2.85 l=139.7
+xtcdr4 xdut.xd.np vcm korvane_rtc w=2.85 l=139.7
+xtcir1 xdut.xdi.a xdut.xdi.a2 korvane_rtc w=2.85 l=139.7
+xtcir2 xdut.xdi.a2 outi korvane_rtc w=2.85 l=139.7
+xtcir3 xdut.xdi.b xdut.xdi.b2 korvane_rtc w=2.85 l=139.7
+xtcir4 xdut.xdi.b2 vcm korvane_rtc w=2.85 l=139.7
+xtcqr1 xdut.xdq.a xdut.xdq.a2 korvane_rtc w=2.85 l=139.7
+xtcqr2 xdut.xdq.a2 outq korvane_rtc w=2.85 l=139.7
+xtcqr3 xdut.xdq.b xdut.xdq.b2 korvane_rtc w=2.85 l=139.7
+xtcqr4 xdut.xdq.b2 vcm korvane_rtc w=2.85 l=139.7
 xinvi clki_n 0 0 vddb vddb clki sky130_fd_sc_hd__inv_2
 xinvq clkq_n 0 0 vddb vddb clkq sky130_fd_sc_hd__inv_2
 xinvt trk_n 0 0 vddb vddb trk sky130_fd_sc_hd__inv_2
@@ -35,7 +75,7 @@ bt0 t0 0 v={T0}
 * initial guesses for the operating point (bench only): every amplifier's summing nodes and
 * output at vcm. The kit's res_xhigh_po turns into a negative resistance at tens of volts, so a
 * node reached only through such resistors (an op-amp input) has false solutions; gmin stepping
-* found one (a demodulator input at -536 V) in one AC run of the trim bench (docs/failures.md).
+* found one (a demodulator input at -536 V) in one AC run of the trim bench (doc/failures.md).
 .nodeset v(inp)=0.35 v(inn)=0.35 v(xdut.vtp)=0.35 v(xdut.vtn)=0.35 v(outd)=0.35
 + v(outi)=0.35 v(outq)=0.35 v(xdut.xd.nm)=0.35 v(xdut.xd.np)=0.35 v(xdut.xdi.a2)=0.35
 + v(xdut.xdi.b2)=0.35 v(xdut.xdq.a2)=0.35 v(xdut.xdq.b2)=0.35

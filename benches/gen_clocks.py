@@ -5,7 +5,7 @@
 
 Each include is generated: edit this script, not the include. Times are written as fractions of
 the period T0, a parameter that each deck computes from the sensor's Lx and Cx, so f0 is never
-typed. Conventions (shared/architecture.md of the plan, kept in docs/):
+typed. Conventions (doc/conventions.md):
 - time zero is a rising zero crossing of the motional current into inp;
 - the drive reference is sin(w t + phref): phref = 0 with rate alone (rate is in phase with the
   reference), phref = 90 deg with quadrature alone (quadrature lags the reference by 90 deg);

@@ -4,8 +4,8 @@ Korvane is the pickoff preamplifier and I/Q demodulator channel of a SKY130 MEMS
 This module turns the waveforms that the benches write with ngspice's ``wrdata`` into the
 channel's figures, and carries the trim search. It uses numpy only.
 
-Conventions (shared/architecture.md, fixed by the plan)
--------------------------------------------------------
+Conventions (doc/conventions.md)
+---------------------------------
 * The sensor's motional current on ``inp`` is ``i = A sin(w t)``: time zero is its rising zero
   crossing. Rate is in phase with the drive reference, quadrature 90 deg behind it.
 * ``t_ref0`` is an instant at which the drive reference has phase 0 (its rising zero crossing).
@@ -43,12 +43,13 @@ CHOP_CYCLES = 4
 CODE_MAX = 15
 
 #: Least Cf code for each pad capacitance (pF -> code), in 1 pF steps: the least code whose TIA
-#: loop margin is at least 50 deg, judged with code 15 too (the trim may pick any code above).
-#: Built from the tia_loop bench on the schematic at the fast corner, the one of least margin,
-#: for Cpad 2 to 10 pF in 1 pF steps (`make floor`, recorded in docs/results.md): the margin
-#: rises with the code at every pad, and code 0 keeps 52.7 deg at 10 pF (75.6 deg at 2 pF), so
-#: the floor is 0 at every pad. To be rebuilt on the extracted TIA once it is drawn.
-FLOOR_TABLE = {2: 0, 3: 0, 4: 0, 5: 0, 6: 0, 7: 0, 8: 0, 9: 0, 10: 0}
+#: loop margin is at least 51 deg (the specification's 50 and 1 deg for mismatch), judged with
+#: code 15 too (the trim may pick any code above). Built from the tia_loop bench on the extracted
+#: op-amp and TIA at the fast corner, the one of least margin, for Cpad 2 to 10 pF in 1 pF steps
+#: (`make floor`; doc/cf_array.md records the sweep): the margin rises with the code at every
+#: pad, and code 0 keeps 70.5 deg at 2 pF falling to 56.2 deg at 7 pF (about 2.5 deg a pF, so
+#: about 52 at 9 pF), and 50.5 deg at 10 pF, under 51: the floor is 1 there, 0 below.
+FLOOR_TABLE = {2: 0, 3: 0, 4: 0, 5: 0, 6: 0, 7: 0, 8: 0, 9: 0, 10: 1}
 
 # Fitting needs at least this many samples per cycle (largest step <= period / this).
 _MIN_STEPS_PER_CYCLE = 32
@@ -216,6 +217,104 @@ def read_wrdata(path, names):
     if not np.all(np.diff(x) > 0.0):
         raise ValueError(f"{path}: the scale is not strictly increasing")
     return x, dict(zip(names, cols))
+
+
+def read_op_raw(path):
+    """Read the node voltages of an operating point from an ngspice ASCII raw file.
+
+    The file is what ``set filetype=ascii`` then ``op`` then ``write FILE`` gives: a header with
+    ``No. Variables: N`` and ``No. Points: 1``, a ``Variables:`` list of ``index name type``
+    lines, and a ``Values:`` list of N numbers (the first after the point index 0).
+    Returns a dict mapping each voltage's node name (``v(x)`` -> ``x``, lower case) to its
+    value. A missing or empty file, a point count other than 1, a variable count that differs
+    from the list, a value that does not parse or is not finite, or no voltage at all raises
+    ValueError.
+    """
+    try:
+        with open(path, "r", encoding="ascii") as handle:
+            lines = handle.read().splitlines()
+    except (OSError, UnicodeDecodeError) as exc:
+        raise ValueError(f"cannot read raw file {path}: {exc}") from exc
+    head = {}
+    k = 0
+    while k < len(lines) and lines[k].strip() != "Variables:":
+        key, sep, value = lines[k].partition(":")
+        if sep:
+            head[key.strip()] = value.strip()
+        k += 1
+    try:
+        nvar = int(head["No. Variables"])
+        npts = int(head["No. Points"])
+    except (KeyError, ValueError) as exc:
+        raise ValueError(f"{path}: no variable or point count in the header") from exc
+    if npts != 1:
+        raise ValueError(f"{path}: {npts} points, an operating point has 1")
+    if k + 1 + nvar + 1 > len(lines) or lines[k + 1 + nvar].strip() != "Values:":
+        raise ValueError(f"{path}: the variable list does not hold {nvar} entries")
+    names, kinds = [], []
+    for j, line in enumerate(lines[k + 1:k + 1 + nvar]):
+        toks = line.split()
+        if len(toks) != 3 or toks[0] != str(j):
+            raise ValueError(f"{path}: variable line {j} does not parse: {line!r}")
+        names.append(toks[1].lower())
+        kinds.append(toks[2])
+    toks = " ".join(lines[k + 2 + nvar:]).split()
+    if len(toks) != nvar + 1 or toks[0] != "0":
+        raise ValueError(f"{path}: {len(toks) - 1} values for {nvar} variables")
+    try:
+        values = [float(tok) for tok in toks[1:]]
+    except ValueError as exc:
+        raise ValueError(f"{path}: a value does not parse") from exc
+    if not all(math.isfinite(v) for v in values):
+        raise ValueError(f"{path}: NaN or infinite values")
+    out = {}
+    for name, kind, value in zip(names, kinds, values):
+        if kind == "voltage" and name.startswith("v(") and name.endswith(")"):
+            out[name[2:-1]] = value
+    if not out:
+        raise ValueError(f"{path}: no node voltage")
+    return out
+
+
+def tc_sets_attached(voltages, sets, floor_v=0.05, idle_v=1e-6):
+    """Which of two name sets of the same nets is the simulated circuit's.
+
+    The benches restore the kit resistor's TC on a drawn cell's inner nets under both of their
+    names (flat in the extraction, hierarchical in the schematic); the set whose nets do not
+    exist sits on nodes of its own, held at 0 V (benches/rrestore.inc, korvane_rtc). ``sets``
+    maps a label to a list of node names; ``voltages`` is an operating point (read_op_raw).
+    Exactly one set must have every node present and at least ``floor_v`` from 0 V, and every
+    node of the others must be absent or within ``idle_v`` of 0 V; anything else raises
+    ValueError. Returns the label of the attached set."""
+    live, idle = [], []
+    for label, nodes in sets.items():
+        if not nodes:
+            raise ValueError(f"set {label} names no node")
+        got = [voltages.get(n) for n in nodes]
+        if all(v is not None and abs(v) >= floor_v for v in got):
+            live.append(label)
+        elif all(v is None or abs(v) <= idle_v for v in got):
+            idle.append(label)
+        else:
+            raise ValueError(f"set {label} is partly attached: {dict(zip(nodes, got))}")
+    if len(live) != 1 or len(idle) != len(sets) - 1:
+        raise ValueError(f"expected one attached set, got {live or 'none'}")
+    return live[0]
+
+
+def nodeset_lines(voltages, skip=(), per_line=6):
+    """Write node voltages as ``.nodeset`` lines (continued with ``+``), leaving out every node
+    whose name starts with one of the prefixes in ``skip`` and every node of a device's inside
+    (a name holding ``#``). Raises ValueError on an empty result."""
+    nodes = sorted(n for n in voltages
+                   if "#" not in n and not any(n.startswith(p) for p in skip))
+    if not nodes:
+        raise ValueError("no node left for .nodeset")
+    items = [f"v({n})={voltages[n]:.9g}" for n in nodes]
+    lines = []
+    for k in range(0, len(items), per_line):
+        lines.append((".nodeset " if k == 0 else "+ ") + " ".join(items[k:k + per_line]))
+    return "\n".join(lines) + "\n"
 
 
 # ------------------------------------------------------------------------ windows, fits
@@ -411,7 +510,7 @@ def floor_code(cpad_pf, table=None):
 
     A Cpad between two table points takes the next table point up (the larger pad's floor).
     A Cpad outside the table's range (2 to 10 pF for FLOOR_TABLE) raises ValueError.
-    ``table`` defaults to FLOOR_TABLE (provisional).
+    ``table`` defaults to FLOOR_TABLE.
     """
     if table is None:
         table = FLOOR_TABLE

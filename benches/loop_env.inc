@@ -1,8 +1,9 @@
 * Surroundings of the channel for the AC benches (loop gains, noise): the sensor with its pad
 * (param cpad, no drive, its rx noiseless: these benches judge the channel, not the sensor),
 * vcm behind 50 ohm, the bias source, static code and clock levels that a
-* deck alters, the ADC sampling inputs tracking, and the Rf restores. The deck supplies vdd and
-* includes benches/channel_open.inc.
+* deck alters, the ADC sampling inputs tracking, the Rf restores (TC and noise) and the kit card's
+* TC on every other res_xhigh_po of the channel (benches/rrestore.inc). The deck supplies vdd and
+* includes benches/channel_open.inc and benches/rrestore.inc.
 vcms vcmx 0 {vcmv}
 rcms vcmx vcm 50
 ibs vdd ibias 10u
@@ -21,3 +22,43 @@ xadi vdd 0 vcm outi trk rst csi korvane_adcin
 xadq vdd 0 vcm outq trk rst csq korvane_adcin
 xrrp inp fb_tp korvane_rrestore w=0.35 l=67.83 nseg=2
 xrrn inn fb_tn korvane_rrestore w=0.35 l=67.83 nseg=2
+* the difference amplifier and the demodulators come from cells/ (signoff supplies the op-amp
+* inside them, and the TIA and bias tree: signoff/korvane.toml)
+.include cells/korvane_diffamp.spice
+.include cells/korvane_demod.spice
+* the card's TC on every other res_xhigh_po of the channel (korvane_rtc of benches/rrestore.inc:
+* a noiseless conductance from the card's R0, no replica; benches/noise.sp adds the noise of the signal-path ones): in each of
+* the five op-amps the bias resistor xr1 (vcn-vbn) and the nulling resistor xrz (o1-nz); the
+* difference amplifier's four; each demodulator's four
+* the TIA op-amps' inner nets have two names: xop_<net> in the extracted TIA (signoff flattens a
+* drawn cell), xop.<net> in its schematic. Both restores are placed; the one whose nets do not
+* exist in the simulated view sits on two nodes of its own (korvane_rtc ties each end to ground
+* by 1e15 ohm) and does nothing; benches/trim.py checks, at every temperature's operating point,
+* that one set sits on the op-amp's real nets (korvane_meas.tc_sets_attached)
+.nodeset v(xtp.xop_nz)=0.65 v(xtn.xop_nz)=0.65 v(xtp.xop_o1)=0.65 v(xtn.xop_o1)=0.65
+xtctp1f xtp.xop_vcn xtp.xop_vbn korvane_rtc w=1.41 l=12.9
+xtctpzf xtp.xop_o1 xtp.xop_nz korvane_rtc w=2.85 l=12.22
+xtctn1f xtn.xop_vcn xtn.xop_vbn korvane_rtc w=1.41 l=12.9
+xtctnzf xtn.xop_o1 xtn.xop_nz korvane_rtc w=2.85 l=12.22
+xtctp1 xtp.xop.vcn xtp.xop.vbn korvane_rtc w=1.41 l=12.9
+xtctpz xtp.xop.o1 xtp.xop.nz korvane_rtc w=2.85 l=12.22
+xtctn1 xtn.xop.vcn xtn.xop.vbn korvane_rtc w=1.41 l=12.9
+xtctnz xtn.xop.o1 xtn.xop.nz korvane_rtc w=2.85 l=12.22
+xtcd1 xd.xop.vcn xd.xop.vbn korvane_rtc w=1.41 l=12.9
+xtcdz xd.xop.o1 xd.xop.nz korvane_rtc w=2.85 l=12.22
+xtci1 xdi.xop.vcn xdi.xop.vbn korvane_rtc w=1.41 l=12.9
+xtciz xdi.xop.o1 xdi.xop.nz korvane_rtc w=2.85 l=12.22
+xtcq1 xdq.xop.vcn xdq.xop.vbn korvane_rtc w=1.41 l=12.9
+xtcqz xdq.xop.o1 xdq.xop.nz korvane_rtc w=2.85 l=12.22
+xtcdr1 vtp xd.nm korvane_rtc w=2.85 l=139.7
+xtcdr2 xd.nm fb_d korvane_rtc w=2.85 l=139.7
+xtcdr3 vtn xd.np korvane_rtc w=2.85 l=139.7
+xtcdr4 xd.np vcm korvane_rtc w=2.85 l=139.7
+xtcir1 xdi.a xdi.a2 korvane_rtc w=2.85 l=139.7
+xtcir2 xdi.a2 fb_i korvane_rtc w=2.85 l=139.7
+xtcir3 xdi.b xdi.b2 korvane_rtc w=2.85 l=139.7
+xtcir4 xdi.b2 vcm korvane_rtc w=2.85 l=139.7
+xtcqr1 xdq.a xdq.a2 korvane_rtc w=2.85 l=139.7
+xtcqr2 xdq.a2 fb_q korvane_rtc w=2.85 l=139.7
+xtcqr3 xdq.b xdq.b2 korvane_rtc w=2.85 l=139.7
+xtcqr4 xdq.b2 vcm korvane_rtc w=2.85 l=139.7

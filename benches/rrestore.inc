@@ -1,3 +1,6 @@
+* Three restores, for benches only: korvane_rrestore (TC from a replica, and noise),
+* korvane_rtc (TC alone, from the card's R0) and korvane_rnoise (noise alone), below.
+*
 * korvane_rrestore: restores the temperature coefficient and the thermal noise that ngspice's
 * sky130_fd_pr__res_xhigh_po lacks, across one signal-path resistor. BENCHES ONLY: never
 * instantiate it inside a cell. Needs the kit's models (sky130.lib.spice, any corner).
@@ -73,3 +76,57 @@ btc a b i = {v(a,b)*(-i(vrep))/(nseg*vrep)
 rnp a b rnmod r={rn}
 rnm a b rnmod r={-rn} noisy=0
 .ends korvane_rrestore
+
+* ---------------------------------------------------------------------------------------------
+* korvane_rtc: the card's temperature coefficient alone, across one kit resistor, no replica and
+* no noise. BENCHES ONLY. For the resistors whose thermal noise no bench needs (the op-amps'
+* bias and nulling resistors) or whose noise a bench restores with korvane_rnoise.
+*
+* .subckt korvane_rtc a b params: w=0.35 l=20 nseg=1
+*   a, b, w, l, nseg as for korvane_rrestore.
+* R0 is the kit card's zero-bias value (rcard above, from the corner's global parameters: sheet
+* resistance, poly CD, head resistance), nseg segments in series; a noiseless B source across a-b
+* adds v(a,b) (1/f(T) - 1)/R0, f(T) as above. With the kit resistor's own R = R0 (1 + e) the
+* restored resistance is R f(T) (1 + e (1 - f(T))): e is the card's voltage and substrate
+* coefficients (a few 1e-4 at 0.35 V) and, in a mismatch sample, the resistor's own draw (1.1%
+* sigma for w=1.41 l=12.9), times 1 - f(T) (-0.18 at -40 C, 0.13 at 85 C). Measured by
+* tests/test_rrestore.py (no mismatch; tt, slow and fast parameters; -40, 25, 27, 85 C; w=1.41
+* l=12.9, w=2.85 l=12.22, w=2.85 l=139.7): within 1.4e-4 of korvane_rrestore's replica restore;
+* R(T)/R(27) of the w=1.41 l=12.9 resistor within 4e-4 of f(T)/f(27) (its heads, 0.7% of it,
+* keep their own small TC). In a mismatch sample, by the estimate above, about 2e-3 at -40 C.
+.subckt korvane_rtc a b params: w=0.35 l=20 nseg=1
+.param tc1r = {-1.47e-3 - 5e-7*sw_sky130_fd_pr__res_xhigh_po_rs}
+.param tc2r = 2.7e-6
+.param weffr = {w - 0.056 + 2*sw_polycd - 0.0672*max(0.69 - w, 0)}
+.param rcard = {2*sw_poly_head_res*188.2/(weffr + 1.41)
++ + sw_sky130_fd_pr__res_xhigh_po_rs*(l - 0.0592)/weffr}
+.param r0 = {nseg*rcard}
+btc a b i = {v(a,b)/r0
++ *(1/(1 + tc1r*(temper - 25) + tc2r*(temper - 25)*(temper - 25)) - 1)}
+* each end to ground by 1e15 ohm (1e-15 S beside nodes of 1e-6 S and more): an instance whose
+* nets do not exist in the simulated view (a drawn cell's nets are flattened) then sits on two
+* nodes of its own at 0 V instead of leaving the matrix singular
+rga a 0 1e15
+rgb b 0 1e15
+.ends korvane_rtc
+
+* ---------------------------------------------------------------------------------------------
+* korvane_rnoise: the thermal noise alone of one kit resistor, no TC and no replica, for a resistor
+* whose TC a korvane_rtc instance restores. BENCHES ONLY.
+*
+* .subckt korvane_rnoise a b params: w=0.35 l=20 nseg=1 rnoise=0
+*   a, b, w, l, nseg, rnoise as for korvane_rrestore (rnoise=0: the card's R0, nseg segments).
+* rn f(T) in parallel with -rn f(T) noisy=0, as in korvane_rrestore (b): zero net conductance, the
+* noise current 4kT/(rn f(T)) of the restored resistance. With korvane_rtc across the same
+* resistor this is korvane_rrestore without its replica.
+.subckt korvane_rnoise a b params: w=0.35 l=20 nseg=1 rnoise=0
+.param tc1r = {-1.47e-3 - 5e-7*sw_sky130_fd_pr__res_xhigh_po_rs}
+.param tc2r = 2.7e-6
+.param weffr = {w - 0.056 + 2*sw_polycd - 0.0672*max(0.69 - w, 0)}
+.param rcard = {2*sw_poly_head_res*188.2/(weffr + 1.41)
++ + sw_sky130_fd_pr__res_xhigh_po_rs*(l - 0.0592)/weffr}
+.param rn = {rnoise > 0 ? rnoise : nseg*rcard}
+.model rnmodn r tnom=25 tc1={tc1r} tc2={tc2r}
+rnp a b rnmodn r={rn}
+rnm a b rnmodn r={-rn} noisy=0
+.ends korvane_rnoise

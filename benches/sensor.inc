@@ -23,7 +23,7 @@
 *         opposite on the two electrodes, decaying with 18 ms: vcmdc=0 with vcm at 0.35 V moved
 *         each electrode's amplitude by 0.12% at 20 nA and its phase by 0.0001 deg (measured).
 *   icstate 1 (default): start in steady state; 0: start at rest (only to show why not).
-*   lx cx rx  the motional branch (plan: 730000 H, 4 fF, 80 Mohm; Q = 169).
+*   lx cx rx  the motional branch (specification: 730000 H, 4 fF, 80 Mohm; Q = 169).
 *   acm   AC magnitude of the motional current (A) for .ac and .noise runs, equal and
 *         opposite on the two electrodes like the transient one (default 0).
 *   rxnoisy 1 (default): rx carries its thermal noise; 0: noiseless (the noise bench counts the
@@ -34,7 +34,7 @@
 * (i = gg v(x), cg dv(x)/dt = gg v(a,b): lx = cg / gg^2): with the 730000 H inductor itself, the
 * matrix grew ill-conditioned as ngspice cut its step at a fast clock edge (companion resistance
 * 2 lx / h of 1e18 ohm and more), and the channel bench stopped with 'timestep too small' at its
-* first ADC sampling edge (docs/failures.md). The gyrator's state is the inductor current
+* first ADC sampling edge (doc/failures.md). The gyrator's state is the inductor current
 * (v(x) = i / gg: 20 mV at 20 nA); 1e15 ohm across cg gives the operating point (zero current,
 * as in an inductor) and adds 1e-3 ohm in series with rx.
 *
@@ -59,11 +59,13 @@
 * The electrode side of cx is left free: lx ties it to the electrode in the operating point,
 * so the inductor carries no current there. Without this start the Q = 169 resonator would
 * build up from rest with a time constant 2 Q / (2 pi f0) = 18 ms.
-* Benches keep the maximum time step at 0.1 us or below: trapezoidal integration detunes the
+* Benches keep the maximum time step at 0.2 us or below (the channel bench 0.1 us, the trim bench
+* 0.2 us: benches/trim.py says why): trapezoidal integration detunes the
 * resonance by (w h)^2/12, which would turn the sensor's steady state by 2 Q (w h)^2/12 rad
 * (0.0055 deg at 0.1 us, computed); started in the exact steady state, the sensor drifts toward
 * it with the 18 ms time constant, so over cycles 2 to 5 ngspice-45 gives 0.0004 deg of lag at
-* 0.1 us (0.0016 at 0.2 us, 0.0063 at 0.4 us; tests/test_sensor.py checks the 0.1 us case).
+* 0.1 us (0.0016 at 0.2 us, 0.0063 at 0.4 us; tests/test_sensor.py checks the 0.1 and 0.2 us
+* cases).
 
 .subckt korvane_sensor vcm drv inp inn params: iamp=20n cpad=10p vcmdc=0.35 icstate=1
 + lx=730000 cx=4f rx=80meg acm=0 rxnoisy=1 gg=1e-6

@@ -17,7 +17,7 @@ iprobe 0 fb_tp dc 0 ac 0
 .control
 * operating point: Newton from the .nodeset guesses; if that fails, a 100 us transient from rest
 * (no gmin or source stepping, which landed on false solutions of the kit's res_xhigh_po)
-optran 1 0 0 100n 100u 0
+optran 0 0 0 100n 100u 0
 let vddv = @vdd[dc]
 let code = 0
 while code < 16

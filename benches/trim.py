@@ -9,10 +9,12 @@ only the code, the temperature and the analysis change.
 
 1. floor = floor_code(Cpad) (benches/korvane_meas.py).
 2. AC pre-search at 27 C: the chain lag at f0 (motional current to outd) for every code, in one
-   ngspice run; the predicted code is the one whose lag is nearest 1.5 deg, at or above floor.
+   ngspice run; code_ac is the one whose lag is nearest 1.5 deg, at or above floor, and the
+   search starts at the code whose lag is nearest 1.5 - ADC_SHIFT_DEG (below).
 3. Trim at 27 C as in production: chopped I from the ADC samples (16 a cycle on the 12.75 deg
    grid, 4 cycles per clock polarity), searched from the predicted code toward the sign change
    (trim_local: only that code and its neighbours, bounded by count), the better neighbour by |I|.
+   Each temperature's transients start from its operating point (op_guess).
 4. The chosen code at the corner's temperature, at -40 C and at 85 C: phase error
    -atan2(I, Q) from the continuous chopped means; drift = the larger change from 27 C.
 Prints phase_pre_deg (the AC chain lag at the reset code, 27 C, less 1.5 deg), floor, code,
@@ -38,22 +40,38 @@ RESET_CODE = 8
 TRIM_TEMP = 27.0
 ENDS = (-40.0, 85.0)
 SETTLE = 0.25            # cycles before polarity A (benches/gen_clocks.py)
+# The ADC samples' zero of I lies below the AC zero of the chain lag by the demodulator's
+# closed-loop delay: in the whole schematic run the code chosen on the ADC samples sat 0.05 to
+# 0.1 deg of lag below the code whose AC lag is 1.5 deg (doc/results.md, 'Code needed'). The
+# search starts at the code whose lag is nearest 1.5 - ADC_SHIFT_DEG; the search itself is
+# unchanged, only fewer transients are wasted when the prediction holds.
+ADC_SHIFT_DEG = 0.08
+# Maximum time step of the transients (s). 0.2 us, not the 0.1 us of the channel bench: the
+# sensor's own error is 0.0016 deg at 0.2 us over cycles 2 to 5 (tests/test_sensor.py), and on
+# the whole channel (make step_check CORNER=slow, benches/step_check.py: one code at 27 C at
+# 0.05, 0.1 and 0.2 us) the continuous phase error moved by 0.0013 deg from 0.1 to 0.2 us, while
+# the ADC samples' I scattered by about 0.02 mV between all three steps (the sample instants
+# fall differently among the time points), with no trend toward the smaller step. It takes
+# about two thirds of the 0.1 us run's time.
+TRAN_STEP = 0.2e-6
+# the op-amp's inner nets on which the benches restore its resistors' TC (xr1: vcn-vbn, xrz: o1-nz)
+TC_NETS = ("vcn", "vbn", "o1", "nz")
 NAMES = ["v(outi)", "v(outq)", "v(t0)"]
 TIMEOUT_S = 1500         # one ngspice run
 
 
-def netlist(code, temp, control, acm=0.0):
+def netlist(code, temp, control, acm=0.0, guess=None):
     """The trim deck: the same netlist for every code and temperature (acm, the AC magnitude of
-    the motional current, changes a value only)."""
+    the motional current, changes a value only; guess, a file of .nodeset lines, only the
+    operating point's start)."""
     inc = lambda p: f".include {ROOT / p}"
     return "\n".join([
         "korvane trim deck",
         f".include {os.environ['SIGNOFF_HEADER']}",
+        # every block of the channel, drawn and extracted where it has a layout (the bench's
+        # cell list in signoff/korvane.toml names them all); the top joins them
         f".include {os.environ['SIGNOFF_NETLIST']}",
-        # the blocks around the TIA (korvane_tia comes from SIGNOFF_NETLIST, first, so that
-        # its drawn and extracted view wins once it has one; later copies are ignored)
-        *(inc(f"cells/{c}.spice") for c in ("korvane_opamp", "korvane_bias", "korvane_diffamp",
-                                           "korvane_demod", "korvane_channel")),
+        inc("cells/korvane_channel.spice"),
         inc("benches/sensor.inc"),
         inc("benches/adc.inc"),
         inc("benches/rrestore.inc"),
@@ -64,6 +82,7 @@ def netlist(code, temp, control, acm=0.0):
         inc("benches/channel_tb.inc"),
         "vdd vdd 0 {vdd}",
         f".temp {temp:g}",
+        *([f".include {guess}"] if guess else []),
         control,
         ".end",
         "",
@@ -92,12 +111,13 @@ def ngspice(name, text):
     return body
 
 
-def ac_lags():
-    """Chain lag at f0 (deg) for every code, 27 C, one ngspice run."""
+def ac_lags(guess=None):
+    """Chain lag at f0 (deg) for every code, 27 C, one ngspice run (its operating points start
+    from the .nodeset lines of guess, where given)."""
     control = """.control
 * operating point: Newton from the .nodeset guesses; if that fails, a 100 us transient from rest
 * (no gmin or source stepping, which landed on false solutions of the kit's res_xhigh_po)
-optran 1 0 0 100n 100u 0
+optran 0 0 0 100n 100u 0
 op
 let f0 = 1/v(t0)
 set f0s = "$&f0"
@@ -124,7 +144,7 @@ while code < 16
   let code = code + 1
 end
 .endc"""
-    body = ngspice("ac_lag", netlist(RESET_CODE, TRIM_TEMP, control, acm=1e-9))
+    body = ngspice("ac_lag", netlist(RESET_CODE, TRIM_TEMP, control, acm=1e-9, guess=guess))
     lags = {}
     for m in re.finditer(r"^lag_code\s+(\S+)\s+(\S+)", body, re.M):
         lags[int(round(float(m.group(1))))] = float(m.group(2))
@@ -137,19 +157,62 @@ end
     return lags
 
 
-class Transients:
-    """Chopped I (ADC samples and continuous) and Q of one code at one temperature, cached."""
+def op_guess(code, temp):
+    """The channel's operating point at one temperature, from a deck that starts by Newton from
+    the bench's .nodeset guesses and, where that fails, by a 100 us transient from rest (never
+    by gmin or source stepping, which can land on the kit resistor's false solutions); checked
+    (every amplifier output near vcm) and written as .nodeset lines for every node outside the
+    sensor (whose motional capacitor the transient starts by .ic). A transient that starts from
+    these guesses reaches the same point by Newton at once. Returns the file's path."""
+    tag = f"t{temp:+04.0f}".replace("+", "p").replace("-", "m")
+    control = "\n".join([
+        ".control",
+        "optran 0 0 0 100n 100u 0",
+        "op",
+        "set filetype=ascii",
+        f"write op_{tag}.raw",
+        ".endc",
+    ])
+    ngspice(f"op_{tag}", netlist(code, temp, control))
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    volts = km.read_op_raw(folder / f"op_{tag}.raw")
+    for node in ("vcm", "xdut.vtp", "xdut.vtn", "outd", "outi", "outq"):
+        if node not in volts:
+            raise RuntimeError(f"operating point at {temp:g} C: no node {node}")
+        km.check_near(f"op {node} at {temp:g} C", [volts[node]], 0.35, 0.1)
+    # the TIA op-amps' TC restores sit on the simulated view's nets (benches/channel_tb.inc)
+    for tia in ("xdut.xtp", "xdut.xtn"):
+        km.tc_sets_attached(volts, {
+            "extracted": [f"{tia}.xop_{n}" for n in TC_NETS],
+            "schematic": [f"{tia}.xop.{n}" for n in TC_NETS]})
+    path = folder / f"nodeset_{tag}.inc"
+    path.write_text(f"* operating point at {temp:g} C, code {code} (benches/trim.py op_guess)\n"
+                    + km.nodeset_lines(volts, skip=("xsen.",)))
+    return path
 
-    def __init__(self):
+
+class Transients:
+    """Chopped I (ADC samples and continuous) and Q of one code at one temperature, cached.
+    Each temperature's transients start from that temperature's checked operating point."""
+
+    def __init__(self, step=TRAN_STEP):
+        self.step = step
         self.done = {}
         self.seconds = []
+        self.guesses = {}
+
+    def guess(self, code, temp):
+        """The operating point's .nodeset file at this temperature (one op_guess each)."""
+        if temp not in self.guesses:
+            self.guesses[temp] = op_guess(code, temp)
+        return self.guesses[temp]
 
     def run(self, code, temp):
         key = (code, temp)
         if key not in self.done:
             name = f"tran_c{code:02d}_t{temp:+04.0f}".replace("+", "p").replace("-", "m")
             control = "\n".join([
-                ".tran 0.1u {tstop} 0 0.1u",
+                f".tran {self.step:g} {{tstop}} 0 {self.step:g}",
                 ".control",
                 "set wr_singlescale",
                 "set wr_vecnames",
@@ -159,7 +222,7 @@ class Transients:
                 ".endc",
             ])
             start = time.monotonic()
-            ngspice(name, netlist(code, temp, control))
+            ngspice(name, netlist(code, temp, control, guess=self.guess(code, temp)))
             self.seconds.append(time.monotonic() - start)
             t, v = km.read_wrdata(Path(os.environ["SIGNOFF_DIR"]) / f"{name}.dat", NAMES)
             for node in ("v(outi)", "v(outq)"):
@@ -183,13 +246,16 @@ def main():
     corner_temp = float(os.environ["SIGNOFF_TEMP"])
     floor = km.floor_code(CPAD_PF)
 
-    lags = ac_lags()
+    tr = Transients()
+    lags = ac_lags(tr.guess(RESET_CODE, TRIM_TEMP))
     phase_pre = lags[RESET_CODE] - km.CLOCK_LAG_DEG
     allowed = range(floor, km.CODE_MAX + 1)
     code_ac = min(allowed, key=lambda c: (abs(lags[c] - km.CLOCK_LAG_DEG), c))
+    # start at the code nearest the predicted ADC zero: then that code and one neighbour
+    # bracket the sign change whenever the prediction is within about one code
+    start = min(allowed, key=lambda c: (abs(lags[c] - (km.CLOCK_LAG_DEG - ADC_SHIFT_DEG)), c))
 
-    tr = Transients()
-    code, values = km.trim_local(lambda c: tr.run(c, TRIM_TEMP)["i_adc"], code_ac, floor)
+    code, values = km.trim_local(lambda c: tr.run(c, TRIM_TEMP)["i_adc"], start, floor)
 
     at_corner = tr.run(code, corner_temp)["phase"]
     at_trim = tr.run(code, TRIM_TEMP)["phase"]
@@ -199,6 +265,7 @@ def main():
         "phase_pre_deg": phase_pre,
         "floor": floor,
         "code_ac": code_ac,
+        "code_start": start,
         "code": code,
         "phase_err_deg": at_corner,
         "phase_err_abs_deg": abs(at_corner),

@@ -3,15 +3,12 @@
 * (L 10) and run at small VDS, the wide short cascodes hold the bottom VDS of each output equal to
 * the input's, so the copy does not depend on the op-amp's ib voltage. No extra bias branch.
 * Ports: vdd (unused inside, kept for the channel netlist), vss; ibias: 10 uA flows INTO this pin from
-* the chip reference; ib1..ib5: each sinks 10 uA from one korvane_opamp ib pin (0.59-1.07 V).
+* the chip reference; ib1..ib5: each sinks 10 uA from one korvane_opamp ib pin (one PMOS |VGS| below vdd).
 * Own current: 10 uA (the input branch only), budget 30 uA.
-* Measured (schematic; a development deck of the block, not kept in the repository: reference = 10 uA from vdd with 10 Mohm || 1 pF,
-* five real korvane_opamp followers at 0.35 V on ib1..ib5), tt / slow / fast:
-*   V(ibias) 0.968 / 0.964 / 0.969 V, op-amp ib voltage 0.84 / 0.59 / 1.07 V
-*   output / current entering ibias - 1:  -0.08 / -0.27 / +0.06 %
-*   output / 10 uA nominal - 1:           +0.75 / +0.47 / +0.99 % (the reference's 10 Mohm adds 0.7-1 %)
-*   output cascode saturation margin:     0.47 / 0.29 / 0.65 V
-*   mismatch not simulated; estimate from the kit's nfet Avt (3.356 mV um), bottom 50 um2: about 0.4 % sigma per output
+* Its copies are judged in the channel's benches (every op-amp's bias comes from it: make channel
+* for the supply current, the loop benches for the op-amps it biases); its own mirror error and
+* mismatch are not simulated on their own. Estimate (arithmetic, the kit's nfet Avt 3.356 mV um
+* on the 50 um2 bottom devices): about 0.4 % sigma per output.
 .subckt korvane_bias vdd vss ibias ib1 ib2 ib3 ib4 ib5
 xmc0 ibias ibias s0 vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1 ; input cascode, diode; W/L 20 keeps its VGS 0.2-0.35 V below the bottom's, which sets the bottom VDS
 xmn0 s0 ibias vss vss sky130_fd_pr__nfet_01v8 w=5 l=10 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1 ; input bottom device; L 10, 50 um2 for matching; W/L 0.5 gives the high VGS (0.97 V) that leaves the cascode room

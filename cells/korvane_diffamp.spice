@@ -9,7 +9,7 @@
 * Four matched res_xhigh_po of 100 kohm (w = 2.85, a kit width: 0.23% mismatch sigma each, which keeps the gain
 * within about 0.5% at one sigma; 100 kohm against 1 Mohm Rf keeps the TIA load light and the
 * resistors' noise, referred to the input current, at about 13 fA/rtHz each).
-* Values from ngspice on the bare kit device: 100.0 kohm at tt for w = 2.85, l = 139.7.
+* make passives (schematic, the card's TC restored): 99.6 / 136.0 / 74.0 kohm at tt / slow / fast.
 
 .subckt korvane_diffamp vdd vss ib vcm pos neg out fb
 xop vdd vss ib np nm out korvane_opamp ; the shared op-amp

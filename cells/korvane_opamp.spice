@@ -3,30 +3,21 @@
 * mirror load) + common-source second stage (NMOS driver, PMOS current-source load), Miller
 * compensation Cc (5 x mim 28.4 x 28.4 um, 8.16 pF) in series with a nulling resistor Rz (xhigh_po, about 8.8 kohm).
 * Ports: vdd, vss; ib = bias reference: a PMOS diode from vdd; the bias tree sinks 10 uA from it
-* (V(ib) = 0.59 / 0.84 / 1.07 V at slow / tt / fast); inp, inn = inputs; out = output.
-* Branch currents (nominal): ib 10 uA, cascode-bias branch 10 uA, tail 24 uA (input pair 12 + 12),
-* folding sinks 15 uA each, cascode branches 3 uA each, second stage 25 uA.
-* Measured (schematic, sky130A models, 10 uA sunk from ib, vcm 0.35 V), corners tt (1.8 V 27 C),
-* slow (ss 1.7 V -40 C, res/cap high), fast (ff 1.9 V 85 C, res/cap low), by the block's development
-* decks (named below; not kept in the repository). The channel benches' figures are in docs/results.md:
-*   A0 (ol.sp, 1 Gohm/1 F DC loop, 3.5 pF load)           107 / 108 / 103 dB          (tt/slow/fast)
-*   UGF into 3.5 pF (ol.sp)                                5.4 / 9.2 / 4.3 MHz
-*   follower loop PM into 3.5 pF (loop.sp, Tian)           92 / 92 / 79 deg; gain margin >= 25 dB
-*   TIA loop PM, Rf 1M, Cf 0.8/1.9 pF, pad 2/10 pF,
-*     load 3.5 pF + 66.7 k (loop.sp)                       >= 61 / 64 / 60 deg (worst: 10 pF pad, Cf 0.8 pF)
-*   TIA open-loop UGF into 5.4 pF + 62.5 k, slow (ol_tia.sp)  7.1 MHz
-*   difference amp / demodulator loop PM, 100 k, beta 1/2 (loop.sp)  >= 74 / 83 / 62 deg
-*   en at 2945.29 Hz (nz.sp, .noise)                      31.0 / 29.7 / 30.6 nV/rtHz
-*   Iq including the 10 uA through ib (ol.sp)              74.9 / 72.9 / 76.6 uA
-*   second-stage current                                   26.0 / 25.5 / 26.6 uA
-*   output swing (swing.sp, gain -4, 66.7 k load): loop error stays within 1 mV of mid-scale from
-*     about 0.01 V up to 1.56 V at slow (spec 0.15 .. 1.45 V)
-*   input common mode (swing.sp, follower): offset flat within 10 uV from 0.15 to 0.55 V at slow (tail still saturated)
-*   saturation margins (op.sp, slow, vcm 0.35 and 0.42 V): all devices >= 67 mV; fast: >= 50 mV (sinks xm3/xm4)
-*   offset sigma (mc/run_mc.sh, tt, kit mismatch, 40 seeds, follower): 0.36 mV (mean 0.01 mV)
+* (V(ib) is one PMOS |VGS| below vdd); inp, inn = inputs; out = output.
+* Branch currents (design values): ib 10 uA, cascode-bias branch 10 uA, tail 24 uA (input pair
+* 12 + 12), folding sinks 15 uA each, cascode branches 3 uA each, second stage 25 uA.
+* Its figures come from the channel's benches, where every instance works in its real loop
+* (doc/results.md names each run; schematic or extracted is said there): open-loop gain and
+* unity-gain frequency into the TIA's load (make opamp_ugf), loop margins as a TIA, a difference
+* amplifier and a demodulator (make tia_loop, diffamp_loop, demod_loop), noise (make noise),
+* supply current (make channel), input offset over mismatch (make mc, doc/mc.md), and its
+* behaviour at crossed corners (make crossings, doc/crossings.md). Design targets, by hand
+* analysis only: A0 above 80 dB, UGF above 5 MHz into 3.5 pF at slow, input common mode 0.15 to
+* 0.45 V and output 0.15 V to VDD - 0.25 V at slow 1.7 V, en(f0) at most 40 nV/rtHz, offset
+* sigma at most 2 mV, Iq at most 85 uA.
 .subckt korvane_opamp vdd vss ib inp inn out
 * ---- bias: ib reference diode and the local cascode-bias branch (its own 10 uA) ----
-xmib ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.6 ps=120.6 nf=1 ; reference diode for 10 uA; W/L 120 keeps |VGS| low (ib 0.59 V at slow) so the tail/loads keep headroom
+xmib ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.6 ps=120.6 nf=1 ; reference diode for 10 uA; W/L 120 keeps |VGS| low so the tail and loads keep headroom at slow
 xmpb vcn ib vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.6 ps=120.6 nf=1 ; 1:1 copy of ib: the 10 uA cascode-bias branch
 xr1 vcn vbn vss sky130_fd_pr__res_xhigh_po w=1.41 l=12.9 ; about 19.1 kohm: 0.19 V above vbn sets the sink VDS; w 1.41 is a kit width (the generator draws only 0.35/0.69/1.41/2.85/5.73), wide and long so its voltco cannot make a false op
 xmnb vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1 ; sink diode, same L and current density as xm3/xm4 (10 uA -> 15 uA with W 20:30)
@@ -53,19 +44,4 @@ xcc1 nz out sky130_fd_pr__cap_mim_m3_1 w=28.4 l=28.4 ; Cc fifth (1.63 pF): five 
 xcc2 nz out sky130_fd_pr__cap_mim_m3_1 w=28.4 l=28.4 ; Cc fifth (1.63 pF): five 28.4 um units (the generator draws at most 30 um) give 8.16 pF, the old 2 x 45 um total; UGF = gm1/Cc
 xcc3 nz out sky130_fd_pr__cap_mim_m3_1 w=28.4 l=28.4 ; Cc fifth (1.63 pF): five 28.4 um units (the generator draws at most 30 um) give 8.16 pF, the old 2 x 45 um total; UGF = gm1/Cc
 xcc4 nz out sky130_fd_pr__cap_mim_m3_1 w=28.4 l=28.4 ; Cc fifth (1.63 pF): five 28.4 um units (the generator draws at most 30 um) give 8.16 pF, the old 2 x 45 um total; UGF = gm1/Cc
-* ---- estimated wire loads, dropped once the block is drawn ----
-cw_tail tail vss 20f
-cw_f1 f1 vss 10f
-cw_f2 f2 vss 10f
-cw_o1 o1 vss 10f
-cw_nx nx vss 10f
-cw_a1 a1 vss 5f
-cw_a2 a2 vss 5f
-cw_out out vss 20f
-cw_vbn vbn vss 10f
-cw_vcn vcn vss 10f
-cw_ib ib vss 10f
-cw_nz nz vss 5f
-cw_inp inp vss 10f
-cw_inn inn vss 10f
 .ends korvane_opamp

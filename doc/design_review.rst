@@ -1,22 +1,200 @@
-Second review of the plan: cases that held
-==========================================
+Design review table
+===================
 
-Cases from a second reading of the plan and the specification. Each entry says what was run to
-show it and where the project keeps it.
+Every finding of the channel's design reviews: R1 to R10 (the first review, of the channel's
+design before any circuit), S1 (a second reading of it), R11 to R20 (a review of the landed
+schematic channel: netlists read, waveforms and operating points looked at, short decks run at
+one corner each). For each: the failing case, its severity, the fix or the reason for none, and
+the test or run that covers it. "Run" names a signoff bench (``signoff sim
+signoff/korvane.toml BENCH --corner C``, or ``make BENCH CORNER=C``) or the whole ``signoff run
+signoff/korvane.toml``; "test" a pytest file run by ``make test``. Figures say whether they come
+from the schematic or the extracted layout; doc/results.md holds the whole run's figures.
 
-1. Trim polarity (chopping) has no owner
------------------------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 7 30 33
 
-The plan lets the clock source invert the demodulator clocks on alternate groups and says the
-trim logic does too, without a polarity signal between them or a fixed group length. A trim
-logic that counts its own groups and starts four cycles out of step reads every chopped I with
-the wrong sign: a slow part needing code 2 trims to 14, about 1.1 deg of error against the
-0.5 deg limit. Two cycles out of step, I cancels.
-
-Shown by ``tests/test_polarity.py`` (the product search and ADC-sample means on synthesised
-demodulator outputs). Held. The rule (the clock source owns the polarity, the logic takes
-``chop_pol`` and ``chop_start`` from it, four cycles per group, measurements start at a group
-boundary and subtract by the input) is written into ``docs/trim_logic.md``; the trim logic is not
-built yet and the case stands in ``signoff/pending`` as ``trim_logic_polarity``. The transistor
-benches already keep it: ``benches/gen_clocks.py`` alone sets the polarity change, and the
-measurement windows follow its constants.
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by, status
+   * - R1
+     - The demodulator op-amp follows its commutator, so its offset reaches the output as 2 Vos
+       in both switch states: 2 mV of offset sigma reads as about 6 deg of phase per sigma.
+     - high
+     - Chopping: the clock source inverts both demodulator clocks on alternate groups of four
+       cycles; every I and Q figure is half the difference of the two polarities.
+     - Test: tests/test_meas.py::test_demod_offset_leaves_code (a planted 1 mV offset leaves
+       the chopped code unchanged; one polarity moves it to 15). Runs: channel and trim use
+       chopped means (benches/gen_clocks.py). Covered; the residual offset after chopping is not
+       measured separately.
+   * - R2
+     - With 16 ADC samples a cycle, the sampled mean of quadrature is zero only when every
+       clock edge lies midway between two samples; a grid on the reference reads 9.8 deg.
+     - high
+     - The grid lags the reference by 12.75 deg + k x 22.5 deg (an interface requirement,
+       doc/interface.md); bench, measurement code and trim use the same samples.
+     - Test: tests/test_meas.py::test_grid_shift_shows. Run: trim decides on the ADC samples
+       (benches/adc.inc, benches/trim.py). Covered.
+   * - R3
+     - In a drawn TIA the op-amp output, Rf, the Cf array and the output pin are one net:
+       no loop bench could open the extracted loop.
+     - high
+     - Every feedback cell brings out ``out`` and ``fb`` on separate pins, joined in
+       korvane_channel; the drawn TIA keeps them as separate labelled ports.
+     - Tests: tests/test_tian.py (the probe formula), tests/test_netlists.py (the opened netlist
+       is the channel's). Runs: tia_loop, diffamp_loop, demod_loop on the extracted op-amp and
+       TIA (whole run of signoff/korvane.toml); tia on the extracted TIA alone (signoff run
+       signoff/korvane_tia.toml). Covered.
+   * - R4
+     - At 2 pF of pad the TIA's margin falls as the code rises (the crossover climbs toward the
+       op-amp's second pole).
+     - medium
+     - tia_loop prints the least margin over floor_code(Cpad)..15 for each pad.
+     - Runs: tia_loop (benches/tia_loop_post.py) and tia (korvane_tia.toml) at 2 and 10 pF.
+       Covered.
+   * - R5
+     - The chain's sign was not fixed: a wrong difference order gives -1.273 mV/nA and flips the
+       trim's direction.
+     - high
+     - outd = vcm + (vtn - vtp); +1 while the clock is high; doc/conventions.md.
+     - Tests: tests/test_meas.py::test_known_phase_both_signs, ::test_rate_scale_sign_and_gain.
+       Run: channel prints a positive scale factor. Covered.
+   * - R6
+     - The sensor did not start in steady state (a Q = 169 ring for 18 ms), and f0 was typed.
+     - medium
+     - .ic at the steady-state peak without uic; f0 from Lx and Cx in every deck.
+     - Test: tests/test_sensor.py (V/Rx within 0.005 deg over cycles 2 to 5, at the 0.1 and
+       0.2 us steps). Covered.
+   * - R7
+     - The Cf array had no spare at its ends once op-amp lags, the MIM edge term and Rf
+       mismatch were counted.
+     - medium
+     - Cf = (12 + code) x Cu from one unit cell; the code needed at 27 C tabled per corner.
+     - Runs: trim's AC pre-search (doc/results.md, 'Code needed'); make mc (code_needed, 30
+       samples a corner, doc/mc.md); see R19 for the drawn array. Covered.
+   * - R8
+     - The op-amp's budget did not give 4 MHz into the TIA's real load.
+     - medium
+     - UGF target above 5 MHz into 3.5 pF at slow; Iq at most 85 uA.
+     - Run: opamp_ugf at slow, on the extracted op-amp and TIA (see R13 for the method).
+       Covered.
+   * - R9
+     - The model would count Rf's temperature coefficient twice.
+     - medium
+     - The model's block simulations carry the TC once.
+     - Not built yet: the model stands in signoff/pending (model_agree).
+   * - R10
+     - The trim bench alone would take CI's 30 minutes.
+     - medium
+     - AC pre-search, then transients only at the predicted code and its neighbours, then
+       the temperature ends.
+     - benches/trim.py: the search starts just below the predicted ADC zero (two trim
+       transients a sample when the prediction holds), each temperature's transients start
+       from a checked operating point, 0.2 us steps (make step_check); the whole .ci/run's
+       time is in doc/results.md. Covered.
+   * - S1
+     - The chopping polarity had no owner: a trim logic four cycles out of step with the
+       clock source trims a code-2 part to 14 or 15 (about 1.1 deg); two cycles out of step, I
+       cancels.
+     - high
+     - The clock source owns the polarity; the logic takes chop_pol and chop_start from it,
+       four cycles a group (doc/trim_logic.md).
+     - Test: tests/test_polarity.py (the product search on synthesised outputs). The
+       transistor benches keep it (benches/gen_clocks.py alone sets the polarity). The trim
+       logic is not built yet: pending as trim_logic_polarity.
+   * - R11
+     - (a) The noise figure left out the demodulators: tt, clock high, resistor noise restored,
+       the demodulator raised outi's density at f0 from 214 to 237 nV/rtHz, and its op-amp's 1/f
+       noise reaches the chopped mean at f0/8. (b) The outputs carry about 308 uV rms above
+       fs/2, which a point sampler at 16 f0 folds to about 2.0 uV/rtHz at outi (1.0 pA/rtHz at
+       the input); a pole after the commutator cannot mend it (it shifts the ADC samples' zero
+       by 1.0 to 2.1 deg).
+     - high
+     - (a) noise.in_fa is the input-referred density of the demodulated output in either
+       switch state, with the demodulator op-amp's own noise taken at f0/8 (benches/noise.sp,
+       benches/noise_post.py; an estimate: ngspice has no periodic noise analysis); every
+       signal-path resistor's thermal noise restored. (b) The outputs stay wideband; the noise
+       bench prints their integrated noise and the density a point sampler folds, and
+       doc/interface.md requires an integrating or oversampling ADC.
+     - Run: noise at tt (row noise, limit 200 fA/rtHz); figures in doc/results.md and
+       doc/interface.md. Test: tests/test_bench_posts.py (the post script's arithmetic and its
+       refusal of missing input). Covered.
+   * - R12
+     - ngspice's res_xhigh_po has no TC, and the benches restored it for Rf only: with each
+       other poly resistor's body scaled by f(T), the TIA margin at fast, 10 pF, code 0 fell from
+       52.73 to 51.53 deg, the demodulator's from 54.70 to 53.97 deg.
+     - medium
+     - korvane_rtc (benches/rrestore.inc): the card's TC as a noiseless conductance on every
+       res_xhigh_po of the channel (each op-amp's xr1 and xrz, the difference amplifier's and
+       demodulators' resistors) in benches/channel_tb.inc and benches/loop_env.inc.
+     - Test: tests/test_rrestore.py (korvane_rtc against the replica restore at tt, slow and
+       fast; R(T)/R(27) of an op-amp resistor follows f(T)/f(27)). Runs: every bench.
+       Covered.
+   * - R13
+     - opamp_ugf injected at the op-amp's output break and counted the current through Cf as
+       gain: 4.18 MHz with -39.7 deg of phase at slow.
+     - medium
+     - The loop is opened at out/fb by a DC-closed, AC-open path, the far end of the network
+       is driven, and the opening's removed load is restored by a copy of the TIA
+       (benches/opamp_ugf.sp); prints ugf_mhz, a0_db and ph_ugf_deg.
+     - Test: tests/test_opamp_ugf.py (a single-pole amplifier with the TIA's pins: its UGF
+       within 0.1%; the old reading is shown wrong). Run: opamp_ugf at slow (row tia_ugf).
+       Covered.
+   * - R14
+     - The kit draws xhigh_po only at 0.35, 0.69, 1.41, 2.85 and 5.73 um and MIMs up to 30 um:
+       the op-amp's xr1, xrz and Cc and every difference-amplifier and demodulator resistor
+       could not be drawn.
+     - medium
+     - xr1 1.41 x 12.9 um, xrz 2.85 x 12.22 um, Cc five 28.4 um units, the 100 kohm resistors
+       2.85 x 139.7 um (0.23% mismatch sigma each).
+     - Run: make passives (the values at each corner); the drawn cells pass DRC and LVS
+       (signoff run signoff/korvane_tia.toml). Covered.
+   * - R15
+     - Cell comments quoted figures from development decks not in the repository; one
+       disagreed with the channel.
+     - medium
+     - The figures went or now name a bench: make passives (the devices' values),
+       make step_check, make mc, make crossings; the op-amp's targets are marked as hand
+       analysis.
+     - The cells' header comments; benches/passives.sp, benches/step_check.py. Covered.
+   * - R16
+     - Project files cited documents outside the repository.
+     - low
+     - doc/conventions.md holds the conventions that the code relies on.
+     - Test: tests/test_standalone.py (no tracked file names a folder outside the
+       repository). Covered.
+   * - R17
+     - Two review tables and two documentation folders.
+     - low
+     - This one table; every document in doc/.
+     - This file. Covered.
+   * - R18
+     - Start-up was shown nowhere.
+     - medium
+     - benches/startup.sp ramps vdd, vcm and ibias from zero over 10 us and prints when every
+       op-amp output of the channel is within 5 mV of vcm to the end.
+     - Run: startup at tt, slow and fast (the project's own row startup, at most 50 us, in
+       signoff/korvane.toml). Covered.
+   * - R19
+     - Spare at the ends of the Cf array: fast needed code 13.3 to 13.6 at 27 C, slow 1.7;
+       Magic's extraction adds about 4.8% of plate capacitance to each MIM unit and the wiring
+       adds to Cf, so the drawn TIA may run off the bottom at slow, with the step above 0.1 deg.
+     - medium
+     - See doc/cf_array.md: the extracted Cf against the schematic's, what the extra
+       capacitance is, and the code needed at every corner on the extracted TIA.
+     - Runs: signoff extract signoff/korvane_tia.toml korvane_tia; trim and code_needed on the
+       extracted TIA. Status in doc/cf_array.md.
+   * - R20
+     - A transient's operating point can land on a false solution away from the locked
+       corners: the trim bench at fs, 1.7 V, 85 C chose code 5, then its 85 C transient
+       started, after gmin stepping, with vcm at 0.644 V and outi at -3.17 V.
+     - medium
+     - benches/trim.py op_guess: each temperature's operating point is found by Newton from
+       the bench's guesses or else by a transient from rest (never gmin stepping), checked
+       (every amplifier output near vcm), and written as .nodeset lines for every node, from
+       which each transient starts by Newton at once.
+     - Tests: tests/test_op_raw.py (the raw reader and .nodeset writer). Runs: trim at every
+       locked corner, and at the crossings (doc/crossings.md, x_fs_hot_lv among them).
+       Covered.

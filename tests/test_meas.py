@@ -1,6 +1,6 @@
 """Tests of benches/korvane_meas.py on signals with known answers (no ngspice).
 
-The demodulator records are synthesised per the channel's conventions (shared/architecture.md):
+The demodulator records are synthesised per the channel's conventions (doc/conventions.md):
 quadrature alone, the motional current A sin(w t) with the drive reference leading it by 90 deg
 (reference phase 0 at t = -T/4), the chain lagging by `lag`, I and Q clocks square waves lagging
 the reference by 1.5 and 91.5 deg (+1 while high), the ADC grid at 12.75 + k x 22.5 deg,
@@ -140,7 +140,7 @@ def test_grid_shift_shows():
 
 
 def test_known_phase_both_signs():
-    """R5: chain lag 1.5 +- 0.3 deg gives a phase error of +-0.3 deg, signed as the plan says:
+    """R5: chain lag 1.5 +- 0.3 deg gives a phase error of +-0.3 deg, signed as doc/conventions.md says:
     too much lag is a positive error and a negative I."""
     for err in (0.3, -0.3):
         (_, _, i), (_, _, q) = _adc_iq(1.5 + err)
@@ -357,8 +357,9 @@ def test_floor_code_rounds_up():
 
 def test_floor_table_from_tia_loop():
     assert sorted(km.FLOOR_TABLE) == list(range(2, 11))
-    assert all(v == 0 for v in km.FLOOR_TABLE.values())
+    assert [km.FLOOR_TABLE[c] for c in range(2, 11)] == [0, 0, 0, 0, 0, 0, 0, 0, 1]
     assert km.floor_code(6.5) == 0
+    assert km.floor_code(9.5) == 1          # between 9 and 10 pF: the 10 pF floor
 
 
 # ------------------------------------------------------------------------------- trims

@@ -1,10 +1,10 @@
-"""Second review of the plan, case 1: the trim must subtract the two clock polarities as the
+"""Design review case S1 (doc/design_review.rst): the trim must subtract the two clock polarities as the
 clock source set them. Shown here with the product measurement and search code on synthesised
 demodulator outputs (tests/test_meas.py builds them): a measurement that takes its polarity
 from its own count, four cycles out of step with the clock source, trims the wrong way; two
 cycles out of step, I cancels. The bench avoids it by construction (benches/gen_clocks.py owns
 the polarity and the measurement windows follow its constants); the trim logic, not built yet,
-carries the rule in docs/trim_logic.md and stands in signoff/pending."""
+carries the rule in doc/trim_logic.md and stands in signoff/pending."""
 
 import pytest
 

@@ -175,3 +175,155 @@ def test_bare_kit_resistor_has_no_tc_and_little_noise(results):
         want = math.sqrt(4 * K_B * (temp + 273.15) * r3)
         got = results[("n3", temp)][0]
         assert got < 0.1 * want
+
+
+# ---- korvane_rtc (TC alone, the card's R0, no replica) and korvane_rnoise (noise alone) ----
+# One deck a resistor corner, with the kit's parameter files as signoff's corners load them
+# (tt: res nominal; slow: ss, res high; fast: ff, res low), op and .noise at -40, 25, 27 and
+# 85 C. Three resistor sizes of the channel, each with 10 mV across and terminals at 0.35 V:
+#   a  kit + korvane_rtc                  (the light TC restore)
+#   b  kit + korvane_rrestore             (the replica restore, TC and noise)
+#   c  kit + korvane_rtc + korvane_rnoise (light TC and noise)
+# Checked: a against b within LIGHT_TOL at every corner and temperature, R(T)/R(27) of the
+# op-amp's bias resistor (w=1.41 l=12.9) against f(T)/f(27), and c's noise against b's.
+LIGHT_TOL = 2e-4        # relative; the card's R0 against the replica's measured one
+CARD_TOL = 5e-4         # R(T)/R(27) against f(T)/f(27): the kit's heads keep their own small TC
+CORNERS = {"tt": ("tt", "nom"), "slow": ("ss", "high"), "fast": ("ff", "low")}
+SHEET = {"nom": 2000.0, "high": 2300.0, "low": 1700.0}
+SIZES = {"opamp_r1": (1.41, 12.9), "opamp_rz": (2.85, 12.22), "r100k": (2.85, 139.7)}
+
+
+def corner_header(fet, res):
+    cont = os.path.join(PDK_ROOT, "sky130A", "libs.tech", "combined", "continuous")
+    lines = [".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
+             ".param process_mc_factor=1", ".param mismatch_factor=1"]
+    for name in (f"parameters_fet_{fet}", f"parameters_res_{res}", "parameters_cap_nom",
+                 "models_global", "models_resistors", "models_capacitors"):
+        lines.append(f".include {os.path.join(cont, name + '.spice')}")
+    return "\n".join(lines)
+
+
+def light_deck(fet, res):
+    body = []
+    for k, (name, (w, l)) in enumerate(SIZES.items()):
+        for tag, sub in (("a", "korvane_rtc"), ("b", "korvane_rrestore")):
+            body.append(f"v{tag}{k} p{tag}{k} cm {VDRIVE}")
+            body.append(f"xk{tag}{k} p{tag}{k} cm 0 sky130_fd_pr__res_xhigh_po w={w} l={l}")
+            body.append(f"x{tag}{k} p{tag}{k} cm {sub} w={w} l={l}")
+        # noise: b (replica restore) and c (light TC and noise), each fed by a 0 A source
+        body.append(f"inb{k} cm nb{k} dc 0 ac 1")
+        body.append(f"xknb{k} nb{k} cm 0 sky130_fd_pr__res_xhigh_po w={w} l={l}")
+        body.append(f"xrb{k} nb{k} cm korvane_rrestore w={w} l={l}")
+        body.append(f"inc{k} cm nc{k} dc 0 ac 1")
+        body.append(f"xknc{k} nc{k} cm 0 sky130_fd_pr__res_xhigh_po w={w} l={l}")
+        body.append(f"xtc{k} nc{k} cm korvane_rtc w={w} l={l}")
+        body.append(f"xnc{k} nc{k} cm korvane_rnoise w={w} l={l}")
+    n = len(SIZES)
+    prints = " ".join(f"ra{k} rb{k}" for k in range(n))
+    lets = "\n".join(f"  let ra{k} = -{VDRIVE}/i(va{k})\n  let rb{k} = -{VDRIVE}/i(vb{k})"
+                     for k in range(n))
+    noises = "\n".join(
+        f"  noise v(nb{k}, cm) inb{k} lin 1 2945 2945\n  echo \"RESULT nb{k} $tc\"\n"
+        f"  print onoise_spectrum\n  destroy all\n"
+        f"  noise v(nc{k}, cm) inc{k} lin 1 2945 2945\n  echo \"RESULT nc{k} $tc\"\n"
+        f"  print onoise_spectrum\n  destroy all" for k in range(n))
+    return f"""korvane light restore check ({fet}, res {res})
+{corner_header(fet, res)}
+.include {INCLUDE}
+vcm cm 0 {VCM}
+{chr(10).join(body)}
+.control
+foreach tc {' '.join(str(t) for t in TEMPS)}
+  option temp=$tc
+  op
+{lets}
+  echo "RESULT op $tc"
+  print {prints}
+  destroy all
+{noises}
+end
+.endc
+.end
+"""
+
+
+def run_results(work, deck, n_op):
+    (work / ".spiceinit").write_text(SPICEINIT)
+    (work / "check.sp").write_text(deck)
+    proc = subprocess.run(["ngspice", "-b", "check.sp"], cwd=work,
+                          capture_output=True, text=True, timeout=300)
+    log = proc.stdout + proc.stderr
+    (work / "run.log").write_text(log)
+    assert proc.returncode == 0, log[-3000:]
+    assert not re.search(r"^\s*error", log, re.IGNORECASE | re.MULTILINE), log[-3000:]
+    out, key = {}, None
+    for line in log.splitlines():
+        if line.startswith("RESULT "):
+            tok = line.split()
+            key = (tok[1], int(float(tok[2])))
+            out[key] = []
+        elif key is not None:
+            m = re.match(r"^\s*\w+\s*=\s*(\S+)\s*$", line)
+            if m:
+                out[key].append(float(m.group(1)))
+    for temp in TEMPS:
+        assert len(out.get(("op", temp), [])) == n_op, (temp, out, log[-3000:])
+        for k in range(len(SIZES)):
+            for kind in (f"nb{k}", f"nc{k}"):
+                assert len(out.get((kind, temp), [])) == 1, (kind, temp, log[-3000:])
+    return out
+
+
+@pytest.fixture(scope="module")
+def light(tmp_path_factory):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH: the light-restore test cannot run")
+    if not os.path.isfile(LIB):
+        pytest.fail(f"no sky130A kit at {PDK_ROOT}")
+    res = {}
+    for corner, (fet, rc) in CORNERS.items():
+        work = tmp_path_factory.mktemp(f"light_{corner}")
+        res[corner] = run_results(work, light_deck(fet, rc), 2 * len(SIZES))
+    return res
+
+
+def f_sheet(temp, sheet):
+    d = temp - 25.0
+    return 1.0 + (-1.47e-3 - 5e-7 * sheet) * d + TC2 * d * d
+
+
+def test_light_tc_matches_replica(light):
+    for corner, out in light.items():
+        for temp in TEMPS:
+            vals = out[("op", temp)]
+            for k, name in enumerate(SIZES):
+                ra, rb = vals[2 * k], vals[2 * k + 1]
+                print(f"{corner:4s} {temp:4d} C {name:9s} light {ra:.2f} replica {rb:.2f} "
+                      f"diff {ra / rb - 1:+.2e}")
+                assert ra / rb == pytest.approx(1.0, abs=LIGHT_TOL), (corner, temp, name)
+
+
+def test_light_tc_on_opamp_resistor_follows_card(light):
+    """The op-amp's bias resistor xr1 (w=1.41 l=12.9) restored by korvane_rtc: R(T)/R(27)
+    follows f(T)/f(27) with the corner's sheet resistance in tc1."""
+    for corner, out in light.items():
+        sheet = SHEET[CORNERS[corner][1]]
+        r27 = out[("op", 27)][0]
+        for temp in TEMPS:
+            ra = out[("op", temp)][0]
+            want = f_sheet(temp, sheet) / f_sheet(27, sheet)
+            print(f"{corner:4s} {temp:4d} C R/R(27) {ra / r27:.6f} f/f(27) {want:.6f}")
+            assert ra / r27 == pytest.approx(want, abs=CARD_TOL)
+        # a missing restore would show: the ends move by 12% or more (the bare kit, 0.01%)
+        assert out[("op", -40)][0] / r27 > 1.10 and out[("op", 85)][0] / r27 < 0.90
+
+
+def test_light_noise_matches_replica(light):
+    for corner, out in light.items():
+        for temp in TEMPS:
+            for k, name in enumerate(SIZES):
+                nb, nc = out[(f"nb{k}", temp)][0], out[(f"nc{k}", temp)][0]
+                r = out[("op", temp)][2 * k + 1]
+                want = math.sqrt(4 * K_B * (temp + 273.15) * r)
+                assert nc == pytest.approx(nb, rel=1e-3), (corner, temp, name)
+                assert nc == pytest.approx(want, rel=0.01), (corner, temp, name)

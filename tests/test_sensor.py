@@ -27,20 +27,33 @@ AMP_TOL = 1e-3
 VECTORS = ["i(vpa)", "i(vna)", "i(vpb)", "i(vnb)", "i(vpc)", "i(vnc)", "v(xb.ap)", "v(vcm)"]
 
 
-@pytest.fixture(scope="module")
-def run(tmp_path_factory):
+# maximum time steps: the channel bench's 0.1 us and the trim bench's 0.2 us (benches/trim.py)
+STEPS = {"0.1u": 0.1e-6, "0.2u": 0.2e-6}
+
+
+@pytest.fixture(scope="module", params=sorted(STEPS))
+def run(request, tmp_path_factory):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH: the sensor test cannot run")
     work = tmp_path_factory.mktemp("sensor")
     (work / ".spiceinit").write_text("set num_threads=1\n")
-    proc = subprocess.run(["ngspice", "-b", DECK], cwd=work, capture_output=True, text=True,
-                          timeout=120)
+    text = open(DECK).read()
+    old = ".tran 0.1u {6/f0} 0 0.1u"
+    assert text.count(old) == 1
+    text = text.replace(old, f".tran {request.param} {{6/f0}} 0 {request.param}")
+    text = text.replace(".include ../../benches/sensor.inc",
+                        ".include " + os.path.join(HERE, "..", "benches", "sensor.inc"))
+    deck = work / "sensor_stiff.sp"
+    deck.write_text(text)
+    step = STEPS[request.param]
+    proc = subprocess.run(["ngspice", "-b", str(deck)], cwd=work, capture_output=True,
+                          text=True, timeout=120)
     log = proc.stdout + proc.stderr
     assert proc.returncode == 0, log[-3000:]
     assert "error" not in log.lower(), log[-3000:]
     t, d = km.read_wrdata(str(work / "sensor_stiff.txt"), VECTORS)
     assert t[-1] == pytest.approx(6 * T, rel=1e-9)
-    assert max(t[1:] - t[:-1]) <= 0.1e-6 * (1 + 1e-6)   # printed to 12 digits
+    assert max(t[1:] - t[:-1]) <= step * (1 + 1e-6)   # printed to 12 digits
     return t, d
 
 
@@ -78,8 +91,11 @@ def test_current_equals_v_over_rx(run):
         assert abs(ph - v_ph) < PHASE_TOL_DEG, name
     # the feedthrough alone is 100 aF x 1 V x w = 1.85 pA, 90 deg ahead: 0.0053 deg on one
     # electrode, which is why the channel takes the difference
+    # (taken against the electrode without feedthrough, so that the integration's own small
+    # lag at the longer step, 0.0016 deg at 0.2 us, cancels)
     amp, ph = _fit(t, d["i(vpa)"])
-    assert 0.004 < ph - v_ph < 0.0065
+    _, ph_b = _fit(t, d["i(vpb)"])
+    assert 0.004 < ph - ph_b < 0.0065
 
 
 def test_without_steady_state_start_fails(run):

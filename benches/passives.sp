@@ -1,0 +1,52 @@
+korvane passives: the kit values of the channel's resistors and capacitors at the corner
+* Each res_xhigh_po and MIM of the cells, alone, as netlisted there (cells/): the resistance with
+* 0.1 V across it, with the kit card's temperature coefficient restored (benches/rrestore.inc; at
+* the corner's temperature), and the MIM's capacitance from a 1 MHz AC current. The corner's
+* process, resistor and capacitor spread apply; no mismatch (every figure is the corner's mean).
+* Prints (kohm, fF):
+*   rf_kohm    Rf of the TIA, two halves of w 0.35, l 67.83 (cells/korvane_tia.spice)
+*   rd_kohm    a difference-amplifier or demodulator resistor, w 2.85, l 139.7
+*   r1_kohm    the op-amp's cascode-bias resistor xr1, w 1.41, l 12.9
+*   rz_kohm    the op-amp's nulling resistor xrz, w 2.85, l 12.22
+*   cu_ff      one Cf unit, 5.62 x 5.62 um (cells/korvane_tia.spice)
+*   cc_ff      the op-amp's Miller capacitor, five 28.4 x 28.4 um units
+.include benches/rrestore.inc
+vdd vdd 0 {vdd}
+vf rfa 0 0.1
+xrf1 rfa rfm 0 sky130_fd_pr__res_xhigh_po w=0.35 l=67.83
+xrf2 rfm 0 0 sky130_fd_pr__res_xhigh_po w=0.35 l=67.83
+xrrf rfa 0 korvane_rrestore w=0.35 l=67.83 nseg=2 vt=0.05
+vd rda 0 0.1
+xrd rda 0 0 sky130_fd_pr__res_xhigh_po w=2.85 l=139.7
+xrrd rda 0 korvane_rrestore w=2.85 l=139.7 nseg=1 vt=0.05
+v1 r1a 0 0.1
+xr1 r1a 0 0 sky130_fd_pr__res_xhigh_po w=1.41 l=12.9
+xrr1 r1a 0 korvane_rrestore w=1.41 l=12.9 nseg=1 vt=0.05
+vz rza 0 0.1
+xrz rza 0 0 sky130_fd_pr__res_xhigh_po w=2.85 l=12.22
+xrrz rza 0 korvane_rrestore w=2.85 l=12.22 nseg=1 vt=0.05
+vcu cua 0 dc 0 ac 1
+xcu cua 0 sky130_fd_pr__cap_mim_m3_1 w=5.62 l=5.62
+vcc cca 0 dc 0 ac 1
+xcc0 cca 0 sky130_fd_pr__cap_mim_m3_1 w=28.4 l=28.4
+xcc1 cca 0 sky130_fd_pr__cap_mim_m3_1 w=28.4 l=28.4
+xcc2 cca 0 sky130_fd_pr__cap_mim_m3_1 w=28.4 l=28.4
+xcc3 cca 0 sky130_fd_pr__cap_mim_m3_1 w=28.4 l=28.4
+xcc4 cca 0 sky130_fd_pr__cap_mim_m3_1 w=28.4 l=28.4
+.control
+op
+let rf_kohm = 0.1/(-i(vf))/1e3
+let rd_kohm = 0.1/(-i(vd))/1e3
+let r1_kohm = 0.1/(-i(v1))/1e3
+let rz_kohm = 0.1/(-i(vz))/1e3
+echo "rf_kohm = $&rf_kohm"
+echo "rd_kohm = $&rd_kohm"
+echo "r1_kohm = $&r1_kohm"
+echo "rz_kohm = $&rz_kohm"
+ac lin 1 1meg 1meg
+let cu_ff = abs(i(vcu))/(2*pi*1e6)*1e15
+let cc_ff = abs(i(vcc))/(2*pi*1e6)*1e15
+echo "cu_ff = $&cu_ff"
+echo "cc_ff = $&cc_ff"
+.endc
+.end

@@ -1,0 +1,97 @@
+korvane tia: the drawn TIA alone, loop gain by Tian's probe between out and fb, every code
+* One korvane_tia with its sensor electrode and pad (param cpad; the other electrode held at vcm,
+* as the other TIA's virtual ground holds it), vcm behind 50 ohm, 10 uA sunk from the op-amp's ib
+* (10 Mohm || 1 pF across the source), its next stage as its load: the difference amplifier's
+* inverting input (cells/korvane_diffamp.spice, its other input at vcm and its loop closed), and
+* the Rf restore beside Rf and the card's TC on every other poly resistor. The loop is opened
+* between out and fb by Tian's probe: vj_tp (0 V,
+* fb to out) carries the voltage injection, iprobe (into fb) the current injection, in two AC runs;
+* T = -1/(1 - 1/(2 (i1 v2 - v1 i2) + v1 + i2)), as in benches/tia_loop.sp (checked in
+* tests/test_tian.py). Every code 0..15 is printed (pm_cNN, fc_cNN); benches/tia_loop_post.py
+* prints the least margin over floor_code(cpad)..15 (pm_deg) and its crossover (fc_mhz).
+.param lx=730000 cx=4f cpad=10p vcmv=0.35
+.include benches/sensor.inc
+.include benches/rrestore.inc
+.include cells/korvane_diffamp.spice
+vdd vdd 0 {vdd}
+vcms vcmx 0 {vcmv}
+rcms vcmx vcm 50
+* the TIA's op-amp bias and the difference amplifier's: 10 uA sunk from each ib
+ibt ibt 0 10u
+rbt ibt 0 10meg
+cbt ibt 0 1p
+ibd ibd 0 10u
+rbd ibd 0 10meg
+cbd ibd 0 1p
+vcf3 cf3 0 {vdd}
+vcf2 cf2 0 0
+vcf1 cf1 0 0
+vcf0 cf0 0 0
+xsen vcm vcm inp inn korvane_sensor iamp=0 cpad={cpad} vcmdc={vcmv} lx={lx} cx={cx} rxnoisy=0
+vinn inn vcm 0
+xtp vdd 0 ibt vcm inp vtp fb_tp cf3 cf2 cf1 cf0 korvane_tia
+vj_tp fb_tp vtp dc 0 ac 0
+iprobe 0 fb_tp dc 0 ac 0
+xrrp inp fb_tp korvane_rrestore w=0.35 l=67.83 nseg=2
+xd vdd 0 ibd vcm vcm vtp outd outd korvane_diffamp
+* the card's TC on every other res_xhigh_po (korvane_rtc of benches/rrestore.inc, as in
+* benches/loop_env.inc): the op-amps' xr1 and xrz, the difference amplifier's four
+xtct1f xtp.xop_vcn xtp.xop_vbn korvane_rtc w=1.41 l=12.9
+xtctzf xtp.xop_o1 xtp.xop_nz korvane_rtc w=2.85 l=12.22
+xtct1 xtp.xop.vcn xtp.xop.vbn korvane_rtc w=1.41 l=12.9
+xtctz xtp.xop.o1 xtp.xop.nz korvane_rtc w=2.85 l=12.22
+.nodeset v(xtp.xop.nz)=0.65 v(xtp.xop.o1)=0.65
+xtcd1 xd.xop.vcn xd.xop.vbn korvane_rtc w=1.41 l=12.9
+xtcdz xd.xop.o1 xd.xop.nz korvane_rtc w=2.85 l=12.22
+xtcdr1 vtp xd.nm korvane_rtc w=2.85 l=139.7
+xtcdr2 xd.nm outd korvane_rtc w=2.85 l=139.7
+xtcdr3 vcm xd.np korvane_rtc w=2.85 l=139.7
+xtcdr4 xd.np vcm korvane_rtc w=2.85 l=139.7
+* initial guesses for the operating point: the signal nodes at vcm, the difference amplifier's
+* inputs, and each op-amp's Miller node pair (its nulling resistor's two ends) near 0.65 V; the
+* TIA is its extracted netlist, where the op-amp's inner nets are xop_<net>
+.nodeset v(inp)=0.35 v(vtp)=0.35 v(outd)=0.35 v(xd.nm)=0.35 v(xd.np)=0.35
+.nodeset v(xtp.xop_nz)=0.65 v(xtp.xop_o1)=0.65 v(xd.xop.nz)=0.65 v(xd.xop.o1)=0.65
+.control
+* operating point: Newton from the .nodeset guesses; if that fails, a 100 us transient from rest
+optran 0 0 0 100n 100u 0
+let vddv = @vdd[dc]
+let code = 0
+while code < 16
+  let b3 = floor(code/8)
+  let b2 = floor(code/4) - 2*b3
+  let b1 = floor(code/2) - 4*b3 - 2*b2
+  let b0 = code - 8*b3 - 4*b2 - 2*b1
+  alter vcf3 dc = vddv*b3
+  alter vcf2 dc = vddv*b2
+  alter vcf1 dc = vddv*b1
+  alter vcf0 dc = vddv*b0
+  alter vj_tp acmag = 1
+  alter iprobe acmag = 0
+  ac dec 20 1k 1g
+  let i1 = i(vj_tp)
+  let v1 = v(fb_tp)
+  set p1 = $curplot
+  alter vj_tp acmag = 0
+  alter iprobe acmag = 1
+  ac dec 20 1k 1g
+  let tl = -1/(1 - 1/(2*({$p1}.i1*v(fb_tp) - {$p1}.v1*i(vj_tp)) + {$p1}.v1 + i(vj_tp)))
+  let tmag = abs(tl)
+  let tph = 180/pi*cph(tl)
+  meas ac fcx when tmag=1 fall=1
+  meas ac phx find tph at=fcx
+  let pm = 180 + phx
+  let fcm = fcx/1e6
+  if code < 10
+    echo "pm_c0$&code = $&pm"
+    echo "fc_c0$&code = $&fcm"
+  else
+    echo "pm_c$&code = $&pm"
+    echo "fc_c$&code = $&fcm"
+  end
+  destroy all
+  setplot const
+  let code = code + 1
+end
+.endc
+.end

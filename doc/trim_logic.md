@@ -13,7 +13,7 @@ around the sign change by |I| (the lower on a tie). It reports the chosen code o
 reference algorithm is benches/korvane_meas.py (trim_search, floor_code), which the channel's
 trim bench runs on transistor waveforms.
 
-## Chopping polarity: one owner (second review of the plan, case 1)
+## Chopping polarity: one owner (design review case S1, doc/design_review.rst)
 The demodulators' clocks are inverted on alternate groups of cycles, and every I is half the
 difference of the two polarities' means. If the logic counted its own groups, a start four
 cycles out of step with the clock source would read every I with the wrong sign (a slow part

@@ -1,0 +1,109 @@
+# Design failures
+
+Each entry: what failed, its cause, its fix. Figures name the run that showed them and say schematic or extracted.
+
+## Channel bench stopped at the first ADC sampling edge ('timestep too small')
+- What: `signoff sim signoff/korvane.toml channel --corner tt` stopped at 12.03 us, the first
+  opening of the ADC sampling gate, with 'timestep too small' (trouble reported at the sensor's
+  source node). Without the ADC input, or with no sensor current, the same deck ran.
+- Cause: the sensor's 730000 H inductor. When ngspice cut its step to resolve the fast clock
+  edge, the inductor's companion resistance 2L/h grew past 1e18 ohm beside nodes at +-270 V (the
+  motional capacitor's steady-state voltage), and the Newton iterations stopped converging.
+- Fix: the bench sensor (benches/sensor.inc) makes the inductance with a gyrator loaded by a
+  capacitor (an exact equivalent, gyrator 1 uS, 0.73 uF). The known-answer test of the sensor
+  (tests/test_sensor.py) passes unchanged; the channel bench runs to its end.
+
+## False operating points through the kit's res_xhigh_po
+- What: (1) tia_loop at slow and at fast printed `Error: ... out of range for ^` in the
+  expression of an op-amp's res_xhigh_po, and signoff voids any run with an ngspice error.
+  (2) In the trim bench, a transient at 85 C (tt, mismatch sample 4) started with outi at 5 mV,
+  outq at 1.77 V and outd at -0.86 V and stayed there. (3) With `noopiter` (every operating
+  point started by gmin stepping) tried as a cure, the AC pre-search of two of the twelve trim
+  runs still landed on false operating points: a demodulator input at -536 V in one, a
+  difference-amplifier input at +537 V and vcm at -1.45 V in the other.
+  (4) With initial guesses (.nodeset) on the summing nodes, outputs and Miller nodes, the
+  whole run's tia_loop at slow lost its error, but the trim bench's AC pre-search at fast
+  (sample 3) still landed on a false point at code 2 (a demodulator input at +539 V): Newton
+  failed there and gmin stepping went astray.
+- Cause: the kit's resistor is an expression of its own voltage whose value turns negative at
+  tens of volts across it, so every node reached only through such resistors (each op-amp
+  input, and the nulling resistor's far node) has false DC solutions. Newton steps from a start
+  at zero, and gmin stepping, can land on one; the expression overflows on the way.
+- Fix: initial guesses (.nodeset) at vcm for every amplifier's summing nodes and outputs and near
+  0.65 V for each op-amp's Miller nodes, in the benches' channel includes
+  (benches/channel_tb.inc, benches/channel_open.inc), noopiter dropped; and in every AC bench
+  (the loop decks, noise, and the trim bench's AC pre-search) `optran 1 0 0 100n 100u 0`: Newton
+  from those guesses, then, if it fails, a 100 us transient from rest instead of gmin or source
+  stepping. The failing decks of (1) to (4) then reached the right operating point with no error
+  (fast sample 3, code 2: 0.886 deg, between its neighbours' 0.831 and 0.940). The transient
+  benches keep the ordinary start, since a transient op would lose the sensor's steady-state
+  start; the trim bench and the channel bench's script refuse an output that leaves
+  vcm +- 0.3 V, so a false operating point fails the run instead of giving a figure, and the
+  trim bench's AC lags must rise with the code.
+
+## An op-amp with a res_xhigh_po self-bias resistor reached false operating points
+- What: in the op-amp's first design, a res_xhigh_po self-bias resistor in the PMOS cascode load
+  settled on false operating points in 3 of 40 mismatch runs (one node near -1.7e15 V).
+- Cause: the kit's resistor expression becomes a negative resistance at large voltage, so a node
+  reached only through it has a false solution.
+- Fix: the load's cascodes are biased without a resistor (short, wide cascodes of lower threshold
+  on the loads' gate node); all 40 runs then converged (development runs of the op-amp, not kept).
+
+## Resistors and capacitors the kit cannot draw
+- What: the op-amp's bias resistor (w 1 um), nulling resistor (w 2 um) and Miller capacitor
+  (two 45 x 45 um MIMs), and every 100 kohm resistor of the difference amplifier and the
+  demodulators (w 2 um), were netlisted at sizes that the kit's Magic generators and tech file
+  refuse: xhigh_po exists only at 0.35, 0.69, 1.41, 2.85 and 5.73 um, and a MIM side at most 30 um.
+- Cause: sizes chosen on the schematic from sheet resistance and mismatch alone.
+- Fix: xr1 1.41 x 12.9 um, xrz 2.85 x 12.22 um, Cc five 28.4 um units (8.15 pF at tt, make
+  passives), the 100 kohm resistors 2.85 x 139.7 um (0.23% mismatch sigma each). Loop margins
+  at fast moved by less than 0.4 deg (schematic, diffamp_loop and demod_loop).
+
+## The op-amp bandwidth bench measured the wrong quantity
+- What: opamp_ugf reported 4.18 MHz at slow with -39.7 deg of phase at that frequency, which no
+  two-stage amplifier has at its unity-gain frequency.
+- Cause: it injected at the TIA's out/fb break and took -v(out)/v(in) as the gain, so the current
+  that the injection pushed through Cf into the op-amp's output impedance counted as gain.
+- Fix: the loop is opened at out/fb by a DC-closed, AC-open path, the far end of the network is
+  driven, and a copy of the TIA restores the load that the opening removed
+  (benches/opamp_ugf.sp); tests/test_opamp_ugf.py checks the method on a single-pole amplifier.
+  Slow, schematic: 11.4 MHz, -79 deg.
+
+## The noise figure left out the demodulators
+- What: the noise bench read outd at f0 and said that chopping removes the demodulators' noise.
+- Cause: chopping removes the demodulator op-amp's offset, not its noise; that op-amp sits after
+  the commutator, so its 1/f noise reaches the chopped mean at f0/8.
+- Fix: the bench reads outi in both switch states and takes the demodulator op-amp's own noise at
+  f0/8 (benches/noise.sp, benches/noise_post.py): 135 fA/rtHz at tt (schematic), against 107
+  before, under the 200 limit.
+
+## A transient started on a false operating point at a crossed corner
+- What: the trim bench at fs, 1.7 V, 85 C (a crossing; nominal, no mismatch) chose code 5 at 27 C,
+  then its 85 C transient at code 5 started with vcm at 0.644 V, outi at -3.17 V and 0.121 A from
+  the supply; the bench's guard refused it and the run gave no figure.
+- Cause: Newton failed from the bench's few .nodeset guesses and ngspice's dynamic gmin stepping
+  went on to one of the kit resistor's false solutions.
+- Fix: benches/trim.py finds each temperature's operating point first (Newton from the guesses,
+  else a transient from rest, never gmin stepping), checks every amplifier output near vcm, and
+  writes .nodeset lines for every node outside the sensor; each transient then starts from them
+  by Newton at once. The crossing's trim run is in doc/crossings.md.
+
+## The AC benches' operating point skipped Newton and landed on a false point
+- What: tia_loop at fast, 10 pF, on the extracted op-amp and TIA: code 6 gave no margin (the
+  loop gain at 1 kHz was 4e-6 instead of 1347; the measure found no crossing), while its
+  neighbours gave plausible margins.
+- Cause: the benches' `optran 1 0 0 100n 100u 0` set noopiter, so ngspice skipped Newton from the
+  .nodeset guesses altogether and took every operating point from a 100 us transient from rest,
+  which at that code ended on a false state (their comments said Newton came first).
+- Fix: `optran 0 0 0 100n 100u 0` in every AC bench and in the trim bench's operating points:
+  Newton from the guesses first, the transient only where it fails. The same deck then gave the
+  right loop gain (1347 at 1 kHz) at all 16 codes.
+
+## The Cf step rose above 0.1 deg on the drawn TIA
+- What: the extracted TIA's Cf carried, beside each 5.77 um MIM unit (70.4 fF), 1.4 to 2.4 fF of
+  real wiring (the top-plate lines in the array's gaps beside the fb bottom plates) and about one
+  unit's worth (29 fF) on the fixed part, besides Magic's 3.2 fF a unit of plate-to-plate
+  capacitance (doc/cf_array.md): one code's step would then pass 0.1 deg at slow.
+- Cause: the unit was sized on the schematic, with no wiring beside it.
+- Fix: a 5.62 um unit (66.6 fF at tt, make passives); the extracted step and the spare at each
+  end of the array are in doc/cf_array.md.

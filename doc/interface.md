@@ -1,0 +1,52 @@
+# Korvane: what the chip around the channel must give it
+
+These are the channel's interface requirements: conditions on the blocks outside it (the ADC,
+the clock source, the reference) under which its figures hold. Each names the run or test that
+shows why.
+
+## The ADC: its sample grid
+The ADC takes 16 samples a cycle of f0 on a grid that lags the drive reference by
+12.75 deg + k x 22.5 deg, held within 0.05 deg (47 ns at f0). One degree of grid skew is about one
+degree of phase error in the trim's decision. Shown by tests/test_meas.py::test_grid_shift_shows
+(a grid shifted by 5.6 deg reads 5.6 deg). An ADC that integrates over each sample period (next
+section) gives 16 samples whose mean over whole cycles is the continuous mean, and lifts this
+requirement.
+
+## The ADC: integrating or oversampling, not a point sampler
+The demodulated outputs outi and outq are wideband: they carry the TIA op-amp's noise lifted by
+1 + Cpad/Cf, flat to a few hundred kHz. No pole may follow the commutator to narrow them: with
+quadrature alone, the I output jumps by twice the amplitude at every clock edge, and a pole's tail
+on those jumps aliases into the 16-sample mean (a first-order pole at 8.7 to 20 kHz moves the ADC
+samples' zero by 1.0 to 2.1 deg, so the trim would run to code 0), and it carries the old
+chopping polarity into each window. The ADC must therefore integrate over each sample period,
+or oversample and decimate, so that the outputs' noise above fs/2 = 8 f0 does not fold into the
+band. A point sampler at 16 f0 = 47.1 kS/s would fold it.
+
+Figures (make noise CORNER=tt, benches/noise.sp with benches/noise_post.py, Cpad 10 pF, reset
+code 8, I clock held high; ngspice .noise, an estimate: ngspice has no periodic noise analysis):
+
+| figure | schematic |
+|---|---|
+| outi integrated noise, 1 Hz to 100 MHz (outi_rms_uv) | 299.7 uV rms |
+| of it above fs/2 (outi_rms_above_uv) | 297.5 uV rms |
+| density at outi that a point sampler at 16 f0 folds onto f0 (fold_outi_uv) | 1.95 uV/rtHz |
+| the same, referred to the input (fold_in_pa) | 0.98 pA/rtHz |
+| the channel's own input-referred density at f0 with an integrating ADC (in_fa, the noise row) | 135.4 fA/rtHz |
+
+With an integrating or oversampling ADC the input-referred density is the noise row's figure (at
+most 200 fA/rtHz); with a point sampler it would be about seven times that.
+
+## The clock source: chopping polarity and group start
+The clock source owns the chopping polarity: it inverts both demodulator clocks on alternate
+groups of four whole cycles of f0 and tells the trim logic which polarity each group has
+(chop_pol) and when a group starts (chop_start). A trim that counted its own groups out of step
+would trim the wrong way (doc/trim_logic.md; tests/test_polarity.py). The I and Q clocks lag the
+drive reference by 1.5 and 91.5 deg, with CMOS levels and real edges (the benches: 2 ns source
+edges through a kit inverter).
+
+## The reference vcm and the bias current
+vcm is 0.35 V from the chip, through at most about 50 ohm (the benches' source), decoupled inside
+the channel by 5 pF of MIM. ibias is 10 uA into the pin (the benches: a current source with
+10 Mohm and 1 pF); the bias tree copies it to the five op-amps. Start-up: with vdd, vcm and ibias
+ramped from zero over 10 us, every op-amp output is within 5 mV of vcm after 12 to 19 us at the
+three corners (make startup CORNER=..., schematic; the row startup).
