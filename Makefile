@@ -111,5 +111,5 @@ schematic:
 # supply and res/cap, no mismatch, two runs at a time.
 cf_table:
 	signoff sim signoff/crossings/korvane_crossings.toml code_needed \
-	  --corner tt,slow,fast,x_ss_cold_hv,x_ff_hot_lv,x_ss_hot,x_ff_rchigh,x_ss_rclow,x_fs_hot_lv,x_sf_hot_lv \
+	  --corner tt,slow,fast,x_ss_cold_hv,x_ff_hot_lv,x_ss_hot,x_ff_rchigh,x_ss_rclow,x_fs_hot_lv,x_sf_hot_lv,x_ff_cold_lv \
 	  --at temp=27 --samples 0 -j 2 --out build/signoff/cf_table

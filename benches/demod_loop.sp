@@ -12,9 +12,13 @@ korvane demod_loop: I demodulator loop gain by Tian's probe, both switch states
 vdd vdd 0 {vdd}
 iprobe 0 fb_i dc 0 ac 0
 .control
-* operating point: Newton from the .nodeset guesses; if that fails, a 100 us transient from rest
-* (no gmin or source stepping, which landed on false solutions of the kit's res_xhigh_po)
-optran 0 0 0 100n 100u 0
+* operating point of every code and state: Newton from the .nodeset guesses, then ngspice's
+* dynamic gmin stepping where Newton fails. gmin stepping can land on a false solution of the kit's
+* res_xhigh_po (doc/failures.md), so each operating point is checked before its AC runs: every
+* amplifier output of the bench within OPTOL of vcm, else the run stops with op_dev_v printed and
+* no figure (a 100 us transient from rest in place of gmin stepping cost 5 to 10 s an operating
+* point on the extracted cells and once landed on a false point itself).
+let optol = 0.05
 let vddv = @vdd[dc]
 let pmmin = 1000
 let fcmin = 0
@@ -22,6 +26,19 @@ let state = 1
 while state > -1
   alter vcki dc = vddv*state
   alter vckq dc = vddv*state
+  op
+  let dv = vector(5)
+  let dv[0] = abs(v(vtp) - v(vcm))
+  let dv[1] = abs(v(vtn) - v(vcm))
+  let dv[2] = abs(v(outd) - v(vcm))
+  let dv[3] = abs(v(outi) - v(vcm))
+  let dv[4] = abs(v(outq) - v(vcm))
+  let op_dev_v = vecmax(dv)
+  if op_dev_v > optol
+    echo "op_dev_v = $&op_dev_v"
+    echo "false operating point: an amplifier output is off vcm"
+    quit 1
+  end
   alter vj_i acmag = 1
   alter iprobe acmag = 0
   ac dec 20 1k 1g

@@ -43,12 +43,12 @@ CHOP_CYCLES = 4
 CODE_MAX = 15
 
 #: Least Cf code for each pad capacitance (pF -> code), in 1 pF steps: the least code whose TIA
-#: loop margin is at least 51 deg (the specification's 50 and 1 deg for mismatch), judged with
-#: code 15 too (the trim may pick any code above). Built from the tia_loop bench on the extracted
-#: op-amp and TIA at the fast corner, the one of least margin, for Cpad 2 to 10 pF in 1 pF steps
-#: (`make floor`; doc/cf_array.md records the sweep): the margin rises with the code at every
-#: pad, and code 0 keeps 70.5 deg at 2 pF falling to 56.2 deg at 7 pF (about 2.5 deg a pF, so
-#: about 52 at 9 pF), and 50.5 deg at 10 pF, under 51: the floor is 1 there, 0 below.
+#: loop margin is at least 52 deg (the specification's 50, and 2 deg for mismatch: about three
+#: sigma of the margin in make mc), judged with code 15 too (the trim may pick any code above).
+#: Built from the tia_loop bench on the extracted op-amp and TIA at the fast corner, the one of
+#: least margin, for Cpad 2 to 10 pF in 1 pF steps (`make floor`; doc/cf_array.md records it):
+#: the margin rises with the code at every pad; code 0 keeps 70.5 deg at 2 pF, falling to 54.4
+#: at 8 pF, 52.5 at 9 pF and 50.8 at 10 pF, where code 1 keeps 53.7: the floor is 1 at 10 pF.
 FLOOR_TABLE = {2: 0, 3: 0, 4: 0, 5: 0, 6: 0, 7: 0, 8: 0, 9: 0, 10: 1}
 
 # Fitting needs at least this many samples per cycle (largest step <= period / this).

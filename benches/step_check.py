@@ -3,7 +3,7 @@
 
 A signoff command bench (no row judges it; make step_check CORNER=...): at the corner, with no
 mismatch, the whole channel as the trim bench builds it (benches/trim.py) with quadrature alone
-at one code (STEP_CODE) and 27 C, run at maximum steps of 0.05, 0.1 and 0.2 us. Prints, for each
+at one code (STEP_CODE) and 27 C, run at maximum steps of 0.1, 0.2 and 0.4 us. Prints, for each
 step, the chopped I of the ADC samples (i_adc_mv_*), the continuous phase error
 (phase_deg_*) and the run's wall time (s_*). Exits non-zero when a run fails.
 """
@@ -14,7 +14,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import trim  # noqa: E402
 
 STEP_CODE = 1
-STEPS = (0.05e-6, 0.1e-6, 0.2e-6)
+STEPS = (0.1e-6, 0.2e-6, 0.4e-6)
 
 
 def main():

@@ -52,9 +52,21 @@ xtcdr4 xd.np vcm korvane_rtc w=2.85 l=139.7
 * TIA is its extracted netlist, where the op-amp's inner nets are xop_<net>
 .nodeset v(inp)=0.35 v(vtp)=0.35 v(outd)=0.35 v(xd.nm)=0.35 v(xd.np)=0.35
 .nodeset v(xtp.xop_nz)=0.65 v(xtp.xop_o1)=0.65 v(xd.xop.nz)=0.65 v(xd.xop.o1)=0.65
+* and the op-amps' inner nodes near their operating points (as benches/channel_open.inc), so
+* that Newton converges from them without gmin stepping
+.nodeset v(xtp.xop_a1)=1.63 v(xtp.xop_a2)=1.63 v(xtp.xop_tail)=1.18 v(xtp.xop_f1)=0.33 v(xtp.xop_f2)=0.33 v(xtp.xop_nx)=0.75
++ v(xtp.xop_vbn)=0.81 v(xtp.xop_vcn)=1.0 v(xtp.xop.a1)=1.63 v(xtp.xop.a2)=1.63 v(xtp.xop.tail)=1.18 v(xtp.xop.f1)=0.33
++ v(xtp.xop.f2)=0.33 v(xtp.xop.nx)=0.75 v(xtp.xop.vbn)=0.81 v(xtp.xop.vcn)=1.0 v(xd.xop.a1)=1.63 v(xd.xop.a2)=1.63
++ v(xd.xop.tail)=1.18 v(xd.xop.f1)=0.33 v(xd.xop.f2)=0.33 v(xd.xop.nx)=0.75 v(xd.xop.vbn)=0.81 v(xd.xop.vcn)=1.0
+.nodeset v(ibt)=0.85 v(ibd)=0.85
 .control
-* operating point: Newton from the .nodeset guesses; if that fails, a 100 us transient from rest
-optran 0 0 0 100n 100u 0
+* operating point of every code and state: Newton from the .nodeset guesses, then ngspice's
+* dynamic gmin stepping where Newton fails. gmin stepping can land on a false solution of the kit's
+* res_xhigh_po (doc/failures.md), so each operating point is checked before its AC runs: every
+* amplifier output of the bench within OPTOL of vcm, else the run stops with op_dev_v printed and
+* no figure (a 100 us transient from rest in place of gmin stepping cost 5 to 10 s an operating
+* point on the extracted cells and once landed on a false point itself).
+let optol = 0.05
 let vddv = @vdd[dc]
 let code = 0
 while code < 16
@@ -66,6 +78,16 @@ while code < 16
   alter vcf2 dc = vddv*b2
   alter vcf1 dc = vddv*b1
   alter vcf0 dc = vddv*b0
+  op
+  let dv = vector(2)
+  let dv[0] = abs(v(vtp) - v(vcm))
+  let dv[1] = abs(v(outd) - v(vcm))
+  let op_dev_v = vecmax(dv)
+  if op_dev_v > optol
+    echo "op_dev_v = $&op_dev_v"
+    echo "false operating point: an amplifier output is off vcm"
+    quit 1
+  end
   alter vj_tp acmag = 1
   alter iprobe acmag = 0
   ac dec 20 1k 1g

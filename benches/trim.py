@@ -115,9 +115,9 @@ def ac_lags(guess=None):
     """Chain lag at f0 (deg) for every code, 27 C, one ngspice run (its operating points start
     from the .nodeset lines of guess, where given)."""
     control = """.control
-* operating point: Newton from the .nodeset guesses; if that fails, a 100 us transient from rest
-* (no gmin or source stepping, which landed on false solutions of the kit's res_xhigh_po)
-optran 0 0 0 100n 100u 0
+* operating point of every code: Newton from the .nodeset lines of the checked 27 C operating
+* point (guess; no transient fallback, which took 240 s for the 16 codes and gave the same lags
+* within 0.0003 deg at slow on the extracted cells)
 op
 let f0 = 1/v(t0)
 set f0s = "$&f0"
@@ -145,6 +145,9 @@ while code < 16
 end
 .endc"""
     body = ngspice("ac_lag", netlist(RESET_CODE, TRIM_TEMP, control, acm=1e-9, guess=guess))
+    if re.search(r"gmin stepping|source stepping", body, re.I):
+        raise RuntimeError("AC pre-search: Newton failed from the checked operating point and "
+                           "ngspice stepped gmin or the sources (a false solution may follow)")
     lags = {}
     for m in re.finditer(r"^lag_code\s+(\S+)\s+(\S+)", body, re.M):
         lags[int(round(float(m.group(1))))] = float(m.group(2))
@@ -158,33 +161,38 @@ end
 
 
 def op_guess(code, temp):
-    """The channel's operating point at one temperature, from a deck that starts by Newton from
-    the bench's .nodeset guesses and, where that fails, by a 100 us transient from rest (never
-    by gmin or source stepping, which can land on the kit resistor's false solutions); checked
-    (every amplifier output near vcm) and written as .nodeset lines for every node outside the
-    sensor (whose motional capacitor the transient starts by .ic). A transient that starts from
-    these guesses reaches the same point by Newton at once. Returns the file's path."""
+    """The channel's operating point at one temperature, checked (every amplifier output near
+    vcm, the TIA op-amps' TC restores on their real nets) and written as .nodeset lines for every
+    node outside the sensor (whose motional capacitor the transient starts by .ic). A transient
+    that starts from these guesses reaches the same point by Newton at once.
+    First by Newton from the bench's .nodeset guesses alone; where Newton fails (ngspice would
+    then step gmin or the sources, which can land on the kit resistor's false solutions) or the
+    point fails the check, again by Newton with a 100 us transient from rest as the fallback.
+    Returns the file's path."""
     tag = f"t{temp:+04.0f}".replace("+", "p").replace("-", "m")
-    control = "\n".join([
-        ".control",
-        "optran 0 0 0 100n 100u 0",
-        "op",
-        "set filetype=ascii",
-        f"write op_{tag}.raw",
-        ".endc",
-    ])
-    ngspice(f"op_{tag}", netlist(code, temp, control))
     folder = Path(os.environ["SIGNOFF_DIR"])
-    volts = km.read_op_raw(folder / f"op_{tag}.raw")
-    for node in ("vcm", "xdut.vtp", "xdut.vtn", "outd", "outi", "outq"):
-        if node not in volts:
-            raise RuntimeError(f"operating point at {temp:g} C: no node {node}")
-        km.check_near(f"op {node} at {temp:g} C", [volts[node]], 0.35, 0.1)
-    # the TIA op-amps' TC restores sit on the simulated view's nets (benches/channel_tb.inc)
-    for tia in ("xdut.xtp", "xdut.xtn"):
-        km.tc_sets_attached(volts, {
-            "extracted": [f"{tia}.xop_{n}" for n in TC_NETS],
-            "schematic": [f"{tia}.xop.{n}" for n in TC_NETS]})
+    for attempt, start in enumerate(("", "optran 0 0 0 100n 100u 0")):
+        name = f"op_{tag}" + ("_optran" if attempt else "")
+        control = "\n".join([".control", start, "op", "set filetype=ascii",
+                              f"write {name}.raw", ".endc"])
+        body = ngspice(name, netlist(code, temp, control))
+        try:
+            if re.search(r"gmin stepping|source stepping", body, re.I):
+                raise ValueError("Newton failed from the bench's guesses")
+            volts = km.read_op_raw(folder / f"{name}.raw")
+            for node in ("vcm", "xdut.vtp", "xdut.vtn", "outd", "outi", "outq"):
+                if node not in volts:
+                    raise ValueError(f"no node {node}")
+                km.check_near(f"op {node} at {temp:g} C", [volts[node]], 0.35, 0.1)
+            # the TIA op-amps' TC restores sit on the simulated view's nets
+            for tia in ("xdut.xtp", "xdut.xtn"):
+                km.tc_sets_attached(volts, {
+                    "extracted": [f"{tia}.xop_{n}" for n in TC_NETS],
+                    "schematic": [f"{tia}.xop.{n}" for n in TC_NETS]})
+            break
+        except ValueError as exc:
+            if attempt:
+                raise RuntimeError(f"operating point at {temp:g} C: {exc}") from exc
     path = folder / f"nodeset_{tag}.inc"
     path.write_text(f"* operating point at {temp:g} C, code {code} (benches/trim.py op_guess)\n"
                     + km.nodeset_lines(volts, skip=("xsen.",)))

@@ -8,12 +8,12 @@
 # device's terminals are metal2 bars over it (via1 on its strips and gate pads), joined to the
 # buses by metal3 risers; the script stops with an error where two risers of different nets
 # would touch.
-# Fingers: few and wide (36 MOSFETs in all), since the extraction keeps every finger as its own
+# Fingers: few and wide (22 MOSFETs in all), since the extraction keeps every finger as its own
 # device and the channel's transients cost by device count.
-# Matching: xm1/xm2 share one diffusion as 16 fingers of w 100 in pairs A B B A A B B A (common
-# centroid: both gate sets centred on the device); the mirror loads xm7/xm8 and the folding
-# sinks xm3/xm4 each share one diffusion as 4 fingers A B B A (drains A on the outer strips,
-# B in the middle, the common source between); each pair under one guard ring.
+# Matching: the input pair xm1/xm2, the mirror loads xm7/xm8 and the folding sinks xm3/xm4
+# each share one diffusion as 4 fingers A B B A (common centroid: both gate sets centred on the
+# device; drains A on the outer strips, B in the middle, the common source between); each pair
+# under one guard ring.
 
 source [file join [file dirname [info script]] paint.tcl]
 set C korvane_opamp
@@ -25,12 +25,12 @@ set P op_
 # PMOS
 gen ${P}ib  sky130_fd_pr__pfet_01v8 {w 60 l 0.5 nf 1 guard 1 viagb 100}   ;# xmib 60
 gen ${P}pb  sky130_fd_pr__pfet_01v8 {w 60 l 0.5 nf 1 guard 1 viagb 100}   ;# xmpb 60
-gen ${P}t   sky130_fd_pr__pfet_01v8 {w 72 l 0.5 nf 2 guard 1 viagb 100}   ;# xmt 2 x 72 = 144
-gen ${P}in  sky130_fd_pr__pfet_01v8 {w 100 l 0.5 nf 16 guard 1 viagl 100} ;# xm1 + xm2, 8 fingers x 100 each
+gen ${P}t   sky130_fd_pr__pfet_01v8 {w 144 l 0.5 nf 1 guard 1 viagb 100}  ;# xmt 144
+gen ${P}in  sky130_fd_pr__pfet_01v8 {w 400 l 0.5 nf 4 guard 1 viagl 100}  ;# xm1 + xm2, 2 fingers x 400 each
 gen ${P}ld  sky130_fd_pr__pfet_01v8 {w 40 l 3 nf 4 guard 1 viagb 100}     ;# xm7 + xm8, 2 fingers x 40 each
 gen ${P}c9  sky130_fd_pr__pfet_01v8 {w 60 l 0.35 nf 1 guard 1 viagb 100}  ;# xm9 60
 gen ${P}c10 sky130_fd_pr__pfet_01v8 {w 60 l 0.35 nf 1 guard 1 viagb 100}  ;# xm10 60
-gen ${P}12  sky130_fd_pr__pfet_01v8 {w 75 l 0.5 nf 2 guard 1 viagb 100}   ;# xm12 2 x 75 = 150
+gen ${P}12  sky130_fd_pr__pfet_01v8 {w 150 l 0.5 nf 1 guard 1 viagb 100}  ;# xm12 150
 # NMOS
 gen ${P}snk sky130_fd_pr__nfet_01v8 {w 15 l 20 nf 4 guard 1 viagb 100}    ;# xm3 + xm4, 2 fingers x 15 each
 gen ${P}nb  sky130_fd_pr__nfet_01v8 {w 20 l 20 nf 1 guard 1 viagb 100}    ;# xmnb 20
@@ -135,39 +135,45 @@ foreach {n dn} {ib ib pb vcn t tail 12 out} {
     riser vdd $xs $ys
     riser $dn $xd $yd
 }
-# input pair: 16 fingers, strips even = tail; drains by pairs A B B A A B B A (two fingers a
-# pair; A = xm1: gate inn, drain f1; B = xm2: gate inp, drain f2): both centroids at the
-# device's centre. A gates joined on top, B gates below.
+# input pair: A B B A over four fingers (A = xm1: gate inn, drain f1; B = xm2: gate inp,
+# drain f2), as abba below: strips 0 and 4 drain A, 2 drain B, 1 and 3 tail. Every gate is
+# driven from both ends (a 400 um finger fed from one end would put a pole of its poly
+# resistance and gate capacitance near the loops' crossover): on each pad row the B pads join
+# on metal1 and leave on metal2 to the right, the A pads join on a metal1 loop outside the row
+# and leave on metal2 to the left; inn and inp each rise in one metal3 column beside the
+# device that takes both rows.
 set n ${P}in
-set dA {}; set dB {}; set gA {}; set gB {}
-for {set k 0} {$k < 8} {incr k} {
-    set isA [expr {($k % 4 == 0) || ($k % 4 == 3)}]
-    if {$isA} { lappend dA [expr {2*$k+1}]; lappend gA [expr {2*$k}] [expr {2*$k+1}] } \
-    else      { lappend dB [expr {2*$k+1}]; lappend gB [expr {2*$k}] [expr {2*$k+1}] }
-}
-set ev {}
-for {set i 0} {$i <= 16} {incr i 2} { lappend ev $i }
 set yS [expr {[gv $n y] - [gv $n w] / 4.0}]
 set yA [expr {[gv $n y] + [gv $n w] / 4.0}]
 set yB [gv $n y]
-gbar $n top $gA
-gbar $n bot $gB
-sdbar $n $yS $ev
-sdbar $n $yA $dA
-sdbar $n $yB $dB
+set cL [expr {[sx $n 0] - 0.79}]
+set cR [expr {[sx $n 4] + 0.79}]
+foreach {side s} {top 1 bot -1} {
+    set y [pady $n $side]
+    set yU [expr {$y + $s * 0.6}]
+    vw m1 [gx $n 0] $y $yU 0.23
+    vw m1 [gx $n 3] $y $yU 0.23
+    hw m1 $yU [expr {[gx $n 0] - 0.115}] [expr {[gx $n 3] + 0.115}] 0.23
+    hw m1 $y [gx $n 1] [gx $n 2] 0.23
+    v1 [gx $n 0] $y
+    hw m2 $y [expr {$cL - 0.2}] [gx $n 0]
+    v1 [sx $n 2] $y
+    hw m2 $y [sx $n 2] [expr {$cR + 0.2}]
+}
+sdbar $n $yS {1 3}
+sdbar $n $yA {0 4}
+sdbar $n $yB {2}
 # the ring (n-well tap) to tail: its left side's metal1 to the source bar
 v1 [expr {[left $n] + 0.265}] $yS
-hw m2 $yS [expr {[left $n] + 0.265}] [sx $n 0]
-# risers one strip pitch apart, symmetric about the centre
-riser tail [sx $n 0] $yS
-riser f1 [sx $n 1] $yA
-riser inn [sx $n 2] [pady $n top]
-riser f2 [sx $n 3] $yB
-riser inp [sx $n 8] [pady $n bot]
-riser f2 [sx $n 13] $yB
-riser inn [sx $n 14] [pady $n top]
-riser f1 [sx $n 15] $yA
-riser tail [sx $n 16] $yS
+hw m2 $yS [expr {[left $n] + 0.265}] [sx $n 1]
+# risers: the drains and tail over their strips, the gates beside the device
+riser f1 [sx $n 0] $yA
+riser tail [sx $n 1] $yS
+riser f2 [sx $n 2] $yB
+riser inn $cL [pady $n top]
+v2 $cL [pady $n bot]
+riser inp $cR [pady $n top]
+v2 $cR [pady $n bot]
 # A B B A over four fingers with drains on the outer strips: strips 0 and 4 drain A, 2 drain B,
 # 1 and 3 the common source; the bars at -w/4 (source), 0 (drain B), +w/4 (drain A).
 proc abba {n} {

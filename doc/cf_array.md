@@ -47,4 +47,6 @@ the largest lag step between neighbouring codes. 'needed less the overlap' remov
 count by arithmetic: 3.24 fF a unit on (12 + code) units, divided by the extracted step in fF at
 that corner (the MIM at the corner plus the wiring).
 
-<!-- table filled below from the run -->
+<!-- BEGIN cf_table -->
+<!-- END cf_table -->
+
