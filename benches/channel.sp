@@ -17,7 +17,8 @@ korvane channel: rate 20 nA alone, Cpad 10 pF, reset code 8, chopped clocks, ADC
 .include benches/clocks_rate.inc
 .include benches/channel_tb.inc
 vdd vdd 0 {vdd}
-.tran 0.1u {tstop} 0 0.1u
+* maximum step 0.2 us (benches/sensor.inc: the sensor within 0.002 deg)
+.tran 0.2u {tstop} 0 0.2u
 .control
 set wr_singlescale
 set wr_vecnames

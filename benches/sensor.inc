@@ -59,13 +59,13 @@
 * The electrode side of cx is left free: lx ties it to the electrode in the operating point,
 * so the inductor carries no current there. Without this start the Q = 169 resonator would
 * build up from rest with a time constant 2 Q / (2 pi f0) = 18 ms.
-* Benches keep the maximum time step at 0.2 us or below (the channel bench 0.1 us, the trim bench
-* 0.2 us: benches/trim.py says why): trapezoidal integration detunes the
+* Benches keep the maximum time step at 0.3 us or below (the channel bench 0.2 us, the trim bench
+* 0.3 us: benches/trim.py says why): trapezoidal integration detunes the
 * resonance by (w h)^2/12, which would turn the sensor's steady state by 2 Q (w h)^2/12 rad
 * (0.0055 deg at 0.1 us, computed); started in the exact steady state, the sensor drifts toward
 * it with the 18 ms time constant, so over cycles 2 to 5 ngspice-45 gives 0.0004 deg of lag at
-* 0.1 us (0.0016 at 0.2 us, 0.0063 at 0.4 us; tests/test_sensor.py checks the 0.1 and 0.2 us
-* cases).
+* 0.1 us (0.0016 at 0.2 us, 0.0063 at 0.4 us; tests/test_sensor.py checks the 0.1, 0.2 and
+* 0.3 us cases).
 
 .subckt korvane_sensor vcm drv inp inn params: iamp=20n cpad=10p vcmdc=0.35 icstate=1
 + lx=730000 cx=4f rx=80meg acm=0 rxnoisy=1 gg=1e-6

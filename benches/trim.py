@@ -46,14 +46,16 @@ SETTLE = 0.25            # cycles before polarity A (benches/gen_clocks.py)
 # search starts at the code whose lag is nearest 1.5 - ADC_SHIFT_DEG; the search itself is
 # unchanged, only fewer transients are wasted when the prediction holds.
 ADC_SHIFT_DEG = 0.08
-# Maximum time step of the transients (s). 0.2 us, not the 0.1 us of the channel bench: the
-# sensor's own error is 0.0016 deg at 0.2 us over cycles 2 to 5 (tests/test_sensor.py), and on
-# the whole channel (make step_check CORNER=slow, benches/step_check.py: one code at 27 C at
-# 0.05, 0.1 and 0.2 us) the continuous phase error moved by 0.0013 deg from 0.1 to 0.2 us, while
-# the ADC samples' I scattered by about 0.02 mV between all three steps (the sample instants
-# fall differently among the time points), with no trend toward the smaller step. It takes
-# about two thirds of the 0.1 us run's time.
-TRAN_STEP = 0.2e-6
+# Maximum time step of the transients (s): 0.3 us. The sensor's own error over cycles 2 to 5 is
+# 0.0004 / 0.0016 deg at 0.1 / 0.2 us (tests/test_sensor.py checks 0.1, 0.2 and 0.3 us within
+# 0.005 deg) and grows as the step squared (0.0063 deg at 0.4 us, over that bound). On the whole
+# extracted channel (make step_check CORNER=slow, benches/step_check.py: code 1 at 27 C, no
+# mismatch) the continuous phase error was -0.0528 / -0.0516 / -0.0472 deg at 0.1 / 0.2 / 0.4 us
+# and the ADC samples' I -0.031 / -0.037 / -0.037 mV (they scatter by about 0.02 mV with where
+# the sample instants fall among the time points, with no trend toward the smaller step); the
+# runs took 693 / 173 / 121 s of wall time on a loaded machine. 0.3 us keeps the sensor inside
+# its bound and the channel within about 0.003 deg of the 0.1 us run, for CI's CPU budget.
+TRAN_STEP = 0.3e-6
 # the op-amp's inner nets on which the benches restore its resistors' TC (xr1: vcn-vbn, xrz: o1-nz)
 TC_NETS = ("vcn", "vbn", "o1", "nz")
 NAMES = ["v(outi)", "v(outq)", "v(t0)"]

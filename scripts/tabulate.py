@@ -241,8 +241,15 @@ MC = [  # (bench, figure, worst: "min" | "max" | "abs" | "both", mean - 3 sigma 
     ("opamp_offset", "vos_n_mv", "abs", False),
     ("opamp_offset", "vos_d_mv", "abs", False),
     ("opamp_offset", "outd_mv", "abs", False),
-    ("tia_loop", "pm_deg", "min", True),
+    ("tia_loop", "pm_c00", "min", True),
+    ("tia_loop", "pm_c01", "min", True),
 ]
+
+
+# a run of these benches counts only if it printed this figure: the post script's, which runs
+# only after a deck that ngspice finished, or the deck's last line; a voided run may have
+# printed some figures before its error
+GATE = {"code_needed": "code_needed", "opamp_offset": "vos_d_mv", "tia_loop": "pm_deg"}
 
 
 def mc_runs(runs, bench):
@@ -257,10 +264,13 @@ def mc_runs(runs, bench):
             continue
         m = re.search(r"_sample_(\d+)$", folder.name)
         entry = out.setdefault(corner, {"nominal": None, "samples": {}})
+        got = figures(folder)
+        if GATE.get(bench, "") not in got:
+            got = {}
         if m is None:
-            entry["nominal"] = figures(folder)
+            entry["nominal"] = got
         else:
-            entry["samples"][int(m.group(1))] = figures(folder)
+            entry["samples"][int(m.group(1))] = got
     return out
 
 

@@ -27,8 +27,9 @@ AMP_TOL = 1e-3
 VECTORS = ["i(vpa)", "i(vna)", "i(vpb)", "i(vnb)", "i(vpc)", "i(vnc)", "v(xb.ap)", "v(vcm)"]
 
 
-# maximum time steps: the channel bench's 0.1 us and the trim bench's 0.2 us (benches/trim.py)
-STEPS = {"0.1u": 0.1e-6, "0.2u": 0.2e-6}
+# maximum time steps: 0.1 us, the channel bench's 0.2 us and the trim bench's 0.3 us
+# (benches/trim.py)
+STEPS = {"0.1u": 0.1e-6, "0.2u": 0.2e-6, "0.3u": 0.3e-6}
 
 
 @pytest.fixture(scope="module", params=sorted(STEPS))

@@ -62,10 +62,12 @@ def test_stats():
 def test_mc_fails_on_missing_samples(tmp_path):
     base = tmp_path / "runs" / "opamp_offset.tt" / "spec" / "opamp_offset"
     for k in (1, 2):
-        write_run(base / f"tt_sample_{k}", f"vos_mv = {0.1 * k}\n")
+        write_run(base / f"tt_sample_{k}", f"vos_mv = {0.1 * k}\nvos_d_mv = 0.1\n")
+    # a voided run (no last line) does not count, though it printed vos_mv
+    write_run(base / "tt_sample_3", "vos_mv = 5\n")
     doc = tmp_path / "mc.md"
     doc.write_text(f"head\n{tb.BEGIN}\n{tb.END}\ntail\n")
-    assert tb.mc(tmp_path / "runs", doc, tmp_path / "s.csv", want=2) == 1   # other figures missing
+    assert tb.mc(tmp_path / "runs", doc, tmp_path / "s.csv", want=3) == 1   # sample 3, others
     text = doc.read_text()
     assert text.startswith("head\n") and text.endswith("tail\n")
     assert "| tt | opamp_offset.vos_mv | not run | 2 |" in text

@@ -80,8 +80,8 @@ signoff/korvane_tia.toml name the cells, the layouts, the benches and the plante
 korvane_opamp and korvane_tia (the op-amp; Rf, the Cf array, its switches and tie inverters) are
 drawn by two short Magic scripts, layout/korvane_opamp.tcl and layout/korvane_tia.tcl, from the
 kit's device generators; `make layout` builds them into build/layout/ (never committed), and CI
-builds them before signoff runs. The op-amp's input pair shares one diffusion in A B B A pairs, its
-mirror loads and folding sinks are interdigitated A B B A; Rf's two halves are interleaved A B B A;
+builds them before signoff runs. The op-amp's input pair is four 400 um fingers in A B B A on one
+diffusion (each gate fed from both ends), its mirror loads and folding sinks interdigitated A B B A; Rf's two halves are interleaved A B B A;
 the 27 Cf units sit in a common-centroid array (each bit's units symmetric about the centre unit)
 inside a ring of dummy units. signoff extracts them (capacitance only) and every bench of the
 channel simulates the extracted op-amp (all five instances) and the extracted TIAs: `signoff sim`

@@ -107,3 +107,12 @@ Each entry: what failed, its cause, its fix. Figures name the run that showed th
 - Cause: the unit was sized on the schematic, with no wiring beside it.
 - Fix: a 5.62 um unit (66.6 fF at tt, make passives); the extracted step and the spare at each
   end of the array are in doc/cf_array.md.
+
+## The extracted op-amp made every channel transient six times slower
+- What: with the drawn op-amp in all five places, one trim transient at slow took about 550 s
+  instead of 85 s, which put CI far over its CPU budget.
+- Cause: the layout had 156 fingers (80 in the input pair), and signoff's extraction keeps every
+  finger as its own MOSFET; the simulation cost goes with the device count.
+- Fix: few wide fingers: the input pair four 400 um fingers in A B B A (each gate fed from both
+  ends), loads and sinks four fingers each in A B B A, every other device one finger: 22 MOSFETs.
+  The matching arrangement is kept; the op-amp grew taller (160 x 492 um).
