@@ -96,21 +96,25 @@ def ngspice(name, text):
     deck = folder / f"{name}.sp"
     deck.write_text(text)
     log = folder / f"{name}.log"
-    with open(log, "w") as out:
+    err = folder / f"{name}.err"
+    # standard output and errors apart: ngspice's notes (on stderr) would otherwise cut into the
+    # lines that the deck echoes
+    with open(log, "w") as out, open(err, "w") as errs:
         proc = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out,
-                              stderr=subprocess.STDOUT, timeout=TIMEOUT_S)
+                              stderr=errs, timeout=TIMEOUT_S)
     body = log.read_text()
+    notes = err.read_text()
     # 'out of range for ^' comes from the kit's res_xhigh_po expression while the operating
     # point iterates (a Newton step far off); ngspice then goes on (by its transient operating
     # point in the AC deck, by gmin stepping in the transients). The operating point that it
     # reaches is checked instead: the AC lags must rise with the code, and every transient
     # output must stay near vcm.
-    bad = [l for l in body.splitlines()
-           if re.search(r"\berror\b|too small|aborted", l, re.I)
+    bad = [l for l in (body + "\n" + notes).splitlines()
+           if re.search(r"\berror\b|too small|aborted|false operating point", l, re.I)
            and "redefinition" not in l and "out of range for ^" not in l]
     if proc.returncode != 0 or bad:
         raise RuntimeError(f"ngspice failed on {deck}: {bad[:3] or proc.returncode}")
-    return body
+    return body + "\n" + notes
 
 
 def ac_lags(guess=None):
@@ -118,8 +122,11 @@ def ac_lags(guess=None):
     from the .nodeset lines of guess, where given)."""
     control = """.control
 * operating point of every code: Newton from the .nodeset lines of the checked 27 C operating
-* point (guess; no transient fallback, which took 240 s for the 16 codes and gave the same lags
-* within 0.0003 deg at slow on the extracted cells)
+* point at the reset code (guess), and ngspice's dynamic gmin stepping where Newton fails (a
+* transient from rest in its place took 240 s for the 16 codes and gave the same lags within
+* 0.0003 deg at slow on the extracted cells, but once landed on a false point). Every code's
+* operating point is checked before its AC run: each amplifier output within 50 mV of vcm, else
+* ngspice stops with op_dev_v printed, and the bench fails.
 op
 let f0 = 1/v(t0)
 set f0s = "$&f0"
@@ -136,6 +143,22 @@ while code < 16
   alter vcf2 dc = vddv*b2
   alter vcf1 dc = vddv*b1
   alter vcf0 dc = vddv*b0
+  op
+  let dv = vector(6)
+  let dv[0] = abs(v(xdut.vtp) - v(vcm))
+  let dv[1] = abs(v(xdut.vtn) - v(vcm))
+  let dv[2] = abs(v(outd) - v(vcm))
+  let dv[3] = abs(v(outi) - v(vcm))
+  let dv[4] = abs(v(outq) - v(vcm))
+  let dv[5] = abs(v(vcm) - 0.35)
+  let op_dev_v = vecmax(dv)
+  if op_dev_v > 0.05
+    echo "op_dev_v = $&op_dev_v"
+    echo "false operating point at code $&code"
+    quit 1
+  end
+  destroy all
+  setplot const
   ac lin 1 $f0s $f0s
   let im = v(xsen.ap) - v(xsen.bp)
   let lag = 180/pi*(cph(im) - cph(v(outd) - v(vcm)))
@@ -147,9 +170,6 @@ while code < 16
 end
 .endc"""
     body = ngspice("ac_lag", netlist(RESET_CODE, TRIM_TEMP, control, acm=1e-9, guess=guess))
-    if re.search(r"gmin stepping|source stepping", body, re.I):
-        raise RuntimeError("AC pre-search: Newton failed from the checked operating point and "
-                           "ngspice stepped gmin or the sources (a false solution may follow)")
     lags = {}
     for m in re.finditer(r"^lag_code\s+(\S+)\s+(\S+)", body, re.M):
         lags[int(round(float(m.group(1))))] = float(m.group(2))
@@ -171,7 +191,7 @@ def op_guess(code, temp):
     then step gmin or the sources, which can land on the kit resistor's false solutions) or the
     point fails the check, again by Newton with a 100 us transient from rest as the fallback.
     Returns the file's path."""
-    tag = f"t{temp:+04.0f}".replace("+", "p").replace("-", "m")
+    tag = f"c{code:02d}_t{temp:+04.0f}".replace("+", "p").replace("-", "m")
     folder = Path(os.environ["SIGNOFF_DIR"])
     for attempt, start in enumerate(("", "optran 0 0 0 100n 100u 0")):
         name = f"op_{tag}" + ("_optran" if attempt else "")
@@ -212,10 +232,11 @@ class Transients:
         self.guesses = {}
 
     def guess(self, code, temp):
-        """The operating point's .nodeset file at this temperature (one op_guess each)."""
-        if temp not in self.guesses:
-            self.guesses[temp] = op_guess(code, temp)
-        return self.guesses[temp]
+        """The operating point's .nodeset file at this code and temperature (one op_guess
+        each: the code's inverter outputs and switch plates differ from code to code)."""
+        if (code, temp) not in self.guesses:
+            self.guesses[(code, temp)] = op_guess(code, temp)
+        return self.guesses[(code, temp)]
 
     def run(self, code, temp):
         key = (code, temp)

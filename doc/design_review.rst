@@ -191,10 +191,16 @@ from the schematic or the extracted layout; doc/results.md holds the whole run's
        corners: the trim bench at fs, 1.7 V, 85 C chose code 5, then its 85 C transient
        started, after gmin stepping, with vcm at 0.644 V and outi at -3.17 V.
      - medium
-     - benches/trim.py op_guess: each temperature's operating point is found by Newton from
-       the bench's guesses or else by a transient from rest (never gmin stepping), checked
-       (every amplifier output near vcm), and written as .nodeset lines for every node, from
-       which each transient starts by Newton at once.
-     - Tests: tests/test_op_raw.py (the raw reader and .nodeset writer). Runs: trim at every
-       locked corner, and at the crossings (doc/crossings.md, x_fs_hot_lv among them).
-       Covered.
+     - benches/trim.py op_guess: each temperature's operating point by Newton from the bench's
+       guesses (every op-amp's inner nodes among them), with a 100 us transient from rest only
+       where Newton fails, never gmin stepping; checked (every amplifier output within 0.1 V of
+       vcm, the TIA op-amps' TC restores on their real nets) and written as .nodeset lines for
+       every node, from which each transient and the AC pre-search start by Newton at once (the
+       pre-search fails if ngspice steps gmin). The AC loop benches check every operating point
+       before its AC runs (benches/tia_loop.sp and the others: outputs within 50 mV of vcm, else
+       no figure); that check refused a false point (an output 2.05 V off vcm) in the TIA bench
+       at fast before the inner-node guesses were added, and a transient from rest had landed on
+       another in tia_loop (doc/failures.md).
+     - Tests: tests/test_op_raw.py (the raw reader, the .nodeset writer, the restores' net
+       check). Runs: trim at every locked corner in the whole run, and at the crossings
+       (doc/crossings.md, x_fs_hot_lv among them). Covered.

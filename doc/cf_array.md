@@ -50,3 +50,24 @@ that corner (the MIM at the corner plus the wiring).
 <!-- BEGIN cf_table -->
 <!-- END cf_table -->
 
+
+## The code floor for the pad (stability)
+
+The production trim never goes below floor_code(Cpad) (benches/korvane_meas.py FLOOR_TABLE):
+the least code whose TIA loop margin is at least 52 deg (the specification's 50, and 2 deg for
+mismatch: the margin's sigma over 30 samples was 0.5 to 0.7 deg in make mc). Made with
+`make floor` (tia_loop at the fast corner, the one of least margin, Cpad 2 to 10 pF), on the
+extracted cells; the 2 to 7 pF runs were made on the op-amp drawn with 156 fingers, the 8 to
+10 pF runs on the one drawn with 36 (its margin at 10 pF, code 0, moved by 0.3 deg between the
+two):
+
+| Cpad (pF) | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
+|---|---|---|---|---|---|---|---|---|---|
+| margin at code 0 (deg) | 70.5 | 67.1 | 64.0 | 61.1 | 58.6 | 56.2 | 54.4 | 52.5 | 50.8 |
+| margin at code 1 (deg) | 72.2 | 69.2 | 66.4 | | | | 57.3 | 55.4 | 53.7 |
+| floor | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 1 |
+
+The margin rises with the code at every pad (code 15: 75.4 deg at 10 pF). With the floor at 1 for
+10 pF, the slow corner's trim (which needs about code 1.4 on the extracted cells) keeps its
+spare above the floor only at the bottom of its range; the trim bench runs at 10 pF, where that is
+tightest.

@@ -20,8 +20,9 @@ high; fast: ff, 1.9 V, 85 C, res/cap low), of three short figures that bound the
 - `tia_loop.pm_deg`: the TIA loop phase margin at Cpad 10 pF, the least over the codes that the
   trim may choose (benches/tia_loop.sp, benches/tia_loop_post.py).
 
-All figures are the schematic's (transistors with estimated wire loads; no block is drawn).
-No row judges them: they are a record, outside CI.
+The generated line below says which view made the table (schematic, or a drawn block's
+extracted netlist) and the sha1 of each cell's netlist. No row judges these figures: they are a
+record, outside CI.
 
 Made by
 
@@ -81,27 +82,49 @@ Runs that printed no figure, or ran at the wrong temperature:
 
 ## Reading the record
 
-The code needed at 27 C moves with the resistor/capacitor spread (Rf Cf) and little with
-anything else; mismatch moves it by less than a code:
+The table is the schematic's, with the present cells (Cf unit 5.62 um). It is not the view
+that the rows are now judged on (the op-amp and the TIA are drawn, and every channel bench
+takes their extracted netlists): `make mc` without SIMVIEW makes the same record on the
+extracted netlists.
 
-- tt: code 6.43 mean, sigma 0.08 code (the lag's sigma, 0.006 deg at code 8, over an LSB of
-  0.074 deg).
-- slow (ss, res/cap high, 1.7 V): code 1.75, sigma 0.06: the low end of the array is the near
-  one, 1.57 codes at mean - 3 sigma and 1.61 at worst.
-- fast (ff, res/cap low, 1.9 V): code 13.45, sigma 0.11: the high end is the near one, 1.22
-  codes at mean - 3 sigma and 1.38 at worst.
+Code needed at 27 C (AC, where the lag crosses 1.5 deg). It moves with the resistor/capacitor
+spread (Rf Cf) and little with anything else; mismatch moves it by under 0.1 code (sigma):
 
-The trim decides on the ADC samples, whose zero of I lies about 0.08 deg of lag below the AC
-zero (benches/trim.py, ADC_SHIFT_DEG): the code that it chooses sits about 0.8 code below the AC
-figure at slow (LSB 0.098 deg) and about 1.5 codes below at fast (LSB 0.054 deg). So the
-chosen code leaves about 0.9 code of spare at code 0 at slow (the ADC samples' I crosses zero
-near code 0.9 in the trim run at x_ss_cold_hv), and about 3 codes at code 15 at fast: the trim range's tighter end is code 0, at the high resistor/capacitor corner. The trim
-runs at the crossed corners agree (doc/crossings.md: code 1 at every ss or res/cap-high crossing,
-12 at ff with res/cap low).
+- tt: code 7.41 mean on the schematic.
+- slow (ss, res/cap high, 1.7 V): code 2.47; the low end is the near one.
+- fast (ff, res/cap low, 1.9 V): code 14.82; on the schematic the array's top leaves 0.18 code
+  (mean) and some samples come within 0.05 code of it; mean - 3 sigma is past code 15.
 
-The op-amps' offsets (sigma about 0.5 mV for each TIA op-amp and the difference amplifier,
-1.0 mV at outd) are removed from I and Q by chopping; the largest seen is 2.6 mV at outd.
+The drawn array adds capacitance beside each MIM unit (6 to 8.5% on each bit and about one unit
+on the fixed part, cells/korvane_tia.spice), which the schematic lacks; on the extracted
+netlists (nominal only, no mismatch:
+`signoff sim signoff/korvane.toml code_needed --corner tt,slow,fast --at temp=27 --samples 0 -j 1 --out build/signoff/mc_extracted_nominal`)
+the code needed is 5.91 at tt, 1.44 at slow and 12.58 at fast: 2.42 codes of spare at code 15,
+and 1.44 above code 0 but only 0.44 above the trim's floor at Cpad 10 pF, code 1. The trim
+decides on the ADC samples, whose zero of I lies about 0.08 deg of lag below the AC zero
+(benches/trim.py, ADC_SHIFT_DEG): about 0.8 code at slow (LSB 0.098 deg) and 1.5 codes at fast
+(LSB 0.055 deg) below the AC figure. So at slow with a 10 pF pad the code that the samples ask
+for (about 0.6 on the extracted netlists) lies under the floor: the trim stops at code 1, about
+0.04 deg of lag above its aim; at fast the chosen code (about 11) keeps about 4 codes.
 
-The TIA loop margin at Cpad 10 pF moves by about half a degree (sigma) with mismatch; the
-least over the samples is in the table, against the row's 50 deg (the row itself is judged on
-the nominal runs of signoff run, not on these samples).
+Op-amp offsets (sigma about 0.5 mV for each TIA op-amp and the difference amplifier, about
+1 mV at outd) are removed from I and Q by chopping.
+
+TIA loop margin at Cpad 10 pF: sigma about 0.5 to 0.7 deg with mismatch. The table gives code 0
+and code 1 (pm_c00, pm_c01 from the deck's every-code lines): at fast, code 0 has 49.80 deg
+nominal and 48.44 at worst on the schematic, which is why the floor at 10 pF is code 1 (52.68
+nominal, 51.33 worst, 51.04 at mean - 3 sigma).
+
+## What failed and its cause
+
+- tia_loop, mismatch samples with no figure (the table's failures list): each of the deck's
+  AC runs recomputes the operating point after the code changes; with some draws Newton failed
+  at one code and the transient start that the bench then used failed too ("timestep too
+  small", tt seed 16 at code 11; "out of range" errors from the kit's res_xhigh_po
+  expression, tt seed 24 at code 0) or ran on (slow seed 21: over 14 minutes of CPU in the
+  transient start at code 3; stopped by hand). signoff voids such a run. These runs used the
+  bench as it was up to 07:18 UTC, before its operating point was changed to Newton from every
+  op-amp's inner-node guesses with a check.
+- The runs took two states of the benches: tia_loop.sp and the shared includes changed at
+  07:18 and 07:29 UTC, during the last samples (the operating point's start and its check only;
+  the netlists are the same, and the sha1 of each cell's netlist is in the generated line).
