@@ -58,6 +58,9 @@ ADC_SHIFT_DEG = 0.08
 TRAN_STEP = 0.3e-6
 # the op-amp's inner nets on which the benches restore its resistors' TC (xr1: vcn-vbn, xrz: o1-nz)
 TC_NETS = ("vcn", "vbn", "o1", "nz")
+# nodes that the Cf code sets: cf0..cf3, and in each TIA the tie inverters' outputs cfb0..cfb3
+# and the switched plates s0..s3 (with the code's sources, their names end in these)
+CODE_NODE = re.compile(r"(^|[._])(cf|cfb|s)[0-3]$")
 NAMES = ["v(outi)", "v(outq)", "v(t0)"]
 TIMEOUT_S = 1500         # one ngspice run
 
@@ -125,8 +128,10 @@ def ac_lags(guess=None):
 * point at the reset code (guess), and ngspice's dynamic gmin stepping where Newton fails (a
 * transient from rest in its place took 240 s for the 16 codes and gave the same lags within
 * 0.0003 deg at slow on the extracted cells, but once landed on a false point). Every code's
-* operating point is checked before its AC run: each amplifier output within 50 mV of vcm, else
-* ngspice stops with op_dev_v printed, and the bench fails.
+* operating point is checked before its AC run: each amplifier output within 50 mV of vcm. A
+* refused point is found again with a transient from rest in place of gmin stepping (for that
+* code and every later one); refused again, ngspice stops with op_dev_v printed and the bench
+* fails.
 op
 let f0 = 1/v(t0)
 set f0s = "$&f0"
@@ -153,9 +158,23 @@ while code < 16
   let dv[5] = abs(v(vcm) - 0.35)
   let op_dev_v = vecmax(dv)
   if op_dev_v > 0.05
-    echo "op_dev_v = $&op_dev_v"
-    echo "false operating point at code $&code"
-    quit 1
+*   refused: from here on a failed Newton falls back to a transient from rest, not gmin
+    echo "refused operating point at code $&code: $&op_dev_v V off vcm; transient start"
+    optran 0 0 0 100n 100u 0
+    op
+    let dv = vector(6)
+    let dv[0] = abs(v(xdut.vtp) - v(vcm))
+    let dv[1] = abs(v(xdut.vtn) - v(vcm))
+    let dv[2] = abs(v(outd) - v(vcm))
+    let dv[3] = abs(v(outi) - v(vcm))
+    let dv[4] = abs(v(outq) - v(vcm))
+    let dv[5] = abs(v(vcm) - 0.35)
+    let op_dev_v = vecmax(dv)
+    if op_dev_v > 0.05
+      echo "op_dev_v = $&op_dev_v"
+      echo "false operating point at code $&code"
+      quit 1
+    end
   end
   destroy all
   setplot const
@@ -215,6 +234,10 @@ def op_guess(code, temp):
         except ValueError as exc:
             if attempt:
                 raise RuntimeError(f"operating point at {temp:g} C: {exc}") from exc
+    # the nodes that the code sets (its inputs, the tie inverters' outputs, the switched plates)
+    # are left to Newton: the AC pre-search starts every code from the reset code's point, and a
+    # guess at the wrong rail there sent Newton to a false solution (doc/failures.md)
+    volts = {n: v for n, v in volts.items() if not CODE_NODE.search(n)}
     path = folder / f"nodeset_{tag}.inc"
     path.write_text(f"* operating point at {temp:g} C, code {code} (benches/trim.py op_guess)\n"
                     + km.nodeset_lines(volts, skip=("xsen.",)))

@@ -182,10 +182,16 @@ from the schematic or the extracted layout; doc/results.md holds the whole run's
        Magic's extraction adds about 4.8% of plate capacitance to each MIM unit and the wiring
        adds to Cf, so the drawn TIA may run off the bottom at slow, with the step above 0.1 deg.
      - medium
-     - See doc/cf_array.md: the extracted Cf against the schematic's, what the extra
-       capacitance is, and the code needed at every corner on the extracted TIA.
-     - Runs: signoff extract signoff/korvane_tia.toml korvane_tia; trim and code_needed on the
-       extracted TIA. Status in doc/cf_array.md.
+     - doc/cf_array.md: the extracted Cf against the schematic's (about 3.2 fF a unit of it is
+       Magic counting the MIM's plate overlap twice: the 'tool:' row mim_double_count in
+       signoff/pending; the rest is real wiring); the unit shrunk from 5.77 to 5.62 um so that the
+       step stays under 0.1 deg with the wiring; the code needed at 27 C tabled at the 3 locked
+       and 8 crossed corners on the extracted cells, with and without the double count; the pad's
+       code floor rebuilt on the extracted TIA (1 at 10 pF).
+     - Run: make cf_table (scripts/cf_table.py writes the table), make floor, make passives.
+       Covered: at least one code spare at each end in both views; the largest step 0.0962 deg
+       without the double count (0.1001 deg at slow with it, a tool fault stated in
+       signoff/pending).
    * - R20
      - A transient's operating point can land on a false solution away from the locked
        corners: the trim bench at fs, 1.7 V, 85 C chose code 5, then its 85 C transient

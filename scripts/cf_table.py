@@ -7,9 +7,10 @@ GENERATED: the table between the markers of doc/cf_array.md is this script's; ed
 For each corner's run of benches/code_needed.sp (spec/code_needed/CORNER_temp_27.0/run.log) it
 reads the chain lag of every code (lag_cNN) and prints the fractional code needed (the lag is
 1.5 deg there), the mean and the largest lag step between neighbouring codes, the spare at each
-end of the array, and the code needed less Magic's plate-overlap double count (doc/cf_array.md):
-3.24 fF a unit on the 12 + code units in, divided by one code's extracted capacitance at that
-corner (CU_FF scaled by the corner's MIM spread, plus the bit-0 unit's wiring). A run without
+end of the array, and the code needed and the largest step less Magic's plate-overlap double
+count (doc/cf_array.md): 3.24 fF a unit on the 12 + code units in, divided by one code's
+extracted capacitance at that corner (the corner's MIM, CU_FF, plus the bit-0 unit's wiring and
+the overlap); the step scales by the unit's capacitance without the overlap. A run without
 all 16 lags, or lags that do not rise, stops the script.
 """
 import re
@@ -17,9 +18,10 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+from code_needed_post import code_needed  # noqa: E402  (the bench's own interpolation)
 RUN = ROOT / "build" / "signoff" / "cf_table" / "spec" / "code_needed"
 DOC = ROOT / "doc" / "cf_array.md"
-TARGET = 1.5
 OVERLAP_FF = 3.24          # Magic's plate overlap beside one unit (doc/cf_array.md)
 WIRE_FF = 2.4              # the bit-0 unit's wiring at tt (doc/cf_array.md)
 CU_FF = {"high": 76.7, "low": 57.3, "nom": 66.6}   # make passives: cap high / low / nominal
@@ -33,18 +35,9 @@ CORNERS = {  # name: (what, MIM spread), as signoff/crossings/korvane_crossings.
 }
 
 
-def needed(lag):
-    for c in range(15):
-        if lag[c] <= TARGET <= lag[c + 1]:
-            return c + (TARGET - lag[c]) / (lag[c + 1] - lag[c])
-    if TARGET < lag[0]:
-        return (TARGET - lag[0]) / (lag[1] - lag[0])
-    return 15 + (TARGET - lag[15]) / (lag[15] - lag[14])
-
-
 def main():
-    rows = ["| corner | what (all at 27 C) | needed | spare below | spare above | mean step (deg) | largest step (deg) | needed less the overlap | its spare above |",
-            "|---|---|---|---|---|---|---|---|---|"]
+    rows = ["| corner | what (all at 27 C) | needed | spare below | spare above | mean step (deg) | largest step (deg) | needed less the overlap | its spare above | largest step less the overlap (deg) |",
+            "|---|---|---|---|---|---|---|---|---|---|"]
     for name, (what, spread) in CORNERS.items():
         log = RUN / f"{name}_temp_27.0" / "run.log"
         if not log.exists():
@@ -55,11 +48,12 @@ def main():
         steps = [lag[c + 1] - lag[c] for c in range(15)]
         if min(steps) <= 0:
             raise SystemExit(f"cf_table: {log}: the lags do not rise with the code")
-        n = needed(lag)
+        n = code_needed(lag)
         unit = CU_FF[spread] + WIRE_FF + OVERLAP_FF
         real = n + OVERLAP_FF * (12 + n) / unit
         rows.append(f"| {name} | {what} | {n:.2f} | {n:.2f} | {15 - n:.2f} | {sum(steps) / 15:.4f} | "
-                    f"{max(steps):.4f} | {real:.2f} | {15 - real:.2f} |")
+                    f"{max(steps):.4f} | {real:.2f} | {15 - real:.2f} | "
+                    f"{max(steps) * (unit - OVERLAP_FF) / unit:.4f} |")
     text = DOC.read_text()
     a, b = "<!-- BEGIN cf_table -->", "<!-- END cf_table -->"
     if a not in text or b not in text:

@@ -20,9 +20,10 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+from code_needed_post import code_needed  # noqa: E402  (the bench's own interpolation)
 RUN = ROOT / "build" / "signoff" / "korvane"
 SCH = ROOT / "build" / "signoff" / "schematic"
-TARGET_DEG = 1.5
 CORNERS = ("tt", "slow", "fast")
 
 
@@ -120,17 +121,6 @@ def lags(text):
     return got
 
 
-def needed_code(lag):
-    """Fractional code whose AC chain lag is 1.5 deg (linear between codes; beyond the ends by
-    the end step)."""
-    for c in range(15):
-        if lag[c] <= TARGET_DEG <= lag[c + 1]:
-            return c + (TARGET_DEG - lag[c]) / (lag[c + 1] - lag[c])
-    if TARGET_DEG < lag[0]:
-        return (TARGET_DEG - lag[0]) / (lag[1] - lag[0])
-    return 15 + (TARGET_DEG - lag[15]) / (lag[15] - lag[14])
-
-
 def trim_rows():
     rows = []
     for corner in CORNERS:
@@ -186,7 +176,7 @@ def main():
         "|---|---|---|---|---|---|---|---|---|",
     ]
     for corner, sample, lag, f in rows:
-        need = needed_code(lag)
+        need = code_needed(lag)
         step = (lag[15] - lag[0]) / 15
         chosen = f.get("code")
         out.append(f"| {corner} | {sample} | {lag[0]:.3f} | {lag[15]:.3f} | {step:.4f} | "

@@ -116,3 +116,14 @@ Each entry: what failed, its cause, its fix. Figures name the run that showed th
 - Fix: few wide fingers: the input pair four 400 um fingers in A B B A (each gate fed from both
   ends), loads and sinks four fingers each in A B B A, every other device one finger: 22 MOSFETs.
   The matching arrangement is kept; the op-amp grew taller (160 x 492 um).
+
+## The AC pre-search landed on false operating points from the reset code's guesses
+- What: in the whole run (slow, sample 4) the trim bench's AC pre-search refused code 11: its
+  operating point had a difference-amplifier input at -127 kV and vcm at -1.6 V, from Newton then
+  gmin stepping, and again from a transient from rest.
+- Cause: every code started from the .nodeset lines of the reset code's operating point, which
+  hold the tie inverters' outputs and the switched plates at the reset code's rails; at code 11
+  two of them start on the wrong rail and Newton left for a false solution.
+- Fix: the nodes that the code sets (cf0..cf3, cfb0..cfb3, s0..s3) are left out of the guesses
+  (benches/trim.py CODE_NODE); the same sample then converged by Newton at all 16 codes, with no
+  gmin stepping, in 4.7 s. Every code's point is still checked before its AC run.
