@@ -90,10 +90,12 @@ from the schematic or the extracted layout; doc/results.md holds the whole run's
      - medium
      - AC pre-search, then transients only at the predicted code and its neighbours, then
        the temperature ends.
-     - benches/trim.py: the search starts just below the predicted ADC zero (two trim
-       transients a sample when the prediction holds), each temperature's transients start
-       from a checked operating point, 0.2 us steps (make step_check); the whole .ci/run's
-       time is in doc/results.md. Covered.
+     - benches/trim.py: the search starts at the code nearest the predicted ADC zero (two trim
+       transients a sample when the prediction holds, one at the pad's floor), each transient
+       starts from a checked operating point of its own code, 0.3 us steps (make step_check,
+       tests/test_sensor.py). A clean-clone .ci/run on 8 cores, with the extracted op-amp and
+       TIA in every bench: 104 CPU-minutes (user 103.2, sys 0.9) and 20 minutes of wall time,
+       ending SIGNOFF OPEN (korvane) and SIGNOFF PASS (korvane_tia). Covered.
    * - S1
      - The chopping polarity had no owner: a trim logic four cycles out of step with the
        clock source trims a code-2 part to 14 or 15 (about 1.1 deg); two cycles out of step, I
