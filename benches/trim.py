@@ -120,9 +120,18 @@ def ngspice(name, text):
     return body + "\n" + notes
 
 
+# ngspice lines that put the largest distance of an amplifier output (and of vcm) from vcm's
+# 0.35 V into op_dev_v, for the operating point just found
+OP_CHECK = "".join(f"let dv[{k}] = abs({x})\n" for k, x in enumerate((
+    "v(xdut.vtp) - v(vcm)", "v(xdut.vtn) - v(vcm)", "v(outd) - v(vcm)", "v(outi) - v(vcm)",
+    "v(outq) - v(vcm)", "v(vcm) - 0.35")))
+OP_CHECK = "let dv = vector(6)\n" + OP_CHECK + "let op_dev_v = vecmax(dv)\n"
+
+
 def ac_lags(guess=None):
     """Chain lag at f0 (deg) for every code, 27 C, one ngspice run (its operating points start
     from the .nodeset lines of guess, where given)."""
+    check = lambda indent: "".join(indent + line + "\n" for line in OP_CHECK.splitlines())
     control = """.control
 * operating point of every code: Newton from the .nodeset lines of the checked 27 C operating
 * point at the reset code (guess), and ngspice's dynamic gmin stepping where Newton fails (a
@@ -149,27 +158,13 @@ while code < 16
   alter vcf1 dc = vddv*b1
   alter vcf0 dc = vddv*b0
   op
-  let dv = vector(6)
-  let dv[0] = abs(v(xdut.vtp) - v(vcm))
-  let dv[1] = abs(v(xdut.vtn) - v(vcm))
-  let dv[2] = abs(v(outd) - v(vcm))
-  let dv[3] = abs(v(outi) - v(vcm))
-  let dv[4] = abs(v(outq) - v(vcm))
-  let dv[5] = abs(v(vcm) - 0.35)
-  let op_dev_v = vecmax(dv)
+@CHECK2@
   if op_dev_v > 0.05
 *   refused: from here on a failed Newton falls back to a transient from rest, not gmin
     echo "refused operating point at code $&code: $&op_dev_v V off vcm; transient start"
     optran 0 0 0 100n 100u 0
     op
-    let dv = vector(6)
-    let dv[0] = abs(v(xdut.vtp) - v(vcm))
-    let dv[1] = abs(v(xdut.vtn) - v(vcm))
-    let dv[2] = abs(v(outd) - v(vcm))
-    let dv[3] = abs(v(outi) - v(vcm))
-    let dv[4] = abs(v(outq) - v(vcm))
-    let dv[5] = abs(v(vcm) - 0.35)
-    let op_dev_v = vecmax(dv)
+@CHECK4@
     if op_dev_v > 0.05
       echo "op_dev_v = $&op_dev_v"
       echo "false operating point at code $&code"
@@ -187,7 +182,7 @@ while code < 16
   echo "lag_code $&code $lagv"
   let code = code + 1
 end
-.endc"""
+.endc""".replace("@CHECK2@\n", check("  ")).replace("@CHECK4@\n", check("    "))
     body = ngspice("ac_lag", netlist(RESET_CODE, TRIM_TEMP, control, acm=1e-9, guess=guess))
     lags = {}
     for m in re.finditer(r"^lag_code\s+(\S+)\s+(\S+)", body, re.M):
