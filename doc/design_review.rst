@@ -94,7 +94,7 @@ from the schematic or the extracted layout; doc/results.md holds the whole run's
        transients a sample when the prediction holds, one at the pad's floor), each transient
        starts from a checked operating point of its own code, 0.3 us steps (make step_check,
        tests/test_sensor.py). A clean-clone .ci/run on 8 cores, with the extracted op-amp and
-       TIA in every bench: 104 CPU-minutes (user 103.2, sys 0.9) and 20 minutes of wall time,
+       TIA in every bench: 103.5 CPU-minutes (user 102.6, sys 0.9) and 17.6 minutes of wall time,
        ending SIGNOFF OPEN (korvane) and SIGNOFF PASS (korvane_tia). Covered.
    * - S1
      - The chopping polarity had no owner: a trim logic four cycles out of step with the
