@@ -14,7 +14,8 @@ only the code, the temperature and the analysis change.
 3. Trim at 27 C as in production: chopped I from the ADC samples (16 a cycle on the 12.75 deg
    grid, 4 cycles per clock polarity), searched from the predicted code toward the sign change
    (trim_local: only that code and its neighbours, bounded by count), the better neighbour by |I|.
-   Each temperature's transients start from its operating point (op_guess).
+   Each transient starts from the checked operating point of its code and temperature
+   (op_guess).
 4. The chosen code at the corner's temperature, at -40 C and at 85 C: phase error
    -atan2(I, Q) from the continuous chopped means; drift = the larger change from 27 C.
 Prints phase_pre_deg (the AC chain lag at the reset code, 27 C, less 1.5 deg), floor, code,
@@ -108,10 +109,10 @@ def ngspice(name, text):
     body = log.read_text()
     notes = err.read_text()
     # 'out of range for ^' comes from the kit's res_xhigh_po expression while the operating
-    # point iterates (a Newton step far off); ngspice then goes on (by its transient operating
-    # point in the AC deck, by gmin stepping in the transients). The operating point that it
-    # reaches is checked instead: the AC lags must rise with the code, and every transient
-    # output must stay near vcm.
+    # point iterates (a Newton step far off); ngspice then goes on (by gmin stepping or a
+    # transient from rest). The operating point that it reaches is checked instead: op_guess's
+    # and every AC code's outputs near vcm, the AC lags rising with the code, and every
+    # transient output near vcm.
     bad = [l for l in (body + "\n" + notes).splitlines()
            if re.search(r"\berror\b|too small|aborted|false operating point", l, re.I)
            and "redefinition" not in l and "out of range for ^" not in l]
@@ -197,9 +198,9 @@ end
 
 
 def op_guess(code, temp):
-    """The channel's operating point at one temperature, checked (every amplifier output near
-    vcm, the TIA op-amps' TC restores on their real nets) and written as .nodeset lines for every
-    node outside the sensor (whose motional capacitor the transient starts by .ic). A transient
+    """The channel's operating point at one code and temperature, checked (every amplifier
+    output near vcm, the TIA op-amps' TC restores on their real nets) and written as .nodeset
+    lines for every node outside the sensor (whose motional capacitor the transient starts by .ic). A transient
     that starts from these guesses reaches the same point by Newton at once.
     First by Newton from the bench's .nodeset guesses alone; where Newton fails (ngspice would
     then step gmin or the sources, which can land on the kit resistor's false solutions) or the
@@ -241,7 +242,7 @@ def op_guess(code, temp):
 
 class Transients:
     """Chopped I (ADC samples and continuous) and Q of one code at one temperature, cached.
-    Each temperature's transients start from that temperature's checked operating point."""
+    Each transient starts from the checked operating point of its code and temperature."""
 
     def __init__(self, step=TRAN_STEP):
         self.step = step

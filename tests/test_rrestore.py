@@ -103,25 +103,7 @@ def results(tmp_path_factory):
     if not os.path.isfile(LIB):
         pytest.fail(f"no sky130A combined library at {LIB} (PDK_ROOT={PDK_ROOT})")
     work = tmp_path_factory.mktemp("rrestore")
-    (work / ".spiceinit").write_text(SPICEINIT)
-    (work / "rrestore_check.sp").write_text(DECK)
-    proc = subprocess.run(["ngspice", "-b", "rrestore_check.sp"], cwd=work,
-                          capture_output=True, text=True, timeout=300)
-    log = proc.stdout + proc.stderr
-    (work / "run.log").write_text(log)
-    assert proc.returncode == 0, log[-3000:]
-    assert not re.search(r"^\s*error", log, re.IGNORECASE | re.MULTILINE), log[-3000:]
-    # each "RESULT kind temp" line is followed by the printed values, "name = value"
-    out, key = {}, None
-    for line in log.splitlines():
-        if line.startswith("RESULT "):
-            tok = line.split()
-            key = (tok[1], int(float(tok[2])))
-            out[key] = []
-        elif key is not None:
-            m = re.match(r"^\s*\w+\s*=\s*(\S+)\s*$", line)
-            if m:
-                out[key].append(float(m.group(1)))
+    out, log = run_deck(work, "rrestore_check.sp", DECK)
     for key, values in out.items():
         assert len(values) == (5 if key[0] == "op" else 1), (key, values, log[-3000:])
     for temp in TEMPS:
@@ -247,10 +229,13 @@ end
 """
 
 
-def run_results(work, deck, n_op):
+def run_deck(work, name, deck):
+    """Run a check deck in work with ngspice and collect its results: each "RESULT kind temp"
+    line is followed by the printed values, "name = value". Returns ({(kind, temp): [values]},
+    the log); a non-zero exit or an error line fails."""
     (work / ".spiceinit").write_text(SPICEINIT)
-    (work / "check.sp").write_text(deck)
-    proc = subprocess.run(["ngspice", "-b", "check.sp"], cwd=work,
+    (work / name).write_text(deck)
+    proc = subprocess.run(["ngspice", "-b", name], cwd=work,
                           capture_output=True, text=True, timeout=300)
     log = proc.stdout + proc.stderr
     (work / "run.log").write_text(log)
@@ -266,6 +251,11 @@ def run_results(work, deck, n_op):
             m = re.match(r"^\s*\w+\s*=\s*(\S+)\s*$", line)
             if m:
                 out[key].append(float(m.group(1)))
+    return out, log
+
+
+def run_results(work, deck, n_op):
+    out, log = run_deck(work, "check.sp", deck)
     for temp in TEMPS:
         assert len(out.get(("op", temp), [])) == n_op, (temp, out, log[-3000:])
         for k in range(len(SIZES)):
