@@ -200,8 +200,8 @@ end
 def op_guess(code, temp):
     """The channel's operating point at one code and temperature, checked (every amplifier
     output near vcm, the TIA op-amps' TC restores on their real nets) and written as .nodeset
-    lines for every node outside the sensor (whose motional capacitor the transient starts by .ic). A transient
-    that starts from these guesses reaches the same point by Newton at once.
+    lines for every node outside the sensor (whose motional capacitor the transient starts by
+    .ic). A transient that starts from these guesses reaches the same point by Newton at once.
     First by Newton from the bench's .nodeset guesses alone; where Newton fails (ngspice would
     then step gmin or the sources, which can land on the kit resistor's false solutions) or the
     point fails the check, again by Newton with a 100 us transient from rest as the fallback.
