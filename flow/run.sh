@@ -1,0 +1,110 @@
+#!/usr/bin/env bash
+# Korvane trim logic through the stock OpenROAD-flow-scripts flow on sky130hd, then its final
+# timing at slow and fast; prints
+#   route_violations = N    the detailed router's final DRC count (the flow's metrics)
+#   setup_slack_ns = X      worst setup slack over slow and fast, 5 % derate (flow/timing.tcl)
+#   hold_slack_ns = X       worst hold slack over slow and fast, 5 % derate (flow/timing.tcl)
+# Usage: flow/run.sh [WORK]   from any folder. WORK defaults to $SIGNOFF_DIR/flow under signoff
+# (a command bench) and to build/flow/ otherwise; it is emptied first, and every flow output
+# stays in it. Exits non-zero if a tool, the flow or a figure is missing, or any step fails.
+# NUM_CORES (default 2) bounds the flow's threads.
+set -euo pipefail
+
+here=$(cd "$(dirname "${BASH_SOURCE[0]}")" && pwd)
+root=$(cd "$here/.." && pwd)
+if [ $# -ge 1 ]; then
+  work=$1
+elif [ -n "${SIGNOFF_DIR:-}" ]; then
+  work=$SIGNOFF_DIR/flow
+else
+  work=$root/build/flow
+fi
+cores=${NUM_CORES:-2}
+
+fail() { echo "flow/run.sh: $*" >&2; exit 1; }
+
+openroad=$(command -v openroad) || fail "openroad not found"
+yosys=$(command -v yosys) || fail "yosys not found"
+[ -n "${FLOW_HOME:-}" ] || fail "FLOW_HOME is not set (the OpenROAD-flow-scripts flow folder)"
+[ -f "$FLOW_HOME/Makefile" ] || fail "no flow at FLOW_HOME=$FLOW_HOME"
+[ -n "${PDK_ROOT:-}" ] || fail "PDK_ROOT is not set"
+libs=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib
+rcx=$PDK_ROOT/sky130A/libs.tech/openlane/rules.openrcx.sky130A
+for f in "$root/rtl/korvane_trim.sv" "$libs/sky130_fd_sc_hd__ss_100C_1v60.lib" \
+         "$libs/sky130_fd_sc_hd__ff_n40C_1v95.lib" "$rcx.max.calibre" "$rcx.min.calibre" \
+         /opt/signoff/sdc.tcl; do
+  [ -f "$f" ] || fail "missing $f"
+done
+
+work=$(realpath -m "$work")
+case "$work/" in
+  "$root/build/"*) ;;
+  "$root/"*) fail "work folder $work lies in the sources; use build/ or a folder outside" ;;
+esac
+mkdir -p "$work"
+# the previous run's outputs alone, so that a mistyped WORK loses nothing else
+rm -rf "$work"/{logs,objects,reports,results,timing} "$work"/{flow,timing_slow,timing_fast}.log \
+       "$work/korvane_trim_routed.png"
+start=$(date +%s)
+
+# The stock flow, synthesis to the routed block (no GDS DRC or LVS targets), run from the
+# work folder so that any file the tools leave in the current folder lands there too.
+(cd "$work" && make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$here/config.mk" \
+   WORK_HOME="$work" FLOW_VARIANT=base NUM_CORES="$cores" \
+   OPENROAD_EXE="$openroad" YOSYS_EXE="$yosys" all) > "$work/flow.log" 2>&1 \
+  || { tail -n 40 "$work/flow.log" >&2; fail "the flow failed (log: $work/flow.log)"; }
+
+results=$work/results/sky130hd/korvane_trim/base
+logs=$work/logs/sky130hd/korvane_trim/base
+reports=$work/reports/sky130hd/korvane_trim/base
+odb=$results/6_final.odb
+[ -f "$odb" ] || fail "the flow left no $odb"
+
+# The detailed router's last DRC count, from its metrics.
+metrics=$logs/5_2_route.json
+[ -f "$metrics" ] || fail "no router metrics $metrics"
+violations=$(python3 -c '
+import json, sys
+m = json.load(open(sys.argv[1]))
+v = m.get("detailedroute__route__drc_errors")
+if not isinstance(v, int):
+    sys.exit("no detailedroute__route__drc_errors in " + sys.argv[1])
+print(v)' "$metrics") || fail "no DRC count from the router"
+
+# Final timing on the routed block, one corner's Liberty and parasitics at a time.
+for corner in slow fast; do
+  case $corner in
+    slow) lib=$libs/sky130_fd_sc_hd__ss_100C_1v60.lib; rc=max ;;
+    fast) lib=$libs/sky130_fd_sc_hd__ff_n40C_1v95.lib; rc=min ;;
+  esac
+  KORVANE_CORNER=$corner KORVANE_LIB=$lib KORVANE_RCX=$rcx.$rc.calibre KORVANE_ODB=$odb \
+  KORVANE_SDC=$here/constraint.sdc KORVANE_OUT=$work/timing \
+    "$openroad" -no_init -threads "$cores" -exit "$here/timing.tcl" > "$work/timing_$corner.log" 2>&1 \
+    || { tail -n 20 "$work/timing_$corner.log" >&2; fail "timing at $corner failed"; }
+done
+
+# The worst of the two corners; a figure line missing at either is a failure.
+worst() {
+  local name=$1 values
+  values=$(grep -h "^$name = " "$work/timing_slow.log" "$work/timing_fast.log" | awk '{print $3}')
+  [ "$(echo "$values" | grep -c .)" -eq 2 ] || fail "$name not printed at both corners"
+  echo "$values" | sort -g | head -n 1
+}
+setup=$(worst setup_slack_ns)
+hold=$(worst hold_slack_ns)
+
+# A small PNG of the routed block, from the flow's own image of it (written as PNG data).
+image=$reports/final_routing.webp.png
+if [ -f "$image" ]; then
+  if command -v convert > /dev/null; then
+    convert "$image" -resize '600x600>' -colors 32 -strip "PNG8:$work/korvane_trim_routed.png"
+  else
+    cp "$image" "$work/korvane_trim_routed.png"
+  fi
+fi
+
+grep -h "^cell count at slow" "$work/timing_slow.log" | sed 's/^/# /' || true
+echo "# flow and timing: $(( $(date +%s) - start )) s on $cores cores, outputs in $work"
+echo "route_violations = $violations"
+echo "setup_slack_ns = $setup"
+echo "hold_slack_ns = $hold"
