@@ -491,6 +491,38 @@ def chopped_adc_mean(t, y, f0, t_ref0, t_a, t_b, ncyc,
     return mean_a, mean_b, (mean_a - mean_b) / 2.0
 
 
+#: The ADC's code of a sample: (v - vcm) / ADC_LSB_V rounded, saturated to 16 bits two's
+#: complement (the trim logic's sample input, doc/interface.md).
+ADC_LSB_V = 20e-6
+ADC_CODE_MIN, ADC_CODE_MAX = -32768, 32767
+
+
+def adc_codes(values, vcm=0.35, lsb=ADC_LSB_V):
+    """ADC codes of sampled voltages: round((v - vcm) / lsb), saturated to 16 bits."""
+    values = _array("values", values)
+    vcm = _scalar("vcm", vcm)
+    lsb = _positive("lsb", lsb)
+    codes = np.rint((values - vcm) / lsb)
+    return [int(c) for c in np.clip(codes, ADC_CODE_MIN, ADC_CODE_MAX)]
+
+
+def chopped_adc_samples(t, y, f0, t_ref0, t_a, t_b, ncyc,
+                        lag_deg=ADC_LAG_DEG, per_cycle=ADC_PER_CYCLE):
+    """The ADC samples themselves of the two polarities (as chopped_adc_mean takes them).
+
+    Returns ``(samples_a, samples_b)``, each ncyc * per_cycle values in time order.
+    """
+    times_a = adc_sample_times(f0, t_ref0, t_a, ncyc, lag_deg, per_cycle)
+    times_b = adc_sample_times(f0, t_ref0, t_b, ncyc, lag_deg, per_cycle)
+    step = 1.0 / (_positive("f0", f0) * per_cycle)
+    _no_overlap(times_a[0], times_a[-1] + step, times_b[0], times_b[-1] + step)
+    t, y = _waveform(t, y)
+    for times in (times_a, times_b):
+        if times[0] < t[0] or times[-1] > t[-1]:
+            raise ValueError("sample instants fall outside the record")
+    return np.interp(times_a, t, y), np.interp(times_b, t, y)
+
+
 def phase_error_deg(i, q):
     """Phase error in degrees from chopped I and Q with quadrature alone: -atan2(I, Q).
 

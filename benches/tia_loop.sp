@@ -15,6 +15,8 @@ korvane tia_loop: TIA loop gain by Tian's probe between out and fb, every code
 vdd vdd 0 {vdd}
 iprobe 0 fb_tp dc 0 ac 0
 .control
+set wr_singlescale
+set wr_vecnames
 * operating point of every code and state: Newton from the .nodeset guesses, then ngspice's
 * dynamic gmin stepping where Newton fails. gmin stepping can land on a false solution of the kit's
 * res_xhigh_po (doc/failures.md), so each operating point is checked before its AC runs: every
@@ -58,6 +60,9 @@ while code < 16
   let tl = -1/(1 - 1/(2*({$p1}.i1*v(fb_tp) - {$p1}.v1*i(vj_tp)) + {$p1}.v1 + i(vj_tp)))
   let tmag = abs(tl)
   let tph = 180/pi*cph(tl)
+* the loop gain's curve of each code (scripts/plots.py draws the datasheet's curves from them)
+  set cs = "$&code"
+  wrdata tia_loop_c{$cs}.dat tmag tph
   meas ac fcx when tmag=1 fall=1
   meas ac phx find tph at=fcx
   let pm = 180 + phx

@@ -11,11 +11,14 @@ only the code, the temperature and the analysis change.
 2. AC pre-search at 27 C: the chain lag at f0 (motional current to outd) for every code, in one
    ngspice run; code_ac is the one whose lag is nearest 1.5 deg, at or above floor, and the
    search starts at the code whose lag is nearest 1.5 - ADC_SHIFT_DEG (below).
-3. Trim at 27 C as in production: chopped I from the ADC samples (16 a cycle on the 12.75 deg
-   grid, 4 cycles per clock polarity), searched from the predicted code toward the sign change
-   (trim_local: only that code and its neighbours, bounded by count), the better neighbour by |I|.
-   Each transient starts from the checked operating point of its code and temperature
-   (op_guess).
+3. Trim at 27 C as in production, by the trim logic itself (rtl/korvane_trim.sv, its Verilator
+   build, logic_trim below): the ADC samples of I (16 a cycle on the 12.75 deg grid, 4 cycles per
+   clock polarity, as 16-bit ADC codes) of each transient are replayed into the logic from reset,
+   its start_code seeded with the predicted code, and the logic asks for the next code until it
+   answers (it walks toward the sign change of the chopped I and takes the better of the two
+   codes around it by |I|). Each transient starts from the checked operating point of its code
+   and temperature (op_guess). benches/korvane_meas.py's trim_local is the same walk in Python,
+   a test oracle (tests/test_logic.py), not used here.
 4. The chosen code at the corner's temperature, at -40 C and at 85 C: phase error
    -atan2(I, Q) from the continuous chopped means; drift = the larger change from 27 C.
 Prints phase_pre_deg (the AC chain lag at the reset code, 27 C, less 1.5 deg), floor, code,
@@ -64,6 +67,9 @@ TC_NETS = ("vcn", "vbn", "o1", "nz")
 CODE_NODE = re.compile(r"(^|[._])(cf|cfb|s)[0-3]$")
 NAMES = ["v(outi)", "v(outq)", "v(t0)"]
 TIMEOUT_S = 1500         # one ngspice run
+# the trim logic's Verilator build (make logic_replay) and its sources
+REPLAY = ROOT / "build" / "rtl" / "korvane_trim_replay"
+REPLAY_SRC = ("rtl/korvane_trim.sv", "rtl/tb/korvane_trim_replay.sv")
 
 
 def netlist(code, temp, control, acm=0.0, guess=None):
@@ -282,11 +288,53 @@ class Transients:
             # quadrature alone: the drive reference leads the current by 90 deg
             t_ref0 = -period / 4.0
             _, _, i_adc = km.chopped_adc_mean(t, v["v(outi)"], f0, t_ref0, t_a, t_b, n)
+            s_a, s_b = km.chopped_adc_samples(t, v["v(outi)"], f0, t_ref0, t_a, t_b, n)
             _, _, i_c = km.chopped_mean(t, v["v(outi)"], f0, t_a, t_b, n)
             _, _, q_c = km.chopped_mean(t, v["v(outq)"], f0, t_a, t_b, n)
             self.done[key] = {"i_adc": i_adc, "i": i_c, "q": q_c,
+                              "codes_a": km.adc_codes(s_a), "codes_b": km.adc_codes(s_b),
                               "phase": km.phase_error_deg(i_c, q_c)}
         return self.done[key]
+
+
+def logic_trim(tr, start, floor):
+    """The trim logic's walk (rtl/korvane_trim.sv in its Verilator build, rtl/tb/
+    korvane_trim_replay.sv) on the ADC codes of the transients at 27 C: the logic is replayed
+    from reset on the codes measured so far and asks for the next code, whose transient is then
+    run, until it answers. start is the logic's start_code input (seeded from the AC pre-search),
+    floor its floor_code. Returns (code, {code: chopped I of the ADC samples, V})."""
+    if not REPLAY.exists():
+        raise RuntimeError(f"{REPLAY} is missing: run `make logic_replay`")
+    built = REPLAY.stat().st_mtime
+    for src in REPLAY_SRC:
+        if (ROOT / src).stat().st_mtime > built:
+            raise RuntimeError(f"{REPLAY} is older than {src}: run `make logic_replay`")
+    path = Path(os.environ["SIGNOFF_DIR"]) / "trim_samples.txt"
+    measured = []
+    for _ in range(km.CODE_MAX + 2):
+        lines = ["# ADC codes of outi - vcm (LSB 20 uV) from the trim transients at 27 C "
+                 "(benches/trim.py)"]
+        for c in measured:
+            r = tr.done[(c, TRIM_TEMP)]
+            lines += [f"code {c}", "A " + " ".join(map(str, r["codes_a"])),
+                      "B " + " ".join(map(str, r["codes_b"]))]
+        path.write_text("\n".join(lines) + "\n")
+        proc = subprocess.run([str(REPLAY), f"+samples={path}", f"+start={start}",
+                               f"+floor={floor}"], capture_output=True, text=True, timeout=600)
+        # one answer line (Verilator adds its own '- ... $finish' note to stdout)
+        found = re.findall(r"^(next|code) = (\d+)$", proc.stdout, re.M)
+        m = found[0] if len(found) == 1 else None
+        if proc.returncode != 0 or not m:
+            raise RuntimeError(f"trim logic replay failed ({proc.returncode}): "
+                               f"{proc.stdout.strip()!r} {proc.stderr.strip()[-300:]!r}")
+        code = int(m[1])
+        if m[0] == "code":
+            return code, {c: tr.done[(c, TRIM_TEMP)]["i_adc"] for c in measured}
+        if code in measured or not floor <= code <= km.CODE_MAX:
+            raise RuntimeError(f"trim logic asked again for code {code} (measured {measured})")
+        tr.run(code, TRIM_TEMP)
+        measured.append(code)
+    raise km.TrimError(f"the trim logic did not answer after {measured}")
 
 
 def main():
@@ -305,7 +353,7 @@ def main():
     # bracket the sign change whenever the prediction is within about one code
     start = min(allowed, key=lambda c: (abs(lags[c] - (km.CLOCK_LAG_DEG - ADC_SHIFT_DEG)), c))
 
-    code, values = km.trim_local(lambda c: tr.run(c, TRIM_TEMP)["i_adc"], start, floor)
+    code, values = logic_trim(tr, start, floor)
 
     at_corner = tr.run(code, corner_temp)["phase"]
     at_trim = tr.run(code, TRIM_TEMP)["phase"]
