@@ -4,7 +4,7 @@ Design review table
 Every finding of the channel's design reviews: R1 to R10 (the first review, of the channel's
 design before any circuit), S1 (a second reading of it), R11 to R20 (a review of the landed
 schematic channel: netlists read, waveforms and operating points looked at, short decks run at
-one corner each). For each: the failing case, its severity, the fix or the reason for none, and
+one corner each), R21 (a reading of how the trim bench runs the trim logic). For each: the failing case, its severity, the fix or the reason for none, and
 the test or run that covers it. "Run" names a signoff bench (``signoff sim
 signoff/korvane.toml BENCH --corner C``, or ``make BENCH CORNER=C``) or the whole ``signoff run
 signoff/korvane.toml``; "test" a pytest file run by ``make test``. Figures say whether they come
@@ -83,8 +83,15 @@ from the schematic or the extracted layout; doc/results.md holds the whole run's
    * - R9
      - The model would count Rf's temperature coefficient twice.
      - medium
-     - The model's block simulations carry the TC once.
-     - Not built yet: the model stands in signoff/pending (model_agree).
+     - The model's block simulations carry the TC once: they run at 27 C with the card's TC
+       restored; the model scales Rf by the kit's f(T)/f(27) (model/korvane_tia_m.sv, the only
+       place a resistor's TC enters it); the op-amp's bandwidth comes from runs at -40, 27 and
+       85 C.
+     - Run: the model bench (benches/model.py) at every corner prints the TIA block's Rf ratio
+       at -40 and 85 C beside the model's (1.1777 against 1.1778 at tt, extracted), and the
+       project row model_drift compares the model's change of the chain lag from 27 C to either
+       end with the transistors' AC runs at the same code (at most 0.03 deg). Test:
+       tests/test_model.py (the ratio 1.178 at typical TC, applied once). Covered.
    * - R10
      - The trim bench alone would take CI's 30 minutes.
      - medium
@@ -105,7 +112,10 @@ from the schematic or the extracted layout; doc/results.md holds the whole run's
        four cycles a group (doc/trim_logic.md).
      - Test: tests/test_polarity.py (the product search on synthesised outputs). The
        transistor benches keep it (benches/gen_clocks.py alone sets the polarity). The trim
-       logic is not built yet: pending as trim_logic_polarity.
+       logic (rtl/korvane_trim.sv) takes chop_pol and chop_start and counts no groups: its unit
+       bench (rtl/tb/korvane_trim_tb.sv, tests/test_logic.py) and its self-checking bench around
+       the model (model/korvane_trim_bench.sv, the logic bench's row logic_bench) start it with
+       both polarities first and 2 and 4 cycles out of step with the clock source. Covered.
    * - R11
      - (a) The noise figure left out the demodulators: tt, clock high, resistor noise restored,
        the demodulator raised outi's density at f0 from 214 to 237 nV/rtHz, and its op-amp's 1/f
@@ -212,3 +222,13 @@ from the schematic or the extracted layout; doc/results.md holds the whole run's
      - Tests: tests/test_op_raw.py (the raw reader, the .nodeset writer, the restores' net
        check). Runs: trim at every locked corner in the whole run, and at the crossings
        (doc/crossings.md, x_fs_hot_lv among them). Covered.
+   * - R21
+     - A trim bench driven by the trim logic from code 8 would walk up to eight codes at slow
+       and about double CI's longest path.
+     - medium
+     - The logic has a start-code input (tied to 8 in the chip); the transistor trim bench seeds
+       it from its AC pre-search, so each sample runs two or three trim transients; the logic
+       bench shows the start from 8 on the model at every corner.
+     - Run: trim (benches/trim.py logic_trim: the Verilator build of rtl/ decides every step on
+       the transients' ADC codes, two transients at 27 C a sample at tt); logic (starts from 8
+       and from other codes at the three corners' model parameters). Covered.

@@ -240,15 +240,7 @@ module korvane_model;
   endfunction
 
   // ------------------------------------------------------------------------- plusargs
-  // +name=value: the value's text, "" if the plusarg is absent; present and empty is an error.
-
-  function automatic string plus(string name);
-    /* verilator no_inline_task */
-    string v = "";
-    if (!$value$plusargs({name, "=%s"}, v)) return "";
-    if (v == "") fail($sformatf("+%s= has no value", name));
-    return v;
-  endfunction
+  // (plus() is korvane_pkg's)
 
   function automatic int arg_int(string name, int dflt, int lo, int hi);
     /* verilator no_inline_task */

@@ -454,4 +454,13 @@ package korvane_pkg;
     quit(2);
   endfunction
 
+  // +name=value: the value's text, "" if the plusarg is absent; present and empty is an error.
+  function automatic string plus(string name);
+    /* verilator no_inline_task */
+    string v = "";
+    if (!$value$plusargs({name, "=%s"}, v)) return "";
+    if (v == "") fail($sformatf("+%s= has no value", name));
+    return v;
+  endfunction
+
 endpackage

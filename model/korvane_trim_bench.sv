@@ -368,12 +368,6 @@ module korvane_trim_bench;
 
   // ------------------------------------------------------------------------------- main
 
-  function automatic string plus(string name);
-    string v = "";
-    if (!$value$plusargs({name, "=%s"}, v)) return "";
-    if (v == "") fail($sformatf("+%s= has no value", name));
-    return v;
-  endfunction
 
   initial begin : main
     automatic string list = plus("params");

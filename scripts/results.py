@@ -139,6 +139,100 @@ def trim_rows():
     return rows
 
 
+def bench_figures(run, bench):
+    """Every run folder of a bench in a run: [(folder name, {figure: value})], from the logs that
+    print its figures (a command bench's command.log, a deck's post.log and run.log)."""
+    out = []
+    for folder in sorted((run / "spec" / bench).glob("*")):
+        text = ""
+        for name in ("command.log", "post.log", "run.log"):
+            if (folder / name).exists():
+                text += (folder / name).read_text() + "\n"
+        if text:
+            out.append((folder.name, figures(text)))
+    return out
+
+
+# The datasheet's electrical characteristics: (characteristic, conditions, unit, bench, figure
+# of the transistor runs, figure of the model bench or None, digits). min and max are over the
+# three corners (and the mismatch samples where the bench has them); typ is the tt run (the mean
+# of its samples).
+EC = [
+    ("rate scale factor", "20 nA rate, code 8, Cpad 10 pF", "mV/nA", "channel", "scale_mv_per_na",
+     "model_scale_mv_per_na", 4),
+    ("phase error before trim", "reset code 8, 27 C (AC)", "deg", "trim", "phase_pre_deg", None, 3),
+    ("trim code chosen", "27 C, Cpad 10 pF", "", "trim", "code", "model_code", 0),
+    ("phase error after trim", "at the corner's temperature, trimmed at 27 C", "deg", "trim",
+     "phase_err_deg", "model_phase_err_corner_deg", 3),
+    ("phase-error change, 27 C to -40 C or 85 C", "same code", "deg", "trim", "drift_abs_deg",
+     "model_drift_abs_deg", 3),
+    ("quadrature rejection into I, -40 to 85 C", "after the 27 C trim", "dB", "model", None,
+     "quad_reject_db", 1),
+    ("model against transistors, I amplitude", "20 nA rate, code 8", "%", "model", "i_amp_err_pct",
+     None, 3),
+    ("model against transistors, lag drift", "-40 and 85 C against 27 C", "deg", "model",
+     "drift_err_deg", None, 4),
+    ("TIA loop phase margin, least", "Cpad 2 and 10 pF, floor code and 15", "deg", "tia_loop",
+     "pm_deg", None, 1),
+    ("difference amplifier loop phase margin", "both demodulators as load", "deg", "diffamp_loop",
+     "pm_deg", None, 1),
+    ("demodulator loop phase margin", "either clock state, ADC input as load", "deg",
+     "demod_loop", "pm_deg", None, 1),
+    ("TIA op-amp unity-gain frequency", "into its load", "MHz", "opamp_ugf", "ugf_mhz", None, 2),
+    ("input-referred current noise at f0", "chopped outputs, .noise estimate", "fA/rtHz", "noise",
+     "in_fa", None, 1),
+    ("outi integrated noise", "1 Hz to 100 MHz", "uV rms", "noise", "outi_rms_uv", None, 1),
+    ("supply current", "whole channel", "uA", "channel", "idd_ua", None, 1),
+    ("start-up time", "vdd, vcm, ibias ramped over 10 us", "us", "startup", "settle_us", None, 2),
+]
+
+
+def mtm(found, digits):
+    """min / typ / max text of [(folder, value)]: typ from the tt folders (their mean)."""
+    if not found:
+        return "not run"
+    vals = [v for _, v in found]
+    tt = [v for w, v in found if w == "tt" or w.startswith("tt_")]
+    f = lambda x: f"{x:.{digits}f}"
+    typ = f(sum(tt) / len(tt)) if tt else "-"
+    if len(vals) == 1:
+        return typ
+    return f"{f(min(vals))} / {typ} / {f(max(vals))}"
+
+
+def ec_table():
+    out = ["| characteristic | conditions | unit | schematic min / typ / max | extracted min / typ / max | model min / typ / max | bench |",
+           "|---|---|---|---|---|---|---|"]
+    for name, cond, unit, bench, fig, mfig, nd in EC:
+        cols = []
+        for run, key, src in ((SCH, fig, bench), (RUN, fig, bench), (RUN, mfig, "model")):
+            if key is None:
+                cols.append("n/a")
+                continue
+            found = [(w, f[key]) for w, f in bench_figures(run, src) if key in f]
+            cols.append(mtm(found, nd))
+        out.append(f"| {name} | {cond} | {unit} | {' | '.join(cols)} | {bench} |")
+    return "\n".join(out)
+
+
+def pending_list():
+    lines = []
+    for line in (ROOT / "signoff" / "pending").read_text().splitlines():
+        if not line.strip() or line.startswith("#"):
+            continue
+        key, _, reason = line.partition(" ")
+        lines.append(f"- {key}: {reason.strip()}")
+    return "\n".join(lines) if lines else "- none"
+
+
+def replace_block(path, tag, body):
+    text = path.read_text()
+    start = f"<!-- BEGIN GENERATED: {tag} -->\n"
+    end = f"<!-- END GENERATED: {tag} -->"
+    i, j = text.index(start) + len(start), text.index(end)
+    path.write_text(text[:i] + body + "\n" + text[j:])
+
+
 def fmt(x, nd=3):
     return "n/a" if x is None else f"{x:.{nd}f}"
 
@@ -216,6 +310,22 @@ def main():
              "and `signoff run signoff/korvane_tia.toml` (the op-amp and the TIA extracted from "
              "their layouts) and `make schematic` (every cell's schematic), side by side; "
              "doc/results.md has the trim bench's figures per sample.\n\n" + table + "\n")
+    sheet = ROOT / "doc" / "datasheet.md"
+    replace_block(sheet, "scripts/results.py", "\n".join([
+        "GENERATED by scripts/results.py. Transistor columns: the whole run `signoff run",
+        "signoff/korvane.toml` (extracted: the op-amp and both TIAs from their layouts, the",
+        "other blocks schematic) and `make schematic` (every cell's schematic), at tt, slow and",
+        "fast, with the trim bench's four mismatch samples a corner; the model column: the same",
+        "whole run's model bench (benches/model.py: the model with its parameters from block",
+        "simulations at each corner, nominal part). min and max are over the corners and samples",
+        "that the bench runs; typ is tt (the mean of its samples); a single figure is tt only.",
+        "'not run': the bench is not in that run; 'n/a': the figure has no such source.",
+        "",
+        ec_table(),
+    ]))
+    replace_block(sheet, "pending", "GENERATED by scripts/results.py from signoff/pending: "
+                  "what is not met, with its best figure, and what is not built.\n\n"
+                  + pending_list())
     start = text.index("## Results\n") + len("## Results\n\n")
     end = text.index("## Two commands")
     readme.write_text(text[:start] + block + "\n" + text[end:])

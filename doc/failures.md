@@ -127,3 +127,79 @@ Each entry: what failed, its cause, its fix. Figures name the run that showed th
 - Fix: the nodes that the code sets (cf0..cf3, cfb0..cfb3, s0..s3) are left out of the guesses
   (benches/trim.py CODE_NODE); the same sample then converged by Newton at all 16 codes, with no
   gmin stepping, in 4.7 s. Every code's point is still checked before its AC run.
+
+## opamp_ugf voided at the crossed corner ff, 1.7 V, -40 C
+- What: `make crossings` on the schematic: opamp_ugf at x_ff_cold_lv printed the kit resistor's
+  'out of range for ^' during gmin stepping, and signoff voids a run with that message (ngspice
+  itself went on to 7.27 MHz).
+- Cause: the bench's guesses (.nodeset) held only the signal nodes and each op-amp's Miller pair;
+  Newton failed from them at that crossing and gmin stepping stepped through the resistor's
+  false region.
+- Fix: benches/opamp_ugf.sp gives every op-amp's inner nodes near their operating points (as
+  benches/channel_open.inc does), so Newton converges without gmin stepping: on the extracted
+  cells the bench ran at x_ff_cold_lv (8.81 MHz) and at slow (12.64 MHz, unchanged);
+  `signoff sim signoff/crossings/korvane_crossings.toml opamp_ugf --corner x_ff_cold_lv,slow`.
+
+## Trim logic's netlist refused by OpenROAD ('input signed')
+- What: the stock flow (flow/run.sh) stopped at its first OpenROAD step, reading yosys's
+  netlist of rtl/korvane_trim.sv: `[ERROR STA-0171] 1_2_yosys.v line 33, syntax error`, at
+  `input signed [15:0] sample;`.
+- Cause: yosys writes a signed port as `input signed`, which OpenROAD's Verilog reader does not
+  parse; the RTL's `sample` port is `logic signed [15:0]`.
+- Fix: flow/unsigned_ports.tcl (the flow's SYNTH_CANONICALIZE_TCL) strikes the wires' 'signed'
+  flag after elaboration, where every operator already holds its signedness as a cell
+  parameter; the RTL is unchanged. Yosys's equiv_make, equiv_simple and equiv_induct proved
+  the elaborated design before and after the strike equal (225 points, all proven). The flow
+  then ran to a routed block with no violations.
+
+## The logic bench's mid-trim reset found the logic already done
+- What: `make logic_bench` on the three corners' parameters: 1 failure in 2401 checks, slow part 8
+  scenario 14 (start code 0 under floor 1, started one clock after a group boundary): "not busy
+  12 cycles into the trim".
+- Cause: the bench's check, not the logic. That trim is one measurement (the floor reached at
+  once): the wait for the group start, a settle group and two groups end just under 12 cycles of
+  f0 when the start falls right after a boundary, so the logic had rightly finished.
+- Fix: the bench resets mid-trim 6 cycles in, inside the shortest possible trim
+  (model/korvane_trim_bench.sv); then 0 failures in 2401 checks.
+
+## Stretch rows phase_trim_stretch and leak_temp missed: three attempts
+- What: phase_trim_stretch (at most 0.2 deg at the corner's own temperature after the 27 C
+  trim) is missed at fast: 0.21 to 0.27 deg over the four samples of the whole run (extracted),
+  0.241 deg for the nominal part in the model; leak_temp (quadrature rejection into I at least
+  50 dB from -40 to 85 C, model) is missed at every corner: 47.4 dB tt, 45.7 dB slow, 49.4 dB fast
+  (`make model_params`, the model bench on the extracted cells).
+- Cause: two terms. (1) The drift: the Rf Cf lag follows Rf's TC, +0.20 to +0.24 deg at -40 C
+  and -0.15 to -0.17 deg at 85 C from 27 C (transistor AC chain lag at the trimmed code, the
+  model bench), by itself about 0.18 deg, the 50 dB bound. (2) The trim's residual at 27 C: the
+  trim decides on the ADC samples, whose zero of I lies about 0.09 deg of lag below the
+  continuous one (the demodulator's closed-loop delay, 76 to 100 ns, model bench block
+  simulations), so it leaves -0.04 to -0.09 deg at 27 C, which adds to the hot drift.
+- Attempt 1 (transistors, extracted, fast): a faster I demodulator, its op-amp biased at
+  20 uA (a second copy in the bias tree's output to it). Its delay fell from 76 to 38 ns (model
+  bench block simulation), the trim chose code 12 in all four mismatch samples (the whole run
+  chose 11 in three of them), and the phase error at 85 C was 0.207 to 0.214 deg (was 0.214 to
+  0.265): better by up to 0.05 deg, still over 0.2 (the trim bench on a copy of the tree, its
+  85 C transients read with benches/korvane_meas.py; the run was stopped before its -40 C
+  transients). demod_pm at fast 50.7 deg, supply at tt 459.6 uA (was
+  387; limit 500). Not kept: the stretch row stays missed, for 72 uA more and an I demodulator
+  unlike the Q one.
+- Attempt 2 (model, arithmetic on its sweeps at the three corners' parameters): a lag beside the
+  Rf Cf lag that grows as the op-amp's unity-gain frequency falls with temperature, L(T) =
+  L27 x ugf(27)/ugf(T), with the array re-centred so that the trim absorbs L27. With
+  L27 = 0.45 deg the worst drift falls from 0.217 / 0.235 / 0.202 deg (tt / slow / fast) to
+  0.024 / 0.038 / 0.045 deg: both stretch rows would then be within reach. It needs a lag of
+  that size whose TC follows the op-amp's (a slow difference amplifier), and a Cf array whose
+  fixed part is about 4 units smaller (drawn anew), which this design does not have.
+- Attempt 3 (transistors, extracted, fast): the difference amplifier's op-amp at 2.5 uA (the
+  bias tree's output to it at 1:4), a slow difference amplifier as attempt 2 asks, without
+  re-centring the array. The transistor chain lag at the model's code 6 moved +0.156 deg to
+  -40 C and -0.102 deg to 85 C (was +0.200 and -0.155 at code 11): less drift, mostly because the
+  trim now takes less of the lag from Rf Cf (its TC then acts on less lag); the difference
+  amplifier's own lag followed the op-amp's bandwidth by only about 0.02 deg. The model gave
+  -0.203 deg at 85 C and a rejection of 51.5 dB at fast (the model bench on a copy of the tree).
+  Not kept: at slow the code needed (1.44) would fall about four codes below the array's end,
+  so the array must be re-centred and redrawn first, and the difference amplifier's noise rises
+  with a quarter of its current.
+- Where it stands: both rows stay unmet (stretch rows, printed, gating nothing) in
+  signoff/pending with their best figures; the route that the attempts show is a lag with a
+  positive TC beside a smaller Rf Cf, with the array re-centred.

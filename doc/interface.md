@@ -38,6 +38,14 @@ whole run `signoff run signoff/korvane.toml` (the drawn op-amp and TIA extracted
 With an integrating or oversampling ADC the input-referred density is the noise row's figure (at
 most 200 fA/rtHz); with a point sampler it would be about seven times that.
 
+## The ADC's codes to the trim logic
+The trim logic (rtl/korvane_trim.sv, doc/trim_logic.md) takes each ADC sample of outi as a
+16-bit two's-complement code of outi - vcm, 20 uV a step, saturating (+-655 mV; outi swings about
++-60 mV with 30 nA of quadrature at tt), with a one-clock sample_valid strobe on its 10 MHz clock.
+The logic uses only the codes' sums, their signs and their magnitudes: a gain error of the ADC
+does not move the chosen code, an offset is removed by chopping. The transistor trim bench
+converts its sampled voltages the same way (benches/korvane_meas.py adc_codes).
+
 ## The clock source: chopping polarity and group start
 The clock source owns the chopping polarity: it inverts both demodulator clocks on alternate
 groups of four whole cycles of f0 and tells the trim logic which polarity each group has

@@ -1,10 +1,12 @@
 # Trim logic (rtl/)
 
-Status: rtl/korvane_trim.sv (module korvane_trim) is written, with its Icarus reset test, its
-unit bench, its Verilator replay program and the command bench benches/logic.py; the
-self-checking bench around the model (model/korvane_trim_bench.sv, `make logic_bench`) is not
-part of rtl/ (benches/logic.py fails until it exists). The signoff rows and pending keys are in
-signoff/pending. This page fixes its interface and the rules it keeps.
+rtl/korvane_trim.sv (module korvane_trim), with its Icarus reset test, its unit bench and its
+Verilator replay program (rtl/tb/); the self-checking bench around the model is
+model/korvane_trim_bench.sv (`make logic_bench`). The command bench benches/logic.py runs the
+reset test and the self-checking bench (rows logic_reset and logic_bench of
+signoff/korvane.toml); flow/ takes the logic through the kit's stock flow (rows flow_route,
+flow_setup, flow_hold); the transistor trim bench (benches/trim.py) takes every decision from
+the replay program. This page fixes its interface and the rules it keeps.
 
 ## What it does
 At 27 C, with quadrature applied alone and zero rate, it takes the ADC's samples of the I output
@@ -82,7 +84,7 @@ ignored while busy), `start_code[3:0]` (4'd8 in the chip), `floor_code[3:0]`, `c
 - `make logic_replay`: build/rtl/korvane_trim_replay (Verilator 5, one job), the logic on
   recorded ADC samples, for the transistor trim bench (below).
 - `python3 benches/logic.py [BUILD_DIR]`: the command bench (no corners): the reset test
-  (`x_outputs = N`), then the model bench `make logic_bench` (`failures = N`, `checks = M`);
+  (`x_outputs = N`), then the self-checking bench around the model, `make logic_bench` (`failures = N`, `checks = M`);
   non-zero exit for a missing tool, source or figure line, a failed build or run, or no check.
 
 ## The replay program and its samples file

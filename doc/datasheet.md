@@ -1,0 +1,149 @@
+# Korvane: datasheet
+
+Pickoff preamplifier and I/Q demodulator channel of a MEMS gyroscope, sky130A (nfet_01v8,
+pfet_01v8, res_xhigh_po, cap_mim_m3_1), hand-written SPICE with the op-amp and one TIA drawn in
+Magic. Its main figure is the chain's phase error at the drive resonance after the production
+trim: at most 0.5 deg at every corner, mismatch included.
+
+## What it is
+
+Two resistive transimpedance amplifiers (TIAs), one per pickoff electrode, turn the sensor's
+motional currents into voltages; a difference amplifier takes their difference; two synchronous
+demodulators, clocked in phase (I) and in quadrature (Q) with the drive, give the rate (I) and
+quadrature (Q) outputs to the chip's ADC. Each TIA's feedback capacitor, which keeps it stable
+against the 2 to 10 pF of pad capacitance, adds about 1.3 deg of lag at resonance that moves
+with process and temperature and would leak quadrature into the rate output. Here it is a 4-bit
+array, Cf = (12 + code) x Cu, shared by both TIAs and set in production by demodulating
+quadrature alone and minimising the I output (the trim logic, rtl/korvane_trim.sv). A bias tree
+copies one 10 uA reference to the five op-amps.
+
+```
+              cf[3:0] (shared, reset code 8)              clki           clkq
+                  |                                         |              |
+inp ──[TIA p]── vtp ──┐                                 ┌─[DEMOD I]─ outi ─> ADC sampling input
+                      ├─[DIFFAMP]── outd = vcm + (vtn - vtp)
+inn ──[TIA n]── vtn ──┘                                 └─[DEMOD Q]─ outq ─> ADC sampling input
+ibias ─[BIAS]─ 10 uA to each of the five op-amps      vcm (0.35 V) ─> TIA + inputs, references
+
+trim logic (rtl/korvane_trim.sv): ADC samples of I, chop_pol, chop_start, floor code ─> cf[3:0]
+```
+
+Transfer (doc/conventions.md): v(vtp) - vcm = -Rf i(inp) / (1 + j w Rf Cf), Rf = 1 Mohm;
+outd = vcm + Gd (vtn - vtp), Gd = 1; each demodulator has gain +1 while its clock is high and -1
+while it is low; the clocks lag the drive reference by 1.5 and 91.5 deg and are inverted on
+alternate groups of four cycles (chopping). Rate scale factor (2/pi) x 2 Rf Gd = +1.273 mV/nA.
+
+## Pins (korvane_channel, cells/korvane_channel.spice)
+
+| pin | direction | function |
+|---|---|---|
+| vdd, vss | supply | 1.7 to 1.9 V |
+| ibias | in | bias reference: 10 uA into the pin |
+| vcm | in | 0.35 V common-mode reference from the chip; decoupled inside by 5 pF of MIM |
+| inp, inn | in | pickoff electrodes, held at vcm by the TIAs |
+| cf3..cf0 | in | Cf code, CMOS levels, shared by both TIAs; reset code 8 |
+| clki, clkq | in | I and Q demodulator clocks, CMOS, polarity chopped by the clock source |
+| outd | out | difference-amplifier output (observation) |
+| outi, outq | out | demodulated I and Q, to the ADC sampling inputs |
+
+Trim logic (korvane_trim, rtl/korvane_trim.sv; doc/trim_logic.md): clk (10 MHz), rst_n
+(asynchronous, active low), start, start_code[3:0] (tied to 8 in the chip), floor_code[3:0],
+chop_pol, chop_start, sample_valid, sample[15:0] (signed ADC code of outi - vcm, 20 uV a step),
+cf[3:0] (reset 8), busy, done.
+
+## Operating conditions
+
+| condition | range |
+|---|---|
+| supply vdd | 1.7 to 1.9 V |
+| temperature | -40 to 85 C |
+| process | tt, ss, ff corners of the kit, resistor and MIM spread high or low with them |
+| pad capacitance per electrode | 2 to 10 pF |
+| sensor | series RLC: Cx 4 fF, Lx 730000 H, Rx 80 Mohm, 100 aF drive feedthrough; f0 = 2945.29 Hz |
+| signal | rate and quadrature currents up to 50 nA per electrode (vector sum) |
+| bias | ibias 10 uA; vcm 0.35 V through at most about 50 ohm |
+
+The signed-off corners are tt (1.8 V, 27 C), slow (ss, 1.7 V, -40 C, resistor and MIM high) and
+fast (ff, 1.9 V, 85 C, low). Eight crossed corners (doc/crossings.md) are recorded outside CI.
+
+## Trim procedure
+
+In production, at 27 C:
+1. Measure the pad capacitance and set floor_code from the floor table (benches/korvane_meas.py
+   FLOOR_TABLE: code 0 from 2 to 9 pF, code 1 at 10 pF; the least code whose TIA loop keeps
+   52 deg of margin, 2 deg above the specification's 50 for mismatch).
+2. Apply quadrature alone (zero rate), with the clock source chopping (four cycles of each
+   polarity a group).
+3. Pulse start. The logic sets cf to max(start_code, floor_code), waits for a group start, lets
+   one group settle, and adds the ADC samples of I over one group of each polarity (+sample in
+   polarity A, -sample in B, as chop_pol says). It steps the code up while I > 0 (too little
+   lag) or down while the code below still has I <= 0, and takes the better of the two codes
+   around the sign change by |I|, the lower on a tie, never below the floor. done rises with the
+   answer held on cf. Each code takes four groups (about 5.4 ms); a walk from code 8 takes at
+   most nine codes.
+4. Phase error is the chain lag minus 1.5 deg; it is reported at the reset code (before) and at
+   the chosen code (after).
+
+The trim decides on the ADC samples, whose zero of I sits about 0.09 deg of lag below the
+continuous one (the demodulator's closed-loop delay, about 87 ns at tt: benches/model.py's block
+simulation); the chosen code is therefore about one code below the continuous zero. This is the
+main term of the phase error after trim at 27 C.
+
+## Interface requirements
+
+Details and the runs behind them: doc/interface.md.
+- ADC sample grid: 16 samples a cycle of f0, lagging the drive reference by
+  12.75 deg + k x 22.5 deg, within 0.05 deg (47 ns). One degree of skew is one degree of phase
+  error in the trim's decision.
+- ADC type: integrating over each sample period, or oversampling and decimating. The outputs are
+  wideband (about 300 uV rms at outi, flat to a few hundred kHz); a point sampler at 16 f0 would
+  fold about 1.95 uV/rtHz onto f0 at outi (about 1 pA/rtHz at the input, seven times the
+  channel's own noise). No filter may follow the demodulators.
+- ADC code for the trim logic: round((outi - vcm) / 20 uV), 16 bits two's complement, saturated.
+- Chopping polarity: owned by the chip's clock source. It inverts both demodulator clocks on
+  alternate groups of four whole cycles, drives chop_pol (1 = polarity A) and pulses chop_start
+  at each group boundary; the trim logic never counts its own groups.
+- vcm: 0.35 V from the chip through at most about 50 ohm.
+- ibias: 10 uA into the pin; start-up within 19 us of vdd, vcm and ibias (ramped over 10 us).
+
+## Electrical characteristics
+
+<!-- BEGIN GENERATED: scripts/results.py -->
+(not generated yet: run the whole run, `make schematic`, then `python3 scripts/results.py`)
+<!-- END GENERATED: scripts/results.py -->
+
+## Curves
+
+GENERATED by scripts/plots.py (`make plots`), from runs on the extracted op-amp and TIA without
+mismatch.
+
+![Chain lag against code at 27 C](plot_lag_code.png)
+
+The chain lag at f0 against the Cf code at 27 C, at the three corners (code_needed bench, AC).
+
+![Phase error against temperature](plot_phase_temp.png)
+
+The phase error against temperature after a 27 C trim: the model in 5 C steps (its parameters
+from the model bench's block simulations at each corner), and the transistors' chain lag (AC) at
+-40, 27 and 85 C at the model's trimmed code.
+
+![TIA loop gain](plot_tia_loop.png)
+
+The TIA loop gain (Tian's probe between out and fb) at tt, 2 and 10 pF of pad, at the floor code
+and at code 15.
+
+![Output noise](plot_noise.png)
+
+outi's noise density (.noise with the I clock held high: an estimate, ngspice has no periodic
+noise analysis) and the density that a point sampler at 16 f0 would fold onto f0.
+
+![The drawn TIA](korvane_tia_layout.png)
+
+The drawn TIA (layout/korvane_tia.tcl): Rf's halves interleaved, the common-centroid Cf array in
+its ring of dummies, and the drawn op-amp.
+
+## Open items
+
+<!-- BEGIN GENERATED: pending -->
+(not generated yet)
+<!-- END GENERATED: pending -->
