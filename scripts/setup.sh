@@ -2,7 +2,7 @@
 # Installs what Korvane's benches, layout and tests use, on a machine of the project's kind (which
 # ships ngspice, Magic, netgen, KLayout, Verilator 5, Icarus Verilog, Yosys, OpenROAD with its
 # flow scripts, signoff and the sky130A kit): make, git, ngspice, magic, netgen, klayout, g++,
-# iverilog, verilator and yosys from Debian if missing; numpy and pytest from PyPI. Fails if a tool
+# iverilog, verilator and yosys from Debian if missing; numpy, pytest and matplotlib (make plots) from PyPI. Fails if a tool
 # that no registry gives (signoff, openroad, the flow scripts at FLOW_HOME, the kit) is missing,
 # or if Verilator is older than 5 (the model and the logic's benches use its --binary --timing).
 set -euo pipefail
@@ -22,7 +22,7 @@ if [ ${#apt_need[@]} -gt 0 ]; then
   apt-get update -q
   DEBIAN_FRONTEND=noninteractive apt-get install -y -q "${apt_need[@]}"
 fi
-python3 -m pip install -q "numpy>=1.24" "pytest>=7"
+python3 -m pip install -q "numpy>=1.24" "pytest>=7" "matplotlib>=3.7"
 for tool in ngspice magic netgen klayout signoff python3 make git g++ iverilog vvp verilator yosys openroad; do
   command -v "$tool" >/dev/null 2>&1 || { echo "setup: missing tool: $tool"; exit 1; }
 done
