@@ -2,9 +2,10 @@
 # Installs what Korvane's benches, layout and tests use, on a machine of the project's kind (which
 # ships ngspice, Magic, netgen, KLayout, Verilator 5, Icarus Verilog, Yosys, OpenROAD with its
 # flow scripts, signoff and the sky130A kit): make, git, ngspice, magic, netgen, klayout, g++,
-# iverilog, verilator and yosys from Debian if missing; numpy, pytest and matplotlib (make plots) from PyPI. Fails if a tool
-# that no registry gives (signoff, openroad, the flow scripts at FLOW_HOME, the kit) is missing,
-# or if Verilator is older than 5 (the model and the logic's benches use its --binary --timing).
+# iverilog, verilator and yosys from Debian if missing; numpy, pytest and matplotlib (make plots)
+# from PyPI. Fails if a tool that no registry gives (signoff, openroad, the flow scripts at
+# FLOW_HOME, the kit) is missing, or if Verilator is older than 5 (the model and the logic's
+# benches use its --binary --timing).
 set -euo pipefail
 export PIP_NO_CACHE_DIR=1 PIP_DISABLE_PIP_VERSION_CHECK=1 PIP_ROOT_USER_ACTION=ignore
 apt_need=()
