@@ -247,14 +247,25 @@ def fit_cf(rf, cin, ugf, h_meas):
     return 0.5 * (lo + hi)
 
 
-def opamp_ugf(temp):
-    """The TIA op-amp's unity-gain frequency into its load (benches/opamp_ugf.sp) at temp, Hz."""
+def opamp_ugfs():
+    """The TIA op-amp's unity-gain frequency into its load (benches/opamp_ugf.sp) at 27, -40 and
+    85 C, Hz: the deck's own .control part once for each temperature (`option temp`), in one
+    ngspice run; every plot is destroyed between temperatures, so that a measurement that fails
+    at one cannot keep the value of the one before (the run then stops with an error)."""
     text = (ROOT / "benches" / "opamp_ugf.sp").read_text()
     title, body = text.split("\n", 1)
+    m = re.search(r"^\.control\s*\n(.*?)^\.endc\s*$", body, re.M | re.S)
+    if not m:
+        raise RuntimeError("benches/opamp_ugf.sp: no .control part")
+    order = (trim.TRIM_TEMP, *ENDS)
+    loop = "".join(f"option temp = {t:g}\n{m.group(1)}destroy all\nsetplot const\n" for t in order)
+    body = body[:m.start(1)] + loop + body[m.end(1):]
     body = re.sub(r"^\.end\s*$", "", body, flags=re.M)
-    tag = f"{temp:+04.0f}".replace("+", "p").replace("-", "m")
-    log = trim.ngspice(f"ugf_t{tag}", corner_deck(title, body, temp))
-    return echoed(log, "ugf_mhz") * 1e6
+    log = trim.ngspice("ugf", corner_deck(title, body))
+    found = re.findall(r"^ugf_mhz\s*=\s*(\S+)\s*$", log, re.M)
+    if len(found) != len(order):
+        raise RuntimeError(f"opamp_ugf printed {len(found)} ugf_mhz lines, not {len(order)}")
+    return {t: km._scalar("ugf_mhz", float(v)) * 1e6 for t, v in zip(order, found)}
 
 
 def kit_f(tc1, tc2, t):
@@ -269,7 +280,7 @@ def block_params():
     t27 = ttag(trim.TRIM_TEMP)
     rsq = echoed(b27, "rsq")
     tc1, tc2 = -1.47e-3 - 5e-7 * rsq, 2.7e-6
-    ugf = {t: opamp_ugf(t) for t in TEMPS}
+    ugf = opamp_ugfs()
     cin = CPAD + CIN_EXTRA
     rc = f"c{trim.RESET_CODE:02d}"
     rf27 = -echoed(b27, f"z10_re_{rc}_{t27}")
