@@ -7,7 +7,8 @@
 # Usage: flow/run.sh [WORK]   from any folder. WORK defaults to $SIGNOFF_DIR/flow under signoff
 # (a command bench) and to build/flow/ otherwise; it is emptied first, and every flow output
 # stays in it. Exits non-zero if a tool, the flow or a figure is missing, or any step fails.
-# NUM_CORES (default 2) bounds the flow's threads.
+# NUM_CORES (default 2) bounds the flow's threads. KORVANE_FLOW_IMAGE=1 (make flow_png) also
+# runs the flow's finish stage after the figures, for its image of the routed block.
 set -euo pipefail
 
 here=$(cd "$(dirname "${BASH_SOURCE[0]}")" && pwd)
@@ -43,21 +44,32 @@ case "$work/" in
 esac
 mkdir -p "$work"
 # the previous run's outputs alone, so that a mistyped WORK loses nothing else
-rm -rf "$work"/{logs,objects,reports,results,timing} "$work"/{flow,timing_slow,timing_fast}.log \
-       "$work/korvane_trim_routed.png"
+rm -rf "$work"/{logs,objects,reports,results,timing} \
+       "$work"/{flow,flow_finish,timing_slow,timing_fast}.log \
+       "$work"/{korvane_trim_routed.png,cpu_times.txt}
 start=$(date +%s)
 
-# The stock flow, synthesis to the routed block (no GDS DRC or LVS targets), run from the
-# work folder so that any file the tools leave in the current folder lands there too.
-(cd "$work" && make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$here/config.mk" \
-   WORK_HOME="$work" FLOW_VARIANT=base NUM_CORES="$cores" \
-   OPENROAD_EXE="$openroad" YOSYS_EXE="$yosys" all) > "$work/flow.log" 2>&1 \
+# The stock flow's Makefile on this design, run from the work folder so that any file the
+# tools leave in the current folder lands there too.
+flow_make() {
+  (cd "$work" && make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$here/config.mk" \
+     WORK_HOME="$work" FLOW_VARIANT=base NUM_CORES="$cores" \
+     OPENROAD_EXE="$openroad" YOSYS_EXE="$yosys" "$@")
+}
+
+# Synthesis, floorplan, placement, clock tree, global and detailed routing: the flow's route
+# target (5_route.odb, the routed block with its fill cells). Its finish stage (metal fill, its
+# own final report with extraction, IR drop and images, the GDS merge) bears on none of the
+# three figures and is not run here; timing.tcl extracts and times the routed block itself.
+# KLAYOUT_CMD is left empty for these stages, none of which uses KLayout: the flow's Makefile
+# otherwise starts 'klayout -v' in each of its some 25 sub-makes (0.56 s CPU each, measured).
+flow_make KLAYOUT_CMD= route > "$work/flow.log" 2>&1 \
   || { tail -n 40 "$work/flow.log" >&2; fail "the flow failed (log: $work/flow.log)"; }
 
 results=$work/results/sky130hd/korvane_trim/base
 logs=$work/logs/sky130hd/korvane_trim/base
 reports=$work/reports/sky130hd/korvane_trim/base
-odb=$results/6_final.odb
+odb=$results/5_route.odb
 [ -f "$odb" ] || fail "the flow left no $odb"
 
 # The detailed router's last DRC count, from its metrics.
@@ -93,9 +105,13 @@ worst() {
 setup=$(worst setup_slack_ns)
 hold=$(worst hold_slack_ns)
 
-# A small PNG of the routed block, from the flow's own image of it (written as PNG data).
-image=$reports/final_routing.webp.png
-if [ -f "$image" ]; then
+# On request only (make flow_png): the flow's finish stage on the routed block, for a small
+# PNG from the flow's own image of it (written as PNG data).
+if [ "${KORVANE_FLOW_IMAGE:-0}" = 1 ]; then
+  flow_make finish > "$work/flow_finish.log" 2>&1 \
+    || { tail -n 40 "$work/flow_finish.log" >&2; fail "the flow's finish stage failed"; }
+  image=$reports/final_routing.webp.png
+  [ -f "$image" ] || fail "the finish stage left no image $image"
   if command -v convert > /dev/null; then
     convert "$image" -resize '600x600>' -colors 32 -strip "PNG8:$work/korvane_trim_routed.png"
   else
@@ -103,8 +119,14 @@ if [ -f "$image" ]; then
   fi
 fi
 
+# CPU time of this script and every tool it ran (user + sys), from bash's 'times' (written to
+# a file: in a pipe or a command substitution it would time a fresh subshell).
+times > "$work/cpu_times.txt"
+cpu=$(awk '{ for (i = 1; i <= 2; i++) { split($i, t, "m"); s += t[1] * 60 + t[2] } }
+           END { printf "%.0f", s }' "$work/cpu_times.txt")
 grep -h "^cell count at slow" "$work/timing_slow.log" | sed 's/^/# /' || true
-echo "# flow and timing: $(( $(date +%s) - start )) s on $cores cores, outputs in $work"
+echo "# flow and timing: $(( $(date +%s) - start )) s on $cores cores, $cpu s CPU," \
+     "outputs in $work"
 echo "route_violations = $violations"
 echo "setup_slack_ns = $setup"
 echo "hold_slack_ns = $hold"

@@ -1,7 +1,7 @@
 # Korvane trim logic: final timing of the routed block at one corner, run by flow/run.sh as
 #   openroad -no_init -exit flow/timing.tcl
 # with KORVANE_CORNER (slow or fast), KORVANE_LIB (that corner's Liberty alone), KORVANE_RCX
-# (the kit's OpenRCX rules: max at slow, min at fast), KORVANE_ODB (6_final.odb), KORVANE_SDC
+# (the kit's OpenRCX rules: max at slow, min at fast), KORVANE_ODB (5_route.odb), KORVANE_SDC
 # and KORVANE_OUT (a folder for the SPEF and reports). The 5 % derate is the SDC's.
 # Prints 'setup_slack_ns = X' and 'hold_slack_ns = X' (ns) for run.sh; any error exits non-zero.
 foreach name {KORVANE_CORNER KORVANE_LIB KORVANE_RCX KORVANE_ODB KORVANE_SDC KORVANE_OUT} {
