@@ -20,9 +20,10 @@ set wr_vecnames
 * operating point of every code and state: Newton from the .nodeset guesses, then ngspice's
 * dynamic gmin stepping where Newton fails. gmin stepping can land on a false solution of the kit's
 * res_xhigh_po (doc/failures.md), so each operating point is checked before its AC runs: every
-* amplifier output of the bench within OPTOL of vcm, else the run stops with op_dev_v printed and
-* no figure (a 100 us transient from rest in place of gmin stepping cost 5 to 10 s an operating
-* point on the extracted cells and once landed on a false point itself).
+* amplifier output of the bench within OPTOL of vcm; a refused point is found again with a 100 us
+* transient from rest in place of gmin stepping (5 to 10 s an operating point on the extracted
+* cells, and it once landed on a false point itself, so it is the fallback, not the start), and
+* refused again, the run stops with op_dev_v printed and no figure.
 let optol = 0.05
 let vddv = @vdd[dc]
 let code = 0
@@ -44,9 +45,25 @@ while code < 16
   let dv[4] = abs(v(outq) - v(vcm))
   let op_dev_v = vecmax(dv)
   if op_dev_v > optol
-    echo "op_dev_v = $&op_dev_v"
-    echo "false operating point: an amplifier output is off vcm"
-    quit 1
+*   refused (Newton failed from the previous code's point and gmin stepping went astray: 18 of
+*   30 mismatch samples at slow, code 8, in make mc): found again by Newton with a transient
+*   from rest in place of gmin stepping (for this code and every later one), then checked
+*   again; refused twice, no figure
+    echo "refused operating point at code $&code: $&op_dev_v V off vcm; transient start"
+    optran 0 0 0 100n 100u 0
+    op
+    let dv = vector(5)
+    let dv[0] = abs(v(vtp) - v(vcm))
+    let dv[1] = abs(v(vtn) - v(vcm))
+    let dv[2] = abs(v(outd) - v(vcm))
+    let dv[3] = abs(v(outi) - v(vcm))
+    let dv[4] = abs(v(outq) - v(vcm))
+    let op_dev_v = vecmax(dv)
+    if op_dev_v > optol
+      echo "op_dev_v = $&op_dev_v"
+      echo "false operating point: an amplifier output is off vcm"
+      quit 1
+    end
   end
   alter vj_tp acmag = 1
   alter iprobe acmag = 0

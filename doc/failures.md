@@ -205,24 +205,37 @@ Each entry: what failed, its cause, its fix. Figures name the run that showed th
   positive TC beside a smaller Rf Cf, with the array re-centred.
 
 ## The trim logic's stock-flow bench took 17 CPU-minutes of CI's 150
-- What: `bash flow/run.sh` (2 threads) took 1015 s CPU (user + sys, /usr/bin/time) and 726 s of
-  wall time for a block of 1270 cells: the router's pin access 189 s in the global route step
-  and 189 s again in the detailed route step, the detailed route's own passes 474 s (7 passes,
-  the last a 209 s stubborn-tile pass), the finish stage 20 s.
-- Cause: (1) the stock flow's detailed route step computes the pin access again, though the
-  global route step has stored it in the database; (2) abutting cells: pin access solved the
-  access patterns of 740 groups of neighbours, and the router's first pass left 343 violations
-  (met1 shorts and spacing between neighbours' pins) that took 6 more passes to clear; (3) the
-  finish stage (metal fill, the flow's final report and images, the GDS merge), which none of
-  the three figures reads.
-- Fix (flow/config.mk and flow/run.sh, each setting with its reason beside it): one free site
-  each side of every cell in placement; the detailed router on the stored pin access
-  (-no_pin_access in DETAILED_ROUTE_ARGS, with the flow's own arguments); the flow's route
-  target instead of all, timing.tcl on 5_route.odb (the same slacks as on 6_final.odb,
-  checked); no per-stage metrics reports; no 'klayout -v' in each sub-make. Then 354 s CPU and
-  240 s wall on 2 threads, 0 violations, setup slack 56.54 ns, hold slack 0.207 ns (before:
+- What: `bash flow/run.sh` (2 threads) took 820 to 1015 s CPU (user + sys, /usr/bin/time; two runs
+  on a shared 8-core machine) and 511 to 726 s of wall time for a block of 1270 cells; in the
+  1015 s run, the router's pin access 189 s in the global route step and 189 s again in the detailed
+  route step, the detailed route's own passes 474 s (7 passes, the last a 209 s stubborn-tile
+  pass), the finish stage 20 s.
+- Cause: (1) the stock flow's detailed route step computes the pin access again, though the global
+  route step has stored it in the database; (2) abutting cells: pin access solved the access
+  patterns of 740 groups of neighbours, and the router's first pass left 343 violations (met1
+  shorts and spacing between neighbours' pins) that took 6 more passes to clear; (3) the finish
+  stage (metal fill, the flow's final report and images, the GDS merge), which none of the three
+  figures reads.
+- Fix (flow/config.mk and flow/run.sh, each setting with its reason beside it): one free site each
+  side of every cell in placement; the detailed router on the stored pin access (-no_pin_access in
+  DETAILED_ROUTE_ARGS, with the flow's own arguments); the flow's route target instead of all,
+  timing.tcl on 5_route.odb (the same slacks as on 6_final.odb, checked); no per-stage metrics
+  reports; no 'klayout -v' in each sub-make. Then 324 to 354 s CPU and 220 to 240 s wall on 2
+  threads (351 s CPU on one), 0 violations, setup slack 56.54 ns, hold slack 0.207 ns (before:
   56.71 and 0.204 ns). Left: the single pin access (about 100 to 120 s CPU) and the detailed
   route's three whole passes (about 45 s each), which this OpenROAD build does no faster; 3
-  CPU-minutes is not reached. Measured and not kept: routing on met1 to met3 only (no gain
-  beyond run-to-run spread), via-in-pin on li1 (19 s less, at 287 violations after the first
-  pass instead of 244), a 55 % core (558 s CPU on one thread, a stubborn-tile pass).
+  CPU-minutes is not reached. Measured and not kept: routing on met1 to met3 only (no gain beyond
+  run-to-run spread), via-in-pin on li1 (19 s less, at 287 violations after the first pass instead
+  of 244), a 55 % core (558 s CPU on one thread, a stubborn-tile pass).
+
+## tia_loop refused false operating points under mismatch at slow
+- What: `make mc` on the extracted op-amp and TIA: tia_loop at slow (Cpad 10 pF) printed no
+  figure in 18 of 30 mismatch samples; each had stopped at code 8 with an output 1.72 V off vcm
+  ('false operating point').
+- Cause: at code 8 every switch of the Cf array changes state; Newton from code 7's point failed,
+  and ngspice's dynamic gmin stepping went to a false solution of the kit's res_xhigh_po. The
+  bench's check refused it, so no wrong figure passed, but the samples had none.
+- Fix: benches/tia_loop.sp finds a refused point again by Newton with a 100 us transient from
+  rest in place of gmin stepping (as the trim bench's AC pre-search does), checks it again, and
+  only then gives up; sample 1, refused before, then gave 96.98 deg at code 8 and every code's
+  figure (`signoff sim signoff/korvane.toml tia_loop --corner slow --at cpad=10p --samples 3`).
