@@ -100,9 +100,11 @@ from the schematic or the extracted layout; doc/results.md holds the whole run's
      - benches/trim.py: the search starts at the code nearest the predicted ADC zero (two trim
        transients a sample when the prediction holds, one at the pad's floor), each transient
        starts from a checked operating point of its own code, 0.3 us steps (make step_check,
-       tests/test_sensor.py). A clean-clone .ci/run on 8 cores, with the extracted op-amp and
-       TIA in every bench: 103.5 CPU-minutes (user 102.6, sys 0.9) and 17.6 minutes of wall time,
-       ending SIGNOFF OPEN (korvane) and SIGNOFF PASS (korvane_tia). Covered.
+       tests/test_sensor.py). The last clean-clone .ci/run on 8 cores (with the model, logic and
+       flow benches and their faults added): exit 0, SIGNOFF PASS on both configurations, 47.3
+       minutes of wall time and 245.3 CPU-minutes (user 243.3, sys 2.0), over the 150 budget,
+       measured while other simulations shared the machine for its first 18 minutes; the run
+       before these benches was 88.0 CPU-minutes. Open: signoff/pending ci_cpu_budget.
    * - S1
      - The chopping polarity had no owner: a trim logic four cycles out of step with the
        clock source trims a code-2 part to 14 or 15 (about 1.1 deg); two cycles out of step, I

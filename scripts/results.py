@@ -196,7 +196,7 @@ def mtm(found, digits):
     f = lambda x: f"{x:.{digits}f}"
     typ = f(sum(tt) / len(tt)) if tt else "-"
     if len(vals) == 1:
-        return typ
+        return f(vals[0]) + ("" if tt else f" ({found[0][0]} only)")
     return f"{f(min(vals))} / {typ} / {f(max(vals))}"
 
 

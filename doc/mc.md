@@ -41,96 +41,84 @@ same target). signoff sim adds a nominal run (no mismatch) only for a bench that
 (tia_loop); the other two show "not run" there.
 
 <!-- BEGIN generated -->
-Written by scripts/tabulate.py (the last step of `make mc`) from build/signoff/mc, work tree 90afae1; schematic (every block); netlists (sha1) korvane_bias 9b7b6862, korvane_opamp 6d6593ea, korvane_tia 67dfb36d; kit mismatch, fixed seeds (sample N has seed N). sigma over n - 1; worst: the least for a margin or a spare, the largest magnitude for an offset, both ends for the code needed.
+Written by scripts/tabulate.py (the last step of `make mc`) from build/signoff/mc, work tree ed8d88a-dirty; extracted korvane_opamp, korvane_tia; schematic the rest; netlists (sha1) korvane_bias 9b7b6862, korvane_opamp 4852252e, korvane_tia 7f27dcb4; kit mismatch, fixed seeds (sample N has seed N). sigma over n - 1; worst: the least for a margin or a spare, the largest magnitude for an offset, both ends for the code needed.
 
 | corner | figure | nominal | n | mean | sigma | worst | mean - 3 sigma |
 |---|---|---|---|---|---|---|---|
-| tt | code_needed.code_needed | not run | 30 | 7.414 | 0.075 | 7.261 .. 7.613 |  |
-| tt | code_needed.spare_lo | not run | 30 | 7.414 | 0.075 | 7.261 | 7.189 |
-| tt | code_needed.spare_hi | not run | 30 | 7.586 | 0.075 | 7.387 | 7.361 |
-| tt | code_needed.lsb_deg | not run | 30 | 0.07019 | 0.000273 | 0.0696 .. 0.07077 |  |
-| tt | opamp_offset.vos_mv | not run | 30 | -0.08165 | 0.529 | -1.339 |  |
-| tt | opamp_offset.vos_n_mv | not run | 30 | -0.04925 | 0.526 | -1.076 |  |
-| tt | opamp_offset.vos_d_mv | not run | 30 | -0.04463 | 0.459 | -1.429 |  |
-| tt | opamp_offset.outd_mv | not run | 30 | -0.05687 | 0.993 | -2.416 |  |
-| tt | tia_loop.pm_c00 | 62.29 | 28 | 62.15 | 0.542 | 60.78 | 60.52 |
-| tt | tia_loop.pm_c01 | 65.33 | 28 | 65.2 | 0.566 | 63.79 | 63.5 |
-| slow | code_needed.code_needed | not run | 30 | 2.47 | 0.0564 | 2.355 .. 2.623 |  |
-| slow | code_needed.spare_lo | not run | 30 | 2.47 | 0.0564 | 2.355 | 2.3 |
-| slow | code_needed.spare_hi | not run | 30 | 12.53 | 0.0564 | 12.38 | 12.36 |
-| slow | code_needed.lsb_deg | not run | 30 | 0.09292 | 0.000361 | 0.09215 .. 0.09369 |  |
-| slow | opamp_offset.vos_mv | not run | 30 | -0.04238 | 0.546 | -1.355 |  |
-| slow | opamp_offset.vos_n_mv | not run | 30 | 0.0006968 | 0.541 | 1.125 |  |
-| slow | opamp_offset.vos_d_mv | not run | 30 | -0.0027 | 0.477 | -1.456 |  |
-| slow | opamp_offset.outd_mv | not run | 30 | 0.03763 | 1.03 | -2.381 |  |
-| slow | tia_loop.pm_c00 | 77.2 | 27 | 76.99 | 0.63 | 75.2 | 75.09 |
-| slow | tia_loop.pm_c01 | 80.11 | 27 | 79.87 | 0.627 | 78.06 | 77.99 |
-| fast | code_needed.code_needed | not run | 30 | 14.83 | 0.103 | 14.62 .. 15.1 |  |
-| fast | code_needed.spare_lo | not run | 30 | 14.83 | 0.103 | 14.62 | 14.52 |
-| fast | code_needed.spare_hi | not run | 30 | 0.1709 | 0.103 | -0.09607 | -0.137 |
-| fast | code_needed.lsb_deg | not run | 30 | 0.05139 | 0.000199 | 0.05096 .. 0.05182 |  |
-| fast | opamp_offset.vos_mv | not run | 30 | -0.1575 | 0.516 | -1.349 |  |
-| fast | opamp_offset.vos_n_mv | not run | 30 | -0.132 | 0.515 | -1.133 |  |
-| fast | opamp_offset.vos_d_mv | not run | 30 | -0.1298 | 0.453 | -1.508 |  |
-| fast | opamp_offset.outd_mv | not run | 30 | -0.2341 | 0.973 | -2.666 |  |
-| fast | tia_loop.pm_c00 | 49.8 | 30 | 49.64 | 0.494 | 48.44 | 48.16 |
-| fast | tia_loop.pm_c01 | 52.68 | 30 | 52.53 | 0.497 | 51.33 | 51.04 |
+| tt | code_needed.code_needed | not run | 30 | 5.914 | 0.0828 | 5.743 .. 6.108 |  |
+| tt | code_needed.spare_lo | not run | 30 | 5.914 | 0.0828 | 5.743 | 5.666 |
+| tt | code_needed.spare_hi | not run | 30 | 9.086 | 0.0828 | 8.892 | 8.838 |
+| tt | code_needed.lsb_deg | not run | 30 | 0.07472 | 0.000312 | 0.07397 .. 0.07528 |  |
+| tt | opamp_offset.vos_mv | not run | 30 | -0.2419 | 0.529 | -1.562 |  |
+| tt | opamp_offset.vos_n_mv | not run | 30 | 0.01664 | 0.528 | 1.301 |  |
+| tt | opamp_offset.vos_d_mv | not run | 30 | 0.005797 | 0.474 | -1.014 |  |
+| tt | opamp_offset.outd_mv | not run | 30 | 0.2702 | 1.24 | 3.063 |  |
+| tt | tia_loop.pm_c00 | 63.77 | 30 | 63.74 | 0.534 | 62.71 | 62.14 |
+| tt | tia_loop.pm_c01 | 66.72 | 30 | 66.69 | 0.555 | 65.64 | 65.03 |
+| slow | code_needed.code_needed | not run | 30 | 1.437 | 0.0632 | 1.304 .. 1.589 |  |
+| slow | code_needed.spare_lo | not run | 30 | 1.437 | 0.0632 | 1.304 | 1.247 |
+| slow | code_needed.spare_hi | not run | 30 | 13.56 | 0.0632 | 13.41 | 13.37 |
+| slow | code_needed.lsb_deg | not run | 30 | 0.09812 | 0.000419 | 0.0971 .. 0.09888 |  |
+| slow | opamp_offset.vos_mv | not run | 30 | -0.1945 | 0.531 | -1.531 |  |
+| slow | opamp_offset.vos_n_mv | not run | 30 | 0.08397 | 0.536 | 1.431 |  |
+| slow | opamp_offset.vos_d_mv | not run | 30 | 0.04871 | 0.479 | -0.9758 |  |
+| slow | opamp_offset.outd_mv | not run | 30 | 0.3758 | 1.26 | 3.234 |  |
+| slow | tia_loop.pm_c00 | 81.41 | 12 | 81.58 | 0.796 | 80.77 | 79.19 |
+| slow | tia_loop.pm_c01 | 84.38 | 12 | 84.52 | 0.776 | 83.71 | 82.19 |
+| fast | code_needed.code_needed | not run | 30 | 12.59 | 0.107 | 12.36 .. 12.84 |  |
+| fast | code_needed.spare_lo | not run | 30 | 12.59 | 0.107 | 12.36 | 12.27 |
+| fast | code_needed.spare_hi | not run | 30 | 2.414 | 0.107 | 2.161 | 2.094 |
+| fast | code_needed.lsb_deg | not run | 30 | 0.05524 | 0.000234 | 0.05466 .. 0.05568 |  |
+| fast | opamp_offset.vos_mv | not run | 30 | -0.336 | 0.533 | -1.605 |  |
+| fast | opamp_offset.vos_n_mv | not run | 30 | -0.1079 | 0.517 | 1.056 |  |
+| fast | opamp_offset.vos_d_mv | not run | 30 | -0.07217 | 0.469 | -1.082 |  |
+| fast | opamp_offset.outd_mv | not run | 30 | 0.08371 | 1.22 | 2.782 |  |
+| fast | tia_loop.pm_c00 | 50.45 | 30 | 50.45 | 0.547 | 49.39 | 48.8 |
+| fast | tia_loop.pm_c01 | 53.34 | 30 | 53.34 | 0.55 | 52.28 | 51.68 |
 
 Failures (samples that printed no figure or ran at the wrong temperature; cells whose netlist differed between runs):
 
-- tia_loop.pm_c00 at tt: samples [16, 24] printed no figure
-- tia_loop.pm_c01 at tt: samples [16, 24] printed no figure
-- tia_loop.pm_c00 at slow: samples [21, 24, 29] printed no figure
-- tia_loop.pm_c01 at slow: samples [21, 24, 29] printed no figure
+- tia_loop.pm_c00 at slow: samples [1, 3, 5, 6, 8, 11, 12, 13, 14, 15, 17, 18, 19, 21, 24, 25, 26, 29] printed no figure
+- tia_loop.pm_c01 at slow: samples [1, 3, 5, 6, 8, 11, 12, 13, 14, 15, 17, 18, 19, 21, 24, 25, 26, 29] printed no figure
 <!-- END generated -->
 
 ## Reading the record
 
-The table is the schematic's, with the present cells (Cf unit 5.62 um). It is not the view
-that the rows are now judged on (the op-amp and the TIA are drawn, and every channel bench
-takes their extracted netlists): `make mc` without SIMVIEW makes the same record on the
-extracted netlists.
+The table is the extracted view's (the drawn op-amp and TIA from their layouts, the rest
+schematic), with the present cells; it is the view that the rows are judged on.
 
 Code needed at 27 C (AC, where the lag crosses 1.5 deg). It moves with the resistor/capacitor
-spread (Rf Cf) and little with anything else; mismatch moves it by under 0.1 code (sigma):
+spread (Rf Cf) and little with anything else; mismatch moves it by under 0.11 code (sigma):
 
-- tt: code 7.41 mean, sigma 0.075, on the schematic.
-- slow (ss, res/cap high, 1.7 V): code 2.47, sigma 0.056; the low end is the near one (2.30
-  codes above code 0 at mean - 3 sigma).
-- fast (ff, res/cap low, 1.9 V): code 14.83, sigma 0.10: on the schematic the array's top
-  leaves 0.17 code (mean), mean - 3 sigma is 0.14 code past code 15, and one sample of 30
-  (the worst, 15.10) needs more than the array has.
+- tt: code 5.91 mean, sigma 0.083.
+- slow (ss, res/cap high, 1.7 V): code 1.44, sigma 0.063; the low end is the near one (1.25
+  codes above code 0 at mean - 3 sigma, 0.25 above the trim's floor at Cpad 10 pF, code 1).
+- fast (ff, res/cap low, 1.9 V): code 12.59, sigma 0.107; 2.09 codes of spare at code 15 at
+  mean - 3 sigma.
 
-The drawn array adds capacitance beside each MIM unit (6 to 8.5% on each bit and about one unit
-on the fixed part, cells/korvane_tia.spice), which the schematic lacks; on the extracted
-netlists (nominal only, no mismatch:
-`signoff sim signoff/korvane.toml code_needed --corner tt,slow,fast --at temp=27 --samples 0 -j 1 --out build/signoff/mc_extracted_nominal`)
-the code needed is 5.91 at tt, 1.44 at slow and 12.58 at fast: 2.42 codes of spare at code 15,
-and 1.44 above code 0 but only 0.44 above the trim's floor at Cpad 10 pF, code 1. The trim
-decides on the ADC samples, whose zero of I lies about 0.08 deg of lag below the AC zero
-(benches/trim.py, ADC_SHIFT_DEG): about 0.8 code at slow (LSB 0.098 deg) and 1.5 codes at fast
-(LSB 0.055 deg) below the AC figure. So at slow with a 10 pF pad the code that the samples ask
-for (about 0.6 on the extracted netlists) lies under the floor: the trim stops at code 1, about
-0.04 deg of lag above its aim; at fast the chosen code (about 11) keeps about 4 codes.
+The model's 1000-part record (doc/model.md, its own mismatch draws of Rf, each Cf unit and the
+difference amplifier's gains) gives sigma 0.087, 0.066 and 0.113 code at tt, slow and fast, the
+same spread as these 30 transistor samples. The trim decides on the ADC samples, whose zero of I
+lies about 0.09 deg of lag below the AC zero (the demodulator's closed-loop delay): at slow with a
+10 pF pad the code that the samples ask for lies under the floor, and the trim stops at code 1.
 
-Op-amp offsets (sigma about 0.5 mV for each TIA op-amp and the difference amplifier, about
-1 mV at outd) are removed from I and Q by chopping.
+Op-amp offsets (sigma about 0.53 mV for each TIA op-amp, 0.47 mV for the difference amplifier,
+about 1.2 mV at outd) are removed from I and Q by chopping.
 
-TIA loop margin at Cpad 10 pF: sigma about 0.5 to 0.7 deg with mismatch. The table gives code 0
-and code 1 (pm_c00, pm_c01 from the deck's every-code lines): at fast, code 0 has 49.80 deg
-nominal and 48.44 at worst on the schematic, under the row's 50; the trim's floor at 10 pF,
-code 1, keeps it out (code 1: 52.68 nominal, 51.33 worst, 51.04 at mean - 3 sigma).
+TIA loop margin at Cpad 10 pF: sigma about 0.55 deg with mismatch. The table gives code 0 and
+code 1 (pm_c00, pm_c01 from the deck's every-code lines): at fast, code 0 has 50.45 deg nominal
+and 49.39 at worst, under the row's 50; the trim's floor at 10 pF, code 1, keeps it out (code 1:
+53.34 nominal, 52.28 worst, 51.68 at mean - 3 sigma).
 
 ## What failed and its cause
 
-- tia_loop, mismatch samples with no figure (the table's failures list): each of the deck's
-  AC runs recomputes the operating point after the code changes; with some draws Newton failed
-  at one code and the transient start that the bench then used failed too ("timestep too
-  small": tt seed 16 at code 11, slow seeds 24 and 29; "out of range" errors from the kit's
-  res_xhigh_po expression: tt seed 24 at code 0) or ran on (slow seed 21: over 14 minutes of
-  CPU in the transient start at code 3; stopped by hand). signoff voids such a run. These
-  runs used the bench as it was up to 07:18 UTC, before its operating point was changed to
-  Newton from every op-amp's inner-node guesses with a check.
-- The runs took two states of the benches: tia_loop.sp and the shared includes changed at
-  07:18 and 07:29 UTC, during the last samples (the operating point's start and its check only;
-  the netlists are the same, and the sha1 of each cell's netlist is in the generated line).
+- tia_loop at slow, mismatch: in the first pass of this record 18 of the 30 samples printed no
+  figure. At code 8 (every switch of the array changes state) Newton failed from code 7's point,
+  ngspice's gmin stepping landed on a false solution of the kit's res_xhigh_po (an output 1.72 V
+  off vcm), and the bench's check refused it, as it should. The table's slow tia_loop lines
+  therefore hold 12 samples, not 30. The bench now finds a refused point again by a transient
+  from rest (benches/tia_loop.sp, doc/failures.md): on the first three slow samples it passed
+  code 8 in each, and one of them (sample 3) was then voided at code 5 by the kit resistor's
+  'out of range for ^' message printed during gmin stepping (ngspice went on to a checked point
+  and a margin of 91.5 deg there, but signoff voids a run with that message). The slow samples
+  were not run again in full with the mended bench (signoff/pending: mc_tia_loop_slow).
