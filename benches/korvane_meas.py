@@ -482,12 +482,8 @@ def chopped_adc_mean(t, y, f0, t_ref0, t_a, t_b, ncyc,
     change made at a multiple of 90 deg of the reference).
     Returns ``(mean_a, mean_b, (mean_a - mean_b) / 2)``.
     """
-    times_a = adc_sample_times(f0, t_ref0, t_a, ncyc, lag_deg, per_cycle)
-    times_b = adc_sample_times(f0, t_ref0, t_b, ncyc, lag_deg, per_cycle)
-    step = 1.0 / (_positive("f0", f0) * per_cycle)
-    _no_overlap(times_a[0], times_a[-1] + step, times_b[0], times_b[-1] + step)
-    mean_a = adc_sample_mean(t, y, times_a)
-    mean_b = adc_sample_mean(t, y, times_b)
+    s_a, s_b = chopped_adc_samples(t, y, f0, t_ref0, t_a, t_b, ncyc, lag_deg, per_cycle)
+    mean_a, mean_b = float(np.mean(s_a)), float(np.mean(s_b))
     return mean_a, mean_b, (mean_a - mean_b) / 2.0
 
 
@@ -519,7 +515,9 @@ def chopped_adc_samples(t, y, f0, t_ref0, t_a, t_b, ncyc,
     t, y = _waveform(t, y)
     for times in (times_a, times_b):
         if times[0] < t[0] or times[-1] > t[-1]:
-            raise ValueError("sample instants fall outside the record")
+            raise ValueError(
+                f"sample instants [{times[0]:.9g}, {times[-1]:.9g}] fall outside the "
+                f"record [{t[0]:.9g}, {t[-1]:.9g}]")
     return np.interp(times_a, t, y), np.interp(times_b, t, y)
 
 

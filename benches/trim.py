@@ -33,6 +33,8 @@ import sys
 import time
 from pathlib import Path
 
+import numpy as np
+
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
 import korvane_meas as km  # noqa: E402
@@ -287,8 +289,8 @@ class Transients:
             period = 1.0 / f0
             # quadrature alone: the drive reference leads the current by 90 deg
             t_ref0 = -period / 4.0
-            _, _, i_adc = km.chopped_adc_mean(t, v["v(outi)"], f0, t_ref0, t_a, t_b, n)
             s_a, s_b = km.chopped_adc_samples(t, v["v(outi)"], f0, t_ref0, t_a, t_b, n)
+            i_adc = (float(np.mean(s_a)) - float(np.mean(s_b))) / 2.0
             _, _, i_c = km.chopped_mean(t, v["v(outi)"], f0, t_a, t_b, n)
             _, _, q_c = km.chopped_mean(t, v["v(outq)"], f0, t_a, t_b, n)
             self.done[key] = {"i_adc": i_adc, "i": i_c, "q": q_c,
