@@ -17,12 +17,14 @@
 #   make logic_reset      the trim logic's Icarus reset test; make logic_bench its bench around the model
 #   make flow             the trim logic through the stock OpenROAD flow (sky130hd), build/flow/
 #   make plots            the datasheet's curves (doc/plot_*.png) from runs on the extracted cells
+#   make trim_adc_check   the trim bench with the ADC input held in track and switching (outside
+#                         CI): doc/trim_adc.md
 CORNER ?= tt
 CONFIG := signoff/korvane.toml
 BENCHES := channel trim tia_loop opamp_ugf diffamp_loop demod_loop noise startup passives step_check code_needed opamp_offset
 PYTHON ?= python3
 
-.PHONY: all setup check test signoff pending floor clocks crossings mc layout layout_png schematic cf_table model_params model_record plots $(BENCHES)
+.PHONY: all setup check test signoff pending floor clocks crossings mc layout layout_png schematic cf_table model_params model_record plots trim_adc_check $(BENCHES)
 
 all: check
 
@@ -111,6 +113,14 @@ layout_png: layout
 	  $(MAGIC) gds.tcl < /dev/null > gds.log 2>&1 && test -s korvane_tia.gds
 	$(PYTHON_EXE) layout/plot.py build/layout/korvane_tia.gds doc/korvane_tia_layout.png
 
+
+# The trim bench with its ADC input held in track (as in CI) and with the ADC's switching sampling
+# input (trim_switched), at tt, slow and fast with no mismatch, six runs at a time (outside CI);
+# scripts/tabulate.py rewrites the table of doc/trim_adc.md and fails if a run printed no figure.
+trim_adc_check: layout logic_replay
+	rm -rf build/signoff/trim_adc
+	-signoff sim $(CONFIG) trim trim_switched --corner tt,slow,fast --samples 0 -j 6 --out build/signoff/trim_adc
+	$(PYTHON) scripts/tabulate.py trim_adc build/signoff/trim_adc doc/trim_adc.md
 
 # The same benches as the whole run, on the schematic of every cell (outside CI; the README's
 # schematic column): scripts/results.py reads build/signoff/schematic.

@@ -27,26 +27,39 @@ cw_inn inn 0 20f
 .nodeset v(inp)=0.35 v(inn)=0.35 v(vtp)=0.35 v(vtn)=0.35 v(outd)=0.35 v(outi)=0.35
 + v(outq)=0.35 v(xd.nm)=0.35 v(xd.np)=0.35 v(xdi.a2)=0.35 v(xdi.b2)=0.35 v(xdq.a2)=0.35
 + v(xdq.b2)=0.35
-* and every op-amp's Miller node pair (its nulling resistor's two ends), near their 0.6-0.7 V
-.nodeset v(xtp.xop.nz)=0.65 v(xtn.xop.nz)=0.65 v(xd.xop.nz)=0.65
-+ v(xdi.xop.nz)=0.65 v(xdq.xop.nz)=0.65 v(xtp.xop.o1)=0.65
-+ v(xtn.xop.o1)=0.65 v(xd.xop.o1)=0.65 v(xdi.xop.o1)=0.65 v(xdq.xop.o1)=0.65
-* and every op-amp's inner nodes near their operating points (tt, slow and fast within about
-* 0.1 V: the trim bench's checked operating points, benches/trim.py op_guess), so that Newton
-* converges from them without gmin stepping; the TIAs' under both of their names (flat in the
-* extracted TIA; a name that does not exist is ignored)
-.nodeset v(xtp.xop_a1)=1.63 v(xtp.xop_a2)=1.63 v(xtp.xop_tail)=1.18 v(xtp.xop_f1)=0.33 v(xtp.xop_f2)=0.33
-+ v(xtp.xop_nx)=0.75 v(xtp.xop_vbn)=0.81 v(xtp.xop_vcn)=1.0 v(xtp.xop_o1)=0.66 v(xtp.xop_nz)=0.66
-+ v(xtn.xop_a1)=1.63 v(xtn.xop_a2)=1.63 v(xtn.xop_tail)=1.18 v(xtn.xop_f1)=0.33 v(xtn.xop_f2)=0.33
-+ v(xtn.xop_nx)=0.75 v(xtn.xop_vbn)=0.81 v(xtn.xop_vcn)=1.0 v(xtn.xop_o1)=0.66 v(xtn.xop_nz)=0.66
-+ v(xtp.xop.a1)=1.63 v(xtp.xop.a2)=1.63 v(xtp.xop.tail)=1.18 v(xtp.xop.f1)=0.33 v(xtp.xop.f2)=0.33
-+ v(xtp.xop.nx)=0.75 v(xtp.xop.vbn)=0.81 v(xtp.xop.vcn)=1.0 v(xtp.xop.o1)=0.66 v(xtp.xop.nz)=0.66
-+ v(xtn.xop.a1)=1.63 v(xtn.xop.a2)=1.63 v(xtn.xop.tail)=1.18 v(xtn.xop.f1)=0.33 v(xtn.xop.f2)=0.33
-+ v(xtn.xop.nx)=0.75 v(xtn.xop.vbn)=0.81 v(xtn.xop.vcn)=1.0 v(xtn.xop.o1)=0.66 v(xtn.xop.nz)=0.66
-+ v(xd.xop.a1)=1.63 v(xd.xop.a2)=1.63 v(xd.xop.tail)=1.18 v(xd.xop.f1)=0.33 v(xd.xop.f2)=0.33
-+ v(xd.xop.nx)=0.75 v(xd.xop.vbn)=0.81 v(xd.xop.vcn)=1.0 v(xd.xop.o1)=0.66 v(xd.xop.nz)=0.66
-+ v(xdi.xop.a1)=1.63 v(xdi.xop.a2)=1.63 v(xdi.xop.tail)=1.18 v(xdi.xop.f1)=0.33 v(xdi.xop.f2)=0.33
-+ v(xdi.xop.nx)=0.75 v(xdi.xop.vbn)=0.81 v(xdi.xop.vcn)=1.0 v(xdi.xop.o1)=0.66 v(xdi.xop.nz)=0.66
-+ v(xdq.xop.a1)=1.63 v(xdq.xop.a2)=1.63 v(xdq.xop.tail)=1.18 v(xdq.xop.f1)=0.33 v(xdq.xop.f2)=0.33
-+ v(xdq.xop.nx)=0.75 v(xdq.xop.vbn)=0.81 v(xdq.xop.vcn)=1.0 v(xdq.xop.o1)=0.66 v(xdq.xop.nz)=0.66
-.nodeset v(bp)=0.85 v(bn)=0.85 v(bd)=0.85 v(bi)=0.85 v(bq)=0.85
+* and every op-amp's inner nodes and the bias outputs near their operating points, so that
+* Newton converges from them without gmin stepping (which took about 6 s an operating point at
+* slow, three a code in benches/tia_loop.sp). They differ by corner by up to 0.25 V (nx, tail,
+* the bias outputs), so each guess is chosen by the supply, which tells the three corners apart
+* (1.7 V slow, 1.8 V typical, 1.9 V fast): the checked operating points of benches/trim.py
+* op_guess (extracted cells, mismatch sample 1, at each corner's temperature), to 0.01 V, the same
+* in all five op-amps within 0.04 V. A crossed corner takes the guess of its supply; a guess
+* that misses only costs gmin stepping, and every bench checks the point it reaches. The TIAs'
+* nodes under both of their names (flat in the extracted TIA; a name that does not exist is
+* ignored).
+.param g_a1={vdd < 1.75 ? 1.57 : (vdd > 1.85 ? 1.71 : 1.64)}
+.param g_a2={vdd < 1.75 ? 1.57 : (vdd > 1.85 ? 1.7 : 1.63)}
+.param g_tail={vdd < 1.75 ? 1.34 : (vdd > 1.85 ? 1.03 : 1.17)}
+.param g_f1={vdd < 1.75 ? 0.33 : (vdd > 1.85 ? 0.34 : 0.33)}
+.param g_f2={vdd < 1.75 ? 0.34 : (vdd > 1.85 ? 0.34 : 0.33)}
+.param g_nx={vdd < 1.75 ? 0.53 : (vdd > 1.85 ? 0.97 : 0.76)}
+.param g_vbn={vdd < 1.75 ? 0.82 : (vdd > 1.85 ? 0.79 : 0.81)}
+.param g_vcn={vdd < 1.75 ? 1.06 : (vdd > 1.85 ? 0.93 : 0.99)}
+.param g_o1={vdd < 1.75 ? 0.72 : (vdd > 1.85 ? 0.62 : 0.66)}
+.param g_nz={vdd < 1.75 ? 0.72 : (vdd > 1.85 ? 0.62 : 0.66)}
+.param g_b={vdd < 1.75 ? 0.59 : (vdd > 1.85 ? 1.07 : 0.84)}
+.nodeset v(xtp.xop_a1)={g_a1} v(xtp.xop_a2)={g_a2} v(xtp.xop_tail)={g_tail} v(xtp.xop_f1)={g_f1} v(xtp.xop_f2)={g_f2}
++ v(xtp.xop_nx)={g_nx} v(xtp.xop_vbn)={g_vbn} v(xtp.xop_vcn)={g_vcn} v(xtp.xop_o1)={g_o1} v(xtp.xop_nz)={g_nz}
+.nodeset v(xtn.xop_a1)={g_a1} v(xtn.xop_a2)={g_a2} v(xtn.xop_tail)={g_tail} v(xtn.xop_f1)={g_f1} v(xtn.xop_f2)={g_f2}
++ v(xtn.xop_nx)={g_nx} v(xtn.xop_vbn)={g_vbn} v(xtn.xop_vcn)={g_vcn} v(xtn.xop_o1)={g_o1} v(xtn.xop_nz)={g_nz}
+.nodeset v(xtp.xop.a1)={g_a1} v(xtp.xop.a2)={g_a2} v(xtp.xop.tail)={g_tail} v(xtp.xop.f1)={g_f1} v(xtp.xop.f2)={g_f2}
++ v(xtp.xop.nx)={g_nx} v(xtp.xop.vbn)={g_vbn} v(xtp.xop.vcn)={g_vcn} v(xtp.xop.o1)={g_o1} v(xtp.xop.nz)={g_nz}
+.nodeset v(xtn.xop.a1)={g_a1} v(xtn.xop.a2)={g_a2} v(xtn.xop.tail)={g_tail} v(xtn.xop.f1)={g_f1} v(xtn.xop.f2)={g_f2}
++ v(xtn.xop.nx)={g_nx} v(xtn.xop.vbn)={g_vbn} v(xtn.xop.vcn)={g_vcn} v(xtn.xop.o1)={g_o1} v(xtn.xop.nz)={g_nz}
+.nodeset v(xd.xop.a1)={g_a1} v(xd.xop.a2)={g_a2} v(xd.xop.tail)={g_tail} v(xd.xop.f1)={g_f1} v(xd.xop.f2)={g_f2}
++ v(xd.xop.nx)={g_nx} v(xd.xop.vbn)={g_vbn} v(xd.xop.vcn)={g_vcn} v(xd.xop.o1)={g_o1} v(xd.xop.nz)={g_nz}
+.nodeset v(xdi.xop.a1)={g_a1} v(xdi.xop.a2)={g_a2} v(xdi.xop.tail)={g_tail} v(xdi.xop.f1)={g_f1} v(xdi.xop.f2)={g_f2}
++ v(xdi.xop.nx)={g_nx} v(xdi.xop.vbn)={g_vbn} v(xdi.xop.vcn)={g_vcn} v(xdi.xop.o1)={g_o1} v(xdi.xop.nz)={g_nz}
+.nodeset v(xdq.xop.a1)={g_a1} v(xdq.xop.a2)={g_a2} v(xdq.xop.tail)={g_tail} v(xdq.xop.f1)={g_f1} v(xdq.xop.f2)={g_f2}
++ v(xdq.xop.nx)={g_nx} v(xdq.xop.vbn)={g_vbn} v(xdq.xop.vcn)={g_vcn} v(xdq.xop.o1)={g_o1} v(xdq.xop.nz)={g_nz}
+.nodeset v(bp)={g_b} v(bn)={g_b} v(bd)={g_b} v(bi)={g_b} v(bq)={g_b}

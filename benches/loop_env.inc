@@ -35,7 +35,6 @@ xrrn inn fb_tn korvane_rrestore w=0.35 l=67.83 nseg=2
 * exist in the simulated view sits on two nodes of its own (korvane_rtc ties each end to ground
 * by 1e15 ohm) and does nothing; benches/trim.py checks, at every temperature's operating point,
 * that one set sits on the op-amp's real nets (korvane_meas.tc_sets_attached)
-.nodeset v(xtp.xop_nz)=0.65 v(xtn.xop_nz)=0.65 v(xtp.xop_o1)=0.65 v(xtn.xop_o1)=0.65
 xtctp1f xtp.xop_vcn xtp.xop_vbn korvane_rtc w=1.41 l=12.9
 xtctpzf xtp.xop_o1 xtp.xop_nz korvane_rtc w=2.85 l=12.22
 xtctn1f xtn.xop_vcn xtn.xop_vbn korvane_rtc w=1.41 l=12.9

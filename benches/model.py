@@ -21,7 +21,8 @@ corner's models in SIGNOFF_HEADER and the cells in SIGNOFF_NETLIST.
    27 C with quadrature 30 nA alone and the quadrature rejection into I from -40 to 85 C in 5 C
    steps; the chain lag at the trimmed code at -40, 27 and 85 C.
 3. The transistors: the whole channel with the same rate input (benches/channel.sp, the
-   channel bench's deck, at the trim bench's 0.3 us step), and the chain lag at f0 (AC,
+   channel bench's deck, at the trim bench's 0.3 us step and with its ADC input held in
+   track, as in the trim bench), and the chain lag at f0 (AC,
    motional current to outd) at the model's trimmed code at 27, -40 and 85 C in one ngspice run,
    each operating point checked (chain_lags).
 Prints
@@ -368,10 +369,16 @@ def model_num(figs, name):
 def channel_i():
     """The whole transistor channel with the channel bench's deck (benches/channel.sp) at the
     trim bench's maximum time step (benches/trim.py TRAN_STEP, 0.3 us, where the channel bench
-    takes 0.2 us: CI's CPU time): chopped continuous I (V) and the channel bench's figures."""
+    takes 0.2 us) and, as in the trim bench, the ADC input held in track
+    (benches/clocks_rate_track.inc, no sampling edges): CI's CPU time. Returns the chopped
+    continuous I (V) and the channel bench's figures."""
     text = (ROOT / "benches" / "channel.sp").read_text()
     title, body = text.split("\n", 1)
     body = re.sub(r"^\.end\s*$", "", body, flags=re.M)
+    body, n = re.subn(r"^\.include benches/clocks_rate\.inc$", ".include benches/clocks_rate_track.inc",
+                      body, flags=re.M)
+    if n != 1:
+        raise RuntimeError("benches/channel.sp: no single include of benches/clocks_rate.inc")
     step = f"{trim.TRAN_STEP:g}"
     body, n = re.subn(r"^\.tran\s+\S+\s+(\S+)\s+0\s+\S+\s*$", rf".tran {step} \1 0 {step}", body,
                       flags=re.M)

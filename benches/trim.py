@@ -5,7 +5,11 @@ A signoff command bench (cell korvane_tia): it runs once per corner and mismatch
 SIGNOFF_DIR, with the corner's models in SIGNOFF_HEADER and the cells in SIGNOFF_NETLIST.
 Every deck it writes has the same netlist (benches/channel_tb.inc around korvane_channel, with
 quadrature 30 nA alone and Cpad 10 pF), so every run of one sample draws the same mismatch;
-only the code, the temperature and the analysis change.
+only the code, the temperature and the analysis change. The ADC input on each output is held in
+track (benches/clocks_quad_track.inc: its 2 pF through the closed gate, no sampling edges, for
+CI's CPU time; benches/gen_clocks.py says what that changed); with --adc-switching (the
+trim_switched bench, make trim_adc_check) the decks take the switching input of
+benches/clocks_quad.inc instead.
 
 1. floor = floor_code(Cpad) (benches/korvane_meas.py).
 2. AC pre-search at 27 C: the chain lag at f0 (motional current to outd) for every code, in one
@@ -74,6 +78,11 @@ REPLAY = ROOT / "build" / "rtl" / "korvane_trim_replay"
 REPLAY_SRC = ("rtl/korvane_trim.sv", "rtl/tb/korvane_trim_replay.sv")
 
 
+# the clock sources of the decks: demodulator clocks with quadrature alone, ADC input held in
+# track (main() takes benches/clocks_quad.inc, the switching input, with --adc-switching)
+CLOCKS = "benches/clocks_quad_track.inc"
+
+
 def netlist(code, temp, control, acm=0.0, guess=None):
     """The trim deck: the same netlist for every code and temperature (acm, the AC magnitude of
     the motional current, changes a value only; guess, a file of .nodeset lines, only the
@@ -89,7 +98,7 @@ def netlist(code, temp, control, acm=0.0, guess=None):
         inc("benches/sensor.inc"),
         inc("benches/adc.inc"),
         inc("benches/rrestore.inc"),
-        inc("benches/clocks_quad.inc"),
+        inc(CLOCKS),
         ".param lx=730000 cx=4f",
         ".param T0={6.283185307179586*sqrt(lx*cx)}",
         f".param isig={QUAD_NA}n acm={acm:g} cpad={CPAD_PF}p vcmv=0.35 code={code}",
@@ -343,6 +352,12 @@ def main():
     for var in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_TEMP"):
         if not os.environ.get(var):
             raise SystemExit(f"trim: {var} is not set")
+    global CLOCKS
+    args = sys.argv[1:]
+    if args not in ([], ["--adc-switching"]):
+        raise SystemExit(f"trim: unknown arguments {args} (only --adc-switching)")
+    if args:
+        CLOCKS = "benches/clocks_quad.inc"
     corner_temp = float(os.environ["SIGNOFF_TEMP"])
     floor = km.floor_code(CPAD_PF)
 

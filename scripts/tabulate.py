@@ -3,6 +3,7 @@
 
     python3 scripts/tabulate.py crossings RUNS DOC --trim C1,C2,..   (make crossings)
     python3 scripts/tabulate.py mc RUNS DOC CSV                       (make mc)
+    python3 scripts/tabulate.py trim_adc RUNS DOC                     (make trim_adc_check)
 
 Each run folder of `signoff sim` (RUNS/.../spec/BENCH/RUN/) holds the figures that its deck,
 post script or command printed as "name = number" (run.log, post.log, command.log). The script
@@ -18,6 +19,10 @@ the row holds at fewer corners, a figure at another corner is compared for refer
 mc: RUNS/BENCH/ or RUNS/BENCH.CORNER/, each spec/BENCH/CORNER[_temp_27.0][_cpad_10p][_sample_N]/,
 for code_needed, opamp_offset and tia_loop (cpad 10 pF): mean, sigma (n - 1) and worst over
 the samples of each corner, the nominal run beside them; the per-sample figures go to CSV.
+
+trim_adc: RUNS/spec/trim/CORNER/ and RUNS/spec/trim_switched/CORNER/ at tt, slow and fast (no
+mismatch): the trim bench with its ADC input held in track (as in CI) beside the same bench with
+the ADC's switching sampling input, figure by figure, and their differences.
 """
 import csv
 import hashlib
@@ -340,6 +345,55 @@ def mc(runs, doc, csv_path, want=30):
     return 1 if failed else 0
 
 
+# ---------------------------------------------------------------- trim_adc
+
+TRIM_ADC = [  # (figure, heading, format)
+    ("code_start", "start code", "{:.0f}"),
+    ("code", "code", "{:.0f}"),
+    ("transients", "transients", "{:.0f}"),
+    ("phase_trim27_deg", "phase at 27 C, deg", "{:.4f}"),
+    ("phase_err_deg", "phase error, deg", "{:.4f}"),
+    ("drift_abs_deg", "drift, deg", "{:.4f}"),
+    ("tran_s_max", "longest transient, s", "{:.0f}"),
+]
+
+
+def trim_adc(runs, doc):
+    """The trim bench held (trim) against switching (trim_switched), no mismatch."""
+    lines = [f"Runs: {shown(runs)} (tree {tree_state()}); both benches at each corner with no "
+             "mismatch, six ngspice runs at a time, so the transient times are wall seconds on a "
+             "shared machine.", ""]
+    view, cells, differ = views([runs])
+    lines += [f"View: {view}; netlists {cells}" + (f"; differ: {', '.join(differ)}" if differ
+                                                   else ""), ""]
+    lines += ["| corner | figure | ADC held in track | ADC switching | held - switching |",
+              "|---|---|---|---|---|"]
+    missing = []
+    for c in LOCKED:
+        held = figures(runs / "spec" / "trim" / c)
+        switched = figures(runs / "spec" / "trim_switched" / c)
+        for bench, figs in (("trim", held), ("trim_switched", switched)):
+            if "phase_err_deg" not in figs:
+                missing.append(f"{bench} at {c}")
+        names = [(f, h, fmt) for f, h, fmt in TRIM_ADC]
+        # the chopped I of the ADC samples at every code that either run measured
+        codes = sorted({k for k in (*held, *switched) if k.startswith("i_adc_mv_c")})
+        names += [(k, f"I of the ADC samples at code {int(k[-2:])}, mV", "{:.4f}") for k in codes]
+        ends = sorted({k for k in (*held, *switched) if k.startswith("phase_deg_c")})
+        names += [(k, f"phase at code {int(k[11:13])}, {k[14:].replace('m', '-').replace('p', '')}"
+                      " C, deg", "{:.4f}") for k in ends]
+        for f, h, fmt in names:
+            a, b = held.get(f), switched.get(f)
+            cell = lambda x: "no figure" if x is None else fmt.format(x)
+            diff = "" if a is None or b is None or f in ("tran_s_max", "transients") else \
+                fmt.replace("{:", "{:+").format(a - b)
+            lines.append(f"| {c} | {h} | {cell(a)} | {cell(b)} | {diff} |")
+    if missing:
+        lines += ["", "No figure: " + "; ".join(missing) + "."]
+    replace_generated(doc, lines)
+    return 1 if missing else 0
+
+
 def main(argv):
     if len(argv) >= 3 and argv[0] == "crossings":
         trim = []
@@ -348,6 +402,8 @@ def main(argv):
         return crossings((ROOT / argv[1]).resolve(), ROOT / argv[2], trim)
     if len(argv) == 4 and argv[0] == "mc":
         return mc((ROOT / argv[1]).resolve(), ROOT / argv[2], ROOT / argv[3])
+    if len(argv) == 3 and argv[0] == "trim_adc":
+        return trim_adc((ROOT / argv[1]).resolve(), ROOT / argv[2])
     raise SystemExit(__doc__)
 
 
