@@ -23,10 +23,38 @@ vdd vdd 0 {vdd}
 * the analyses' temperature, as the models see it (scripts/mc_table.py checks it)
 btemp tempc 0 v=temper
 .control
-* operating point: Newton from the .nodeset guesses; if that fails, a 100 us transient from rest
-* (no gmin or source stepping, which landed on false solutions of the kit's res_xhigh_po)
-optran 0 0 0 100n 100u 0
+* operating point: Newton from the .nodeset guesses (benches/channel_tb.inc), then ngspice's
+* dynamic gmin stepping where Newton fails; checked (every amplifier output within 50 mV of vcm);
+* a refused point is found again from a 100 us transient from rest in place of gmin stepping
+* (`optran 0 0 0`: no first Newton iteration and no gmin or source stepping, so the transient
+* alone; it stays so for the rest of the run), and refused again, the run stops with op_dev_v
+* printed and no figure; the same for every code's operating point below (as benches/trim.py's
+* AC pre-search does)
 op
+let dv = vector(5)
+let dv[0] = abs(v(xdut.vtp) - v(vcm))
+let dv[1] = abs(v(xdut.vtn) - v(vcm))
+let dv[2] = abs(v(outd) - v(vcm))
+let dv[3] = abs(v(outi) - v(vcm))
+let dv[4] = abs(v(outq) - v(vcm))
+let op_dev_v = vecmax(dv)
+if op_dev_v > 0.05
+  echo "refused operating point: $&op_dev_v V off vcm; transient start"
+  optran 0 0 0 100n 100u 0
+  op
+  let dv = vector(5)
+  let dv[0] = abs(v(xdut.vtp) - v(vcm))
+  let dv[1] = abs(v(xdut.vtn) - v(vcm))
+  let dv[2] = abs(v(outd) - v(vcm))
+  let dv[3] = abs(v(outi) - v(vcm))
+  let dv[4] = abs(v(outq) - v(vcm))
+  let op_dev_v = vecmax(dv)
+  if op_dev_v > 0.05
+    echo "op_dev_v = $&op_dev_v"
+    echo "false operating point: an amplifier output is off vcm"
+    quit 1
+  end
+end
 let f0 = 1/v(t0)
 set f0s = "$&f0"
 let tc = v(tempc)
@@ -51,6 +79,33 @@ while code < 16
   alter vcf2 dc = vddv*b2
   alter vcf1 dc = vddv*b1
   alter vcf0 dc = vddv*b0
+  op
+  let dv = vector(5)
+  let dv[0] = abs(v(xdut.vtp) - v(vcm))
+  let dv[1] = abs(v(xdut.vtn) - v(vcm))
+  let dv[2] = abs(v(outd) - v(vcm))
+  let dv[3] = abs(v(outi) - v(vcm))
+  let dv[4] = abs(v(outq) - v(vcm))
+  let op_dev_v = vecmax(dv)
+  if op_dev_v > 0.05
+    echo "refused operating point at code $&code: $&op_dev_v V off vcm; transient start"
+    optran 0 0 0 100n 100u 0
+    op
+    let dv = vector(5)
+    let dv[0] = abs(v(xdut.vtp) - v(vcm))
+    let dv[1] = abs(v(xdut.vtn) - v(vcm))
+    let dv[2] = abs(v(outd) - v(vcm))
+    let dv[3] = abs(v(outi) - v(vcm))
+    let dv[4] = abs(v(outq) - v(vcm))
+    let op_dev_v = vecmax(dv)
+    if op_dev_v > 0.05
+      echo "op_dev_v = $&op_dev_v"
+      echo "false operating point: an amplifier output is off vcm"
+      quit 1
+    end
+  end
+  destroy all
+  setplot const
   ac lin 1 $f0s $f0s
   let im = v(xsen.ap) - v(xsen.bp)
   let lag = 180/pi*(cph(im) - cph(v(outd) - v(vcm)))

@@ -58,13 +58,40 @@ xnzq2 xdq.a2 fb_q korvane_rnoise w=2.85 l=139.7
 xnzq3 xdq.b xdq.b2 korvane_rnoise w=2.85 l=139.7
 xnzq4 xdq.b2 vcm korvane_rnoise w=2.85 l=139.7
 .control
-* operating point: Newton from the .nodeset guesses; if that fails, a 100 us transient from rest
-* (no gmin or source stepping, which landed on false solutions of the kit's res_xhigh_po)
-optran 0 0 0 100n 100u 0
+* operating point: Newton from the .nodeset guesses (benches/channel_open.inc), then ngspice's
+* dynamic gmin stepping where Newton fails; checked (every amplifier output within 50 mV of vcm);
+* a refused point is found again from a 100 us transient from rest in place of gmin stepping
+* (`optran 0 0 0`: no first Newton iteration and no gmin or source stepping, so the transient
+* alone; it stays so for the rest of the run), and refused again, the run stops with op_dev_v
+* printed and no figure
 set filetype=ascii
 set wr_singlescale
 set wr_vecnames
 op
+let dv = vector(5)
+let dv[0] = abs(v(vtp) - v(vcm))
+let dv[1] = abs(v(vtn) - v(vcm))
+let dv[2] = abs(v(outd) - v(vcm))
+let dv[3] = abs(v(outi) - v(vcm))
+let dv[4] = abs(v(outq) - v(vcm))
+let op_dev_v = vecmax(dv)
+if op_dev_v > 0.05
+  echo "refused operating point: $&op_dev_v V off vcm; transient start"
+  optran 0 0 0 100n 100u 0
+  op
+  let dv = vector(5)
+  let dv[0] = abs(v(vtp) - v(vcm))
+  let dv[1] = abs(v(vtn) - v(vcm))
+  let dv[2] = abs(v(outd) - v(vcm))
+  let dv[3] = abs(v(outi) - v(vcm))
+  let dv[4] = abs(v(outq) - v(vcm))
+  let op_dev_v = vecmax(dv)
+  if op_dev_v > 0.05
+    echo "op_dev_v = $&op_dev_v"
+    echo "false operating point: an amplifier output is off vcm"
+    quit 1
+  end
+end
 let f0x = v(f0n)
 let f8x = f0x/8
 set f0s = "$&f0x"
@@ -82,6 +109,32 @@ while state > -1
   end
   alter vcki dc = vddv*state
   alter vckq dc = vddv*state
+  * each clock state's operating point, checked as above, before its noise runs
+  op
+  let dv = vector(5)
+  let dv[0] = abs(v(vtp) - v(vcm))
+  let dv[1] = abs(v(vtn) - v(vcm))
+  let dv[2] = abs(v(outd) - v(vcm))
+  let dv[3] = abs(v(outi) - v(vcm))
+  let dv[4] = abs(v(outq) - v(vcm))
+  let op_dev_v = vecmax(dv)
+  if op_dev_v > 0.05
+    echo "refused operating point in clock state $&state: $&op_dev_v V off vcm; transient start"
+    optran 0 0 0 100n 100u 0
+    op
+    let dv = vector(5)
+    let dv[0] = abs(v(vtp) - v(vcm))
+    let dv[1] = abs(v(vtn) - v(vcm))
+    let dv[2] = abs(v(outd) - v(vcm))
+    let dv[3] = abs(v(outi) - v(vcm))
+    let dv[4] = abs(v(outq) - v(vcm))
+    let op_dev_v = vecmax(dv)
+    if op_dev_v > 0.05
+      echo "op_dev_v = $&op_dev_v"
+      echo "false operating point: an amplifier output is off vcm"
+      quit 1
+    end
+  end
   * f0 and f0/8, with every device's contribution at outi
   noise v(outi, vcm) irate lin 1 $f0s $f0s 1
   setplot noise1

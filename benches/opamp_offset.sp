@@ -18,10 +18,37 @@ korvane opamp_offset: input offset of the TIA op-amps in the channel, at their o
 .include benches/loop_env.inc
 vdd vdd 0 {vdd}
 .control
-* operating point: Newton from the .nodeset guesses; if that fails, a 100 us transient from rest
-* (no gmin or source stepping, which landed on false solutions of the kit's res_xhigh_po)
-optran 0 0 0 100n 100u 0
+* operating point: Newton from the .nodeset guesses (benches/channel_open.inc), then ngspice's
+* dynamic gmin stepping where Newton fails; checked (every amplifier output within 50 mV of vcm);
+* a refused point is found again from a 100 us transient from rest in place of gmin stepping
+* (`optran 0 0 0`: no first Newton iteration and no gmin or source stepping, so the transient
+* alone; it stays so for the rest of the run), and refused again, the run stops with op_dev_v
+* printed and no figure
 op
+let dv = vector(5)
+let dv[0] = abs(v(vtp) - v(vcm))
+let dv[1] = abs(v(vtn) - v(vcm))
+let dv[2] = abs(v(outd) - v(vcm))
+let dv[3] = abs(v(outi) - v(vcm))
+let dv[4] = abs(v(outq) - v(vcm))
+let op_dev_v = vecmax(dv)
+if op_dev_v > 0.05
+  echo "refused operating point: $&op_dev_v V off vcm; transient start"
+  optran 0 0 0 100n 100u 0
+  op
+  let dv = vector(5)
+  let dv[0] = abs(v(vtp) - v(vcm))
+  let dv[1] = abs(v(vtn) - v(vcm))
+  let dv[2] = abs(v(outd) - v(vcm))
+  let dv[3] = abs(v(outi) - v(vcm))
+  let dv[4] = abs(v(outq) - v(vcm))
+  let op_dev_v = vecmax(dv)
+  if op_dev_v > 0.05
+    echo "op_dev_v = $&op_dev_v"
+    echo "false operating point: an amplifier output is off vcm"
+    quit 1
+  end
+end
 let vos_mv = 1000*(v(inp) - v(vcm))
 let vos_n_mv = 1000*(v(inn) - v(vcm))
 let outd_mv = 1000*(v(outd) - v(vcm))

@@ -45,9 +45,10 @@ while code < 16
   let dv[4] = abs(v(outq) - v(vcm))
   let op_dev_v = vecmax(dv)
   if op_dev_v > optol
-*   refused (Newton failed from the previous code's point and gmin stepping went astray: 18 of
-*   30 mismatch samples at slow, code 8, in make mc): found again by Newton with a transient
-*   from rest in place of gmin stepping (for this code and every later one), then checked
+*   refused (Newton from the guesses failed and gmin stepping went astray: 18 of 30 mismatch
+*   samples at slow, code 8, in make mc, with the guesses of before they followed the supply):
+*   found again from a transient from rest in place of gmin stepping (`optran 0 0 0`: no first
+*   Newton iteration, so the transient alone, for this code and every later one), then checked
 *   again; refused twice, no figure
     echo "refused operating point at code $&code: $&op_dev_v V off vcm; transient start"
     optran 0 0 0 100n 100u 0

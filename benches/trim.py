@@ -63,7 +63,8 @@ ADC_SHIFT_DEG = 0.08
 # mismatch) the continuous phase error was -0.0528 / -0.0516 / -0.0472 deg at 0.1 / 0.2 / 0.4 us
 # and the ADC samples' I -0.031 / -0.037 / -0.037 mV (they scatter by about 0.02 mV with where
 # the sample instants fall among the time points, with no trend toward the smaller step); the
-# runs took 693 / 173 / 121 s of wall time on a loaded machine. 0.3 us keeps the sensor inside
+# runs took 693 / 173 / 121 s of wall time on a loaded machine (those runs had the ADC's switching
+# input, before the decks held it in track; not rerun since). 0.3 us keeps the sensor inside
 # its bound and the channel within about 0.003 deg of the 0.1 us run, for CI's CPU budget.
 TRAN_STEP = 0.3e-6
 # the op-amp's inner nets on which the benches restore its resistors' TC (xr1: vcn-vbn, xrz: o1-nz)
@@ -221,7 +222,8 @@ def op_guess(code, temp):
     .ic). A transient that starts from these guesses reaches the same point by Newton at once.
     First by Newton from the bench's .nodeset guesses alone; where Newton fails (ngspice would
     then step gmin or the sources, which can land on the kit resistor's false solutions) or the
-    point fails the check, again by Newton with a 100 us transient from rest as the fallback.
+    point fails the check, again from a 100 us transient from rest as the fallback (`optran 0 0
+    0`: no first Newton iteration and no gmin or source stepping, so the transient alone).
     Returns the file's path."""
     tag = f"c{code:02d}_t{temp:+04.0f}".replace("+", "p").replace("-", "m")
     folder = Path(os.environ["SIGNOFF_DIR"])

@@ -100,11 +100,13 @@ from the schematic or the extracted layout; doc/results.md holds the whole run's
      - benches/trim.py: the search starts at the code nearest the predicted ADC zero (two trim
        transients a sample when the prediction holds, one at the pad's floor), each transient
        starts from a checked operating point of its own code, 0.3 us steps (make step_check,
-       tests/test_sensor.py). The last clean-clone .ci/run on 8 cores (with the model, logic and
-       flow benches and their faults added): exit 0, SIGNOFF PASS on both configurations, 47.3
-       minutes of wall time and 245.3 CPU-minutes (user 243.3, sys 2.0), over the 150 budget,
-       measured while other simulations shared the machine for its first 18 minutes; the run
-       before these benches was 88.0 CPU-minutes. Open: signoff/pending ci_cpu_budget.
+       tests/test_sensor.py), the ADC input held in track, without its sampling edges (half
+       the time a transient; make trim_adc_check, doc/trim_adc.md: the same codes and phases
+       within 0.0006 deg at the three corners). The last clean-clone .ci/run (commit cb59030,
+       8 cores, nothing else on the machine; the model, logic and flow benches and their faults
+       included): exit 0, SIGNOFF PASS on both configurations, 23.3 minutes of wall time and
+       118.4 CPU-minutes (user 116.8, sys 1.6), under the 150 budget (doc/failures.md: the
+       run before took 245.3). Covered.
    * - S1
      - The chopping polarity had no owner: a trim logic four cycles out of step with the
        clock source trims a code-2 part to 14 or 15 (about 1.1 deg); two cycles out of step, I

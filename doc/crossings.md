@@ -48,6 +48,11 @@ row that holds at fewer corners (supply, noise at tt; the op-amp's bandwidth at 
 compared at the others for reference only, and a figure beyond its limit there is marked
 "beyond". A run that printed no figure fails the target.
 
+The tables below were made at work tree 15eb6f5, when the trim bench's decks still carried the
+ADC's switching sampling input; the trim bench now holds that input in track. At tt, slow and
+fast that changed no chosen code and no phase by more than 0.0006 deg (doc/trim_adc.md). The
+crossings were not rerun since.
+
 <!-- BEGIN generated -->
 Written by scripts/tabulate.py (the last step of `make crossings`) from build/signoff/crossings, work tree 15eb6f5-dirty; extracted korvane_opamp, korvane_tia; schematic the rest; netlists (sha1) korvane_bias 9b7b6862, korvane_opamp 4852252e, korvane_tia 7f27dcb4.
 

@@ -98,6 +98,10 @@ Each entry: what failed, its cause, its fix. Figures name the run that showed th
 - Fix: `optran 0 0 0 100n 100u 0` in every AC bench and in the trim bench's operating points:
   Newton from the guesses first, the transient only where it fails. The same deck then gave the
   right loop gain (1347 at 1 kHz) at all 16 codes.
+- Correction: the flags were read the wrong way round here. `optran 0 0 0` leaves the transient
+  alone, with no Newton first (see "The benches' `optran 0 0 0` skipped Newton" below). The fix
+  worked because the transient alone found the right point at code 6, where Newton from the
+  guesses had converged on a false one.
 
 ## The Cf step rose above 0.1 deg on the drawn TIA
 - What: the extracted TIA's Cf carried, beside each 5.77 um MIM unit (70.4 fF), 1.4 to 2.4 fF of
@@ -239,3 +243,67 @@ Each entry: what failed, its cause, its fix. Figures name the run that showed th
   rest in place of gmin stepping (as the trim bench's AC pre-search does), checks it again, and
   only then gives up; sample 1, refused before, then gave 96.98 deg at code 8 and every code's
   figure (`signoff sim signoff/korvane.toml tia_loop --corner slow --at cpad=10p --samples 3`).
+
+## The whole CI run took 245 CPU-minutes against its budget of 150
+- What: a clean-clone .ci/run of 2c69f7a (8 cores) used 245.3 CPU-minutes (user 243.3, sys 2.0)
+  and 47.3 minutes of wall time. The trim bench's 44 transients took 227 to 309 s of wall time
+  each, and tia_loop at slow took about 310 s for each pad, against about 10 s at tt and fast.
+- Cause: (1) each trim transient carried the ADC's switching sampling input on both outputs
+  (benches/adc.inc): four edges per sample, 64 per cycle, after each of which ngspice climbs back
+  to the 0.3 us step over about 20 time points. The same deck took 124 s of CPU with the
+  switching input and 53 s with
+  the input held in track (extracted cells, tt, code 5, 27 C, one ngspice run each), and had
+  19 402 time points against 10 054. The model bench's transistor channel had the same edges. (2) tia_loop's operating points at slow: each
+  code takes three (the check's op and the two AC runs' own), and at slow every one went through
+  ngspice's dynamic gmin stepping, about 6 s each. The bench's guesses for the op-amps' inner
+  nodes and the bias outputs were typical values; at slow the bias outputs sit 0.25 V lower and
+  nx 0.22 V lower. With every guess at its slow value, Newton converged at once (1.1 s an
+  operating point against 6.0 s). The earlier landed run's 116 to 186 s a transient, for the same
+  decks, was not reproduced on this machine.
+- Fix:
+  - The trim bench's decks hold the ADC input in track: its 2 pF stays on each output through
+    the closed gate, with no sampling edges (benches/clocks_quad_track.inc, from
+    benches/gen_clocks.py). The model bench's transistor channel does the same
+    (benches/clocks_rate_track.inc). The bench reads the ADC's samples from the output at the
+    sample instants either way. `make trim_adc_check` ran the trim bench held and switching at
+    tt, slow and fast (doc/trim_adc.md): the same codes, phases within 0.0006 deg, the drift
+    within 0.0001 deg, the ADC samples' I within 0.0064 mV (a code's step is 0.03 to 0.05 mV), and
+    half the time a transient. The channel bench keeps the switching input.
+  - The AC benches' guesses (benches/channel_open.inc) are now chosen by the supply, which tells
+    the three corners apart: the checked operating points of each corner, to 0.01 V. tia_loop at
+    slow for both pads then took 59 s of CPU (was about 620 s) with the same margins
+    (84.3823 deg at 10 pF against 84.3822).
+  - Result: a clean-clone .ci/run of cb59030, alone on the 8-core machine, exited 0 with SIGNOFF
+    PASS on both configurations in 23.3 minutes of wall time and 118.4 CPU-minutes (user 116.8,
+    sys 1.6). Its trim transients took 76 to 126 s of wall time each. At fast, samples 1 and 2
+    now choose codes 12 and 11, where that earlier run chose 11 and 12. Each sat at a near-tie of
+    |I| between the two codes: 0.0159 against 0.0153 mV and 0.0149 against 0.0166 mV (codes 11
+    and 12) now, 0.0151 against 0.0161 mV and 0.0168 against 0.0148 mV before.
+
+## The benches' `optran 0 0 0` skipped Newton
+- What: noise, opamp_offset and code_needed took every operating point from a 100 us transient
+  from rest, though their comments said Newton from the guesses came first. signoff noted on every
+  whole run that noise's operating point "converged only by ngspice's transient fallback".
+  code_needed took 132 s of wall time a mismatch sample in make mc: 16 transient operating points,
+  one for each code's AC run.
+- Cause: the first three numbers of ngspice's `optran` switch the first Newton iteration, gmin
+  stepping and source stepping on (1) or off (0). `optran 0 0 0` leaves only the transient. These
+  timings were measured on noise.sp's deck at tt:
+  - a plain op: Newton, 0.94 s;
+  - `optran 1 0 0`: Newton, 1.2 s, no transient;
+  - `optran 0 0 0`: a transient operating point, 8.4 s.
+
+  On tia_loop's slow deck with typical guesses, where Newton fails, `optran 1 0 0` fell back to the
+  transient (8.2 s). The earlier entry above read the flags the other way round.
+- Fix: in the three decks, the operating point is found by Newton from the guesses, then by gmin
+  stepping. It is checked: every amplifier output must be within 50 mV of vcm. A refused point is
+  found again from the transient alone (`optran 0 0 0`). A second refusal stops the run with no
+  figure. noise checks the point of each clock state. code_needed checks every code's point, as the
+  trim bench's AC pre-search does.
+- Results: noise at tt gave 135.42 fA/rtHz with no transient operating point (135.43 before).
+  code_needed with no mismatch gave 5.914, 1.436 and 12.584 at tt, slow and fast, against the mean
+  of the 30-sample record before: 5.914, 1.437 and 12.59. These runs were
+  `signoff sim signoff/korvane.toml noise opamp_offset --corner tt,slow` and `... code_needed
+  --corner tt,slow,fast --at temp=27`, both with `--samples 0`. Where the tia_loop and trim
+  benches retry with `optran 0 0 0`, it was meant as the transient alone; their comments now say
+  so.
