@@ -64,8 +64,9 @@ tia_loop --corner slow`). Records outside CI, each a make target whose results a
 doc/: `make crossings` (doc/crossings.md), `make mc` (doc/mc.md), `make floor` (the pad's code
 floor), `make schematic` (the README's schematic column), `make passives`, `make step_check`,
 `make model_params` (the model's parameter files, model/params/), `make model_record` (the model's
-1000-part trims and temperature sweeps, doc/model.md), `make plots` (the datasheet's curves) and
-`make flow` (the trim logic's stock flow alone, build/flow/).
+1000-part trims and temperature sweeps, doc/model.md), `make plots` (the datasheet's curves),
+`make trim_adc_check` (the trim bench with its ADC input held in track, as in CI, against the
+switching input, doc/trim_adc.md) and `make flow` (the trim logic's stock flow alone, build/flow/).
 
 The datasheet is doc/datasheet.md.
 
