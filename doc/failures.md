@@ -243,6 +243,11 @@ Each entry: what failed, its cause, its fix. Figures name the run that showed th
   rest in place of gmin stepping (as the trim bench's AC pre-search does), checks it again, and
   only then gives up; sample 1, refused before, then gave 96.98 deg at code 8 and every code's
   figure (`signoff sim signoff/korvane.toml tia_loop --corner slow --at cpad=10p --samples 3`).
+- Left after that fix: one of those three samples was voided by the kit resistor's 'out of range'
+  message during the gmin stepping that ran before the retry. The root was the guesses: they were
+  typical values, and at slow Newton failed from them at every operating point. With guesses that
+  follow the supply (benches/channel_open.inc; the entry on CI's CPU budget below), Newton
+  converges at slow, and `make mc` has all 30 slow samples (doc/mc.md).
 
 ## The whole CI run took 245 CPU-minutes against its budget of 150
 - What: a clean-clone .ci/run of 2c69f7a (8 cores) used 245.3 CPU-minutes (user 243.3, sys 2.0)

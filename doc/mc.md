@@ -41,45 +41,44 @@ same target). signoff sim adds a nominal run (no mismatch) only for a bench that
 (tia_loop); the other two show "not run" there.
 
 <!-- BEGIN generated -->
-Written by scripts/tabulate.py (the last step of `make mc`) from build/signoff/mc, work tree ed8d88a-dirty; extracted korvane_opamp, korvane_tia; schematic the rest; netlists (sha1) korvane_bias 9b7b6862, korvane_opamp 4852252e, korvane_tia 7f27dcb4; kit mismatch, fixed seeds (sample N has seed N). sigma over n - 1; worst: the least for a margin or a spare, the largest magnitude for an offset, both ends for the code needed.
+Written by scripts/tabulate.py (the last step of `make mc`) from build/signoff/mc, work tree b5dcc80; extracted korvane_opamp, korvane_tia; schematic the rest; netlists (sha1) korvane_bias 9b7b6862, korvane_opamp 4852252e, korvane_tia 7f27dcb4; kit mismatch, fixed seeds (sample N has seed N). sigma over n - 1; worst: the least for a margin or a spare, the largest magnitude for an offset, both ends for the code needed.
 
 | corner | figure | nominal | n | mean | sigma | worst | mean - 3 sigma |
 |---|---|---|---|---|---|---|---|
-| tt | code_needed.code_needed | not run | 30 | 5.914 | 0.0828 | 5.743 .. 6.108 |  |
-| tt | code_needed.spare_lo | not run | 30 | 5.914 | 0.0828 | 5.743 | 5.666 |
-| tt | code_needed.spare_hi | not run | 30 | 9.086 | 0.0828 | 8.892 | 8.838 |
-| tt | code_needed.lsb_deg | not run | 30 | 0.07472 | 0.000312 | 0.07397 .. 0.07528 |  |
-| tt | opamp_offset.vos_mv | not run | 30 | -0.2419 | 0.529 | -1.562 |  |
-| tt | opamp_offset.vos_n_mv | not run | 30 | 0.01664 | 0.528 | 1.301 |  |
-| tt | opamp_offset.vos_d_mv | not run | 30 | 0.005797 | 0.474 | -1.014 |  |
-| tt | opamp_offset.outd_mv | not run | 30 | 0.2702 | 1.24 | 3.063 |  |
+| tt | code_needed.code_needed | not run | 30 | 5.917 | 0.0824 | 5.745 .. 6.109 |  |
+| tt | code_needed.spare_lo | not run | 30 | 5.917 | 0.0824 | 5.745 | 5.67 |
+| tt | code_needed.spare_hi | not run | 30 | 9.083 | 0.0824 | 8.891 | 8.836 |
+| tt | code_needed.lsb_deg | not run | 30 | 0.07472 | 0.000317 | 0.07394 .. 0.0753 |  |
+| tt | opamp_offset.vos_mv | not run | 30 | -0.2426 | 0.529 | -1.559 |  |
+| tt | opamp_offset.vos_n_mv | not run | 30 | 0.01607 | 0.527 | 1.299 |  |
+| tt | opamp_offset.vos_d_mv | not run | 30 | 0.0046 | 0.474 | -1.018 |  |
+| tt | opamp_offset.outd_mv | not run | 30 | 0.2679 | 1.24 | 3.056 |  |
 | tt | tia_loop.pm_c00 | 63.77 | 30 | 63.74 | 0.534 | 62.71 | 62.14 |
 | tt | tia_loop.pm_c01 | 66.72 | 30 | 66.69 | 0.555 | 65.64 | 65.03 |
-| slow | code_needed.code_needed | not run | 30 | 1.437 | 0.0632 | 1.304 .. 1.589 |  |
-| slow | code_needed.spare_lo | not run | 30 | 1.437 | 0.0632 | 1.304 | 1.247 |
-| slow | code_needed.spare_hi | not run | 30 | 13.56 | 0.0632 | 13.41 | 13.37 |
-| slow | code_needed.lsb_deg | not run | 30 | 0.09812 | 0.000419 | 0.0971 .. 0.09888 |  |
-| slow | opamp_offset.vos_mv | not run | 30 | -0.1945 | 0.531 | -1.531 |  |
-| slow | opamp_offset.vos_n_mv | not run | 30 | 0.08397 | 0.536 | 1.431 |  |
-| slow | opamp_offset.vos_d_mv | not run | 30 | 0.04871 | 0.479 | -0.9758 |  |
-| slow | opamp_offset.outd_mv | not run | 30 | 0.3758 | 1.26 | 3.234 |  |
-| slow | tia_loop.pm_c00 | 81.41 | 12 | 81.58 | 0.796 | 80.77 | 79.19 |
-| slow | tia_loop.pm_c01 | 84.38 | 12 | 84.52 | 0.776 | 83.71 | 82.19 |
-| fast | code_needed.code_needed | not run | 30 | 12.59 | 0.107 | 12.36 .. 12.84 |  |
-| fast | code_needed.spare_lo | not run | 30 | 12.59 | 0.107 | 12.36 | 12.27 |
-| fast | code_needed.spare_hi | not run | 30 | 2.414 | 0.107 | 2.161 | 2.094 |
-| fast | code_needed.lsb_deg | not run | 30 | 0.05524 | 0.000234 | 0.05466 .. 0.05568 |  |
-| fast | opamp_offset.vos_mv | not run | 30 | -0.336 | 0.533 | -1.605 |  |
-| fast | opamp_offset.vos_n_mv | not run | 30 | -0.1079 | 0.517 | 1.056 |  |
-| fast | opamp_offset.vos_d_mv | not run | 30 | -0.07217 | 0.469 | -1.082 |  |
-| fast | opamp_offset.outd_mv | not run | 30 | 0.08371 | 1.22 | 2.782 |  |
-| fast | tia_loop.pm_c00 | 50.45 | 30 | 50.45 | 0.547 | 49.39 | 48.8 |
-| fast | tia_loop.pm_c01 | 53.34 | 30 | 53.34 | 0.55 | 52.28 | 51.68 |
+| slow | code_needed.code_needed | not run | 30 | 1.439 | 0.0633 | 1.305 .. 1.592 |  |
+| slow | code_needed.spare_lo | not run | 30 | 1.439 | 0.0633 | 1.305 | 1.249 |
+| slow | code_needed.spare_hi | not run | 30 | 13.56 | 0.0633 | 13.41 | 13.37 |
+| slow | code_needed.lsb_deg | not run | 30 | 0.09812 | 0.000416 | 0.0971 .. 0.09888 |  |
+| slow | opamp_offset.vos_mv | not run | 30 | -0.195 | 0.532 | -1.53 |  |
+| slow | opamp_offset.vos_n_mv | not run | 30 | 0.08351 | 0.536 | 1.43 |  |
+| slow | opamp_offset.vos_d_mv | not run | 30 | 0.04871 | 0.479 | -0.9757 |  |
+| slow | opamp_offset.outd_mv | not run | 30 | 0.3759 | 1.26 | 3.233 |  |
+| slow | tia_loop.pm_c00 | 81.41 | 30 | 81.35 | 0.714 | 79.78 | 79.2 |
+| slow | tia_loop.pm_c01 | 84.38 | 30 | 84.31 | 0.708 | 82.72 | 82.19 |
+| fast | code_needed.code_needed | not run | 30 | 12.59 | 0.106 | 12.37 .. 12.84 |  |
+| fast | code_needed.spare_lo | not run | 30 | 12.59 | 0.106 | 12.37 | 12.27 |
+| fast | code_needed.spare_hi | not run | 30 | 2.411 | 0.106 | 2.161 | 2.092 |
+| fast | code_needed.lsb_deg | not run | 30 | 0.05525 | 0.000234 | 0.05467 .. 0.05568 |  |
+| fast | opamp_offset.vos_mv | not run | 30 | -0.336 | 0.532 | -1.611 |  |
+| fast | opamp_offset.vos_n_mv | not run | 30 | -0.108 | 0.517 | 1.059 |  |
+| fast | opamp_offset.vos_d_mv | not run | 30 | -0.07196 | 0.47 | -1.087 |  |
+| fast | opamp_offset.outd_mv | not run | 30 | 0.08412 | 1.22 | 2.792 |  |
+| fast | tia_loop.pm_c00 | 50.45 | 30 | 50.44 | 0.547 | 49.39 | 48.8 |
+| fast | tia_loop.pm_c01 | 53.34 | 30 | 53.33 | 0.551 | 52.28 | 51.68 |
 
 Failures (samples that printed no figure or ran at the wrong temperature; cells whose netlist differed between runs):
 
-- tia_loop.pm_c00 at slow: samples [1, 3, 5, 6, 8, 11, 12, 13, 14, 15, 17, 18, 19, 21, 24, 25, 26, 29] printed no figure
-- tia_loop.pm_c01 at slow: samples [1, 3, 5, 6, 8, 11, 12, 13, 14, 15, 17, 18, 19, 21, 24, 25, 26, 29] printed no figure
+- none
 <!-- END generated -->
 
 ## Reading the record
@@ -90,10 +89,10 @@ schematic), with the present cells; it is the view that the rows are judged on.
 Code needed at 27 C (AC, where the lag crosses 1.5 deg). It moves with the resistor/capacitor
 spread (Rf Cf) and little with anything else; mismatch moves it by under 0.11 code (sigma):
 
-- tt: code 5.91 mean, sigma 0.083.
+- tt: code 5.92 mean, sigma 0.082.
 - slow (ss, res/cap high, 1.7 V): code 1.44, sigma 0.063; the low end is the near one (1.25
   codes above code 0 at mean - 3 sigma, 0.25 above the trim's floor at Cpad 10 pF, code 1).
-- fast (ff, res/cap low, 1.9 V): code 12.59, sigma 0.107; 2.09 codes of spare at code 15 at
+- fast (ff, res/cap low, 1.9 V): code 12.59, sigma 0.106; 2.09 codes of spare at code 15 at
   mean - 3 sigma.
 
 The model's 1000-part record (doc/model.md, its own mismatch draws of Rf, each Cf unit and the
@@ -112,13 +111,19 @@ and 49.39 at worst, under the row's 50; the trim's floor at 10 pF, code 1, keeps
 
 ## What failed and its cause
 
-- tia_loop at slow, mismatch: in the first pass of this record 18 of the 30 samples printed no
-  figure. At code 8 (every switch of the array changes state) Newton failed from code 7's point,
-  ngspice's gmin stepping landed on a false solution of the kit's res_xhigh_po (an output 1.72 V
-  off vcm), and the bench's check refused it, as it should. The table's slow tia_loop lines
-  therefore hold 12 samples, not 30. The bench now finds a refused point again by a transient
-  from rest (benches/tia_loop.sp, doc/failures.md): on the first three slow samples it passed
-  code 8 in each, and one of them (sample 3) was then voided at code 5 by the kit resistor's
-  'out of range for ^' message printed during gmin stepping (ngspice went on to a checked point
-  and a margin of 91.5 deg there, but signoff voids a run with that message). The slow samples
-  were not run again in full with the mended bench (signoff/pending: mc_tia_loop_slow).
+- tia_loop at slow, mismatch: in an earlier pass of this record (work tree ed8d88a) 18 of the 30
+  samples printed no figure. At code 8, where every switch of the array changes state, Newton
+  from the bench's guesses failed. ngspice's gmin stepping then landed on a false solution of the
+  kit's res_xhigh_po, with an output 1.72 V off vcm, and the bench's check refused it, as it
+  should. A first mend found a refused point again by a transient from rest. In that pass, one of
+  three slow samples was still voided by the kit resistor's 'out of range for ^' message, which
+  ngspice printed during the gmin stepping before the retry.
+- The cause behind both: the guesses for the op-amps' inner nodes and the bias outputs were
+  typical values. At slow the bias outputs sit 0.25 V lower and nx 0.22 V lower, so Newton failed
+  at every slow operating point and gmin stepping ran each time. The guesses now follow the
+  supply, one set for each corner (benches/channel_open.inc, doc/failures.md). Newton then
+  converges at slow with no gmin stepping, and this pass has all 30 slow samples.
+- code_needed and opamp_offset took every operating point from a transient from rest: their
+  `optran 0 0 0` skipped Newton. They now use Newton first, with the check, and fall back to the
+  transient only for a refused point. In this pass, code_needed's mean moved by at most 0.003
+  code from the earlier pass, and the op-amp offsets' by at most 0.003 mV.
