@@ -41,7 +41,7 @@ same target). signoff sim adds a nominal run (no mismatch) only for a bench that
 (tia_loop); the other two show "not run" there.
 
 <!-- BEGIN generated -->
-Written by scripts/tabulate.py (the last step of `make mc`) from build/signoff/mc, work tree b5dcc80; extracted korvane_opamp, korvane_tia; schematic the rest; netlists (sha1) korvane_bias 9b7b6862, korvane_opamp 4852252e, korvane_tia 7f27dcb4; kit mismatch, fixed seeds (sample N has seed N). sigma over n - 1; worst: the least for a margin or a spare, the largest magnitude for an offset, both ends for the code needed.
+Written by scripts/tabulate.py (the last step of `make mc`) from build/signoff/mc, work tree 7dc42a7; extracted korvane_opamp, korvane_tia; schematic the rest; netlists (sha1) korvane_bias 9b7b6862, korvane_opamp 4852252e, korvane_tia 7f27dcb4; kit mismatch, fixed seeds (sample N has seed N). sigma over n - 1; worst: the least for a margin or a spare, the largest magnitude for an offset, both ends for the code needed.
 
 | corner | figure | nominal | n | mean | sigma | worst | mean - 3 sigma |
 |---|---|---|---|---|---|---|---|
