@@ -38,33 +38,8 @@ cw_inn inn 0 20f
 * stepping, and every bench checks the point it reaches. The TIAs' nodes under both of their
 * names (xop_<net> flat in the extracted TIA, xop.<net> in its schematic). ngspice refuses a
 * parameter-valued .nodeset on a node that does not exist (a syntax error, where a number only
-* draws a warning), so each TIA inner net that benches/loop_env.inc does not already hold is held
-* under both names by 1e15 ohm to ground (1 fA at 1 V where the net is real; a node of its own
-* where it is not).
-rhold_xtp_x_a1 xtp.xop_a1 0 1e15
-rhold_xtp_x_a2 xtp.xop_a2 0 1e15
-rhold_xtp_x_tail xtp.xop_tail 0 1e15
-rhold_xtp_x_f1 xtp.xop_f1 0 1e15
-rhold_xtp_x_f2 xtp.xop_f2 0 1e15
-rhold_xtp_x_nx xtp.xop_nx 0 1e15
-rhold_xtp_s_a1 xtp.xop.a1 0 1e15
-rhold_xtp_s_a2 xtp.xop.a2 0 1e15
-rhold_xtp_s_tail xtp.xop.tail 0 1e15
-rhold_xtp_s_f1 xtp.xop.f1 0 1e15
-rhold_xtp_s_f2 xtp.xop.f2 0 1e15
-rhold_xtp_s_nx xtp.xop.nx 0 1e15
-rhold_xtn_x_a1 xtn.xop_a1 0 1e15
-rhold_xtn_x_a2 xtn.xop_a2 0 1e15
-rhold_xtn_x_tail xtn.xop_tail 0 1e15
-rhold_xtn_x_f1 xtn.xop_f1 0 1e15
-rhold_xtn_x_f2 xtn.xop_f2 0 1e15
-rhold_xtn_x_nx xtn.xop_nx 0 1e15
-rhold_xtn_s_a1 xtn.xop.a1 0 1e15
-rhold_xtn_s_a2 xtn.xop.a2 0 1e15
-rhold_xtn_s_tail xtn.xop.tail 0 1e15
-rhold_xtn_s_f1 xtn.xop.f1 0 1e15
-rhold_xtn_s_f2 xtn.xop.f2 0 1e15
-rhold_xtn_s_nx xtn.xop.nx 0 1e15
+* draws a warning), so benches/loop_env.inc, which every deck that includes this file includes
+* too, holds each TIA inner net under both names.
 .param g_a1={vdd < 1.75 ? 1.57 : (vdd > 1.85 ? 1.71 : 1.64)}
 .param g_a2={vdd < 1.75 ? 1.57 : (vdd > 1.85 ? 1.7 : 1.63)}
 .param g_tail={vdd < 1.75 ? 1.34 : (vdd > 1.85 ? 1.03 : 1.17)}

@@ -35,6 +35,34 @@ xrrn inn fb_tn korvane_rrestore w=0.35 l=67.83 nseg=2
 * exist in the simulated view sits on two nodes of its own (korvane_rtc ties each end to ground
 * by 1e15 ohm) and does nothing; benches/trim.py checks, at every temperature's operating point,
 * that one set sits on the op-amp's real nets (korvane_meas.tc_sets_attached)
+* the TIA op-amps' other inner nets (a1, a2, tail, f1, f2, nx) under both names, each by 1e15 ohm
+* to ground (1 fA at 1 V where the net is real, a node of its own where it is not), so that the
+* supply-chosen guesses of benches/channel_open.inc, which are parameters, never name a missing
+* node (the TC restores below hold vcn, vbn, o1 and nz the same way)
+rhold_xtp_x_a1 xtp.xop_a1 0 1e15
+rhold_xtp_x_a2 xtp.xop_a2 0 1e15
+rhold_xtp_x_tail xtp.xop_tail 0 1e15
+rhold_xtp_x_f1 xtp.xop_f1 0 1e15
+rhold_xtp_x_f2 xtp.xop_f2 0 1e15
+rhold_xtp_x_nx xtp.xop_nx 0 1e15
+rhold_xtp_s_a1 xtp.xop.a1 0 1e15
+rhold_xtp_s_a2 xtp.xop.a2 0 1e15
+rhold_xtp_s_tail xtp.xop.tail 0 1e15
+rhold_xtp_s_f1 xtp.xop.f1 0 1e15
+rhold_xtp_s_f2 xtp.xop.f2 0 1e15
+rhold_xtp_s_nx xtp.xop.nx 0 1e15
+rhold_xtn_x_a1 xtn.xop_a1 0 1e15
+rhold_xtn_x_a2 xtn.xop_a2 0 1e15
+rhold_xtn_x_tail xtn.xop_tail 0 1e15
+rhold_xtn_x_f1 xtn.xop_f1 0 1e15
+rhold_xtn_x_f2 xtn.xop_f2 0 1e15
+rhold_xtn_x_nx xtn.xop_nx 0 1e15
+rhold_xtn_s_a1 xtn.xop.a1 0 1e15
+rhold_xtn_s_a2 xtn.xop.a2 0 1e15
+rhold_xtn_s_tail xtn.xop.tail 0 1e15
+rhold_xtn_s_f1 xtn.xop.f1 0 1e15
+rhold_xtn_s_f2 xtn.xop.f2 0 1e15
+rhold_xtn_s_nx xtn.xop.nx 0 1e15
 xtctp1f xtp.xop_vcn xtp.xop_vbn korvane_rtc w=1.41 l=12.9
 xtctpzf xtp.xop_o1 xtp.xop_nz korvane_rtc w=2.85 l=12.22
 xtctn1f xtn.xop_vcn xtn.xop_vbn korvane_rtc w=1.41 l=12.9
