@@ -312,3 +312,18 @@ Each entry: what failed, its cause, its fix. Figures name the run that showed th
   --corner tt,slow,fast --at temp=27`, both with `--samples 0`. Where the tia_loop and trim
   benches retry with `optran 0 0 0`, it was meant as the transient alone; their comments now say
   so.
+
+## Supply-chosen guesses stopped the schematic runs ('.nodeset syntax error')
+- What: after the AC benches' guesses became parameters chosen by the supply, `make schematic`
+  gave no noise figure at any corner: ngspice stopped with '.nodeset syntax error' on the TIA's
+  guesses. The extracted run had passed.
+- Cause: ngspice ignores a .nodeset with a number on a node that does not exist, with a warning.
+  With a parameter (a value in braces) on such a node, it stops with that syntax error. A
+  five-line deck showed both. Each TIA inner net has two names: xop_<net> in the extracted TIA
+  and xop.<net> in its schematic. In each view one of the two does not exist. Guesses in ngspice's
+  `.if` branches broke the kit's own parameters ('Undefined parameter'), so they were not kept.
+- Fix: benches/loop_env.inc holds each of the TIA's inner nets a1, a2, tail, f1, f2 and nx under
+  both names, by 1e15 ohm to ground. The TC restores already held vcn, vbn, o1 and nz that way.
+  `signoff sim ... tia_loop noise diffamp_loop demod_loop opamp_ugf opamp_offset --corner
+  tt,slow,fast --samples 0` then ran in both views. Only opamp_ugf stepped gmin (its own deck
+  asks for it), and the figures were those of the extracted run before.
