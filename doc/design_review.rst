@@ -102,11 +102,11 @@ from the schematic or the extracted layout; doc/results.md holds the whole run's
        starts from a checked operating point of its own code, 0.3 us steps (make step_check,
        tests/test_sensor.py), the ADC input held in track, without its sampling edges (half
        the time a transient; make trim_adc_check, doc/trim_adc.md: the same codes and phases
-       within 0.0006 deg at the three corners). The last clean-clone .ci/run (commit cb59030,
+       within 0.0006 deg at the three corners). The last clean-clone .ci/run (commit cb9863b,
        8 cores, nothing else on the machine; the model, logic and flow benches and their faults
-       included): exit 0, SIGNOFF PASS on both configurations, 23.3 minutes of wall time and
-       118.4 CPU-minutes (user 116.8, sys 1.6), under the 150 budget (doc/failures.md: the
-       run before took 245.3). Covered.
+       included): exit 0, SIGNOFF PASS on both configurations, 19.2 minutes of wall time and
+       90.8 CPU-minutes (user 89.4, sys 1.4), under the 150 budget (doc/failures.md: 245.3
+       before these fixes, 118.4 with the trim bench's alone). Covered.
    * - S1
      - The chopping polarity had no owner: a trim logic four cycles out of step with the
        clock source trims a code-2 part to 14 or 15 (about 1.1 deg); two cycles out of step, I

@@ -23,16 +23,16 @@ figure is a transistor simulation. Margins are the distance to the limit (positi
 |---|---|---|---|---|---|---|---|
 | rate scale factor of the whole channel, transistors, typical | at least 1.146, at most 1.401 | mV/nA | 1.2636 (tt) | +0.1177 | 1.2632 (tt) | +0.1172 | met (extracted) |
 | rate scale factor of the whole channel, transistors, every corner | at least 0.8, at most 1.8 | mV/nA | 1.7258 (slow) | +0.07423 | 1.7249 (slow) | +0.07507 | met (extracted) |
-| phase error after trim, mismatch included | at most 0.5 | deg | 0.26407 (fast sample 2) | +0.2359 | 0.2653 (fast sample 1) | +0.2347 | met (extracted) |
-| phase error after trim, stretch | at most 0.2 | deg | 0.26407 (fast sample 2) | -0.06407 | 0.2653 (fast sample 1) | -0.0653 | missed (extracted) (stretch) |
-| phase-error change from a 27 C trim to either temperature end | at most 0.3 | deg | 0.21429 (slow sample 1) | +0.08571 | 0.22814 (slow sample 4) | +0.07186 | met (extracted) |
-| TIA phase margin at the chosen code, 2 and 10 pF pad | at least 50 | deg | 52.674 (fast cpad=10p) | +2.674 | 53.338 (fast cpad=10p) | +3.338 | met (extracted) |
-| difference amplifier loop phase margin, loaded by both demodulators | at least 45 | deg | 55.934 (fast) | +10.93 | 52.231 (fast) | +7.231 | met (extracted) |
-| demodulator loop phase margin in either switch state, into the ADC sampling input | at least 45 | deg | 53.834 (fast) | +8.834 | 50.294 (fast) | +5.294 | met (extracted) |
+| phase error after trim, mismatch included | at most 0.5 | deg | 0.25655 (fast sample 1) | +0.2434 | 0.2623 (fast sample 2) | +0.2377 | met (extracted) |
+| phase error after trim, stretch | at most 0.2 | deg | 0.25655 (fast sample 1) | -0.05655 | 0.2623 (fast sample 2) | -0.0623 | missed (extracted) (stretch) |
+| phase-error change from a 27 C trim to either temperature end | at most 0.3 | deg | 0.23091 (slow sample 3) | +0.06909 | 0.22815 (slow sample 4) | +0.07185 | met (extracted) |
+| TIA phase margin at the chosen code, 2 and 10 pF pad | at least 50 | deg | 52.673 (fast cpad=10p) | +2.673 | 53.336 (fast cpad=10p) | +3.336 | met (extracted) |
+| difference amplifier loop phase margin, loaded by both demodulators | at least 45 | deg | 55.936 (fast) | +10.94 | 52.234 (fast) | +7.234 | met (extracted) |
+| demodulator loop phase margin in either switch state, into the ADC sampling input | at least 45 | deg | 53.836 (fast) | +8.836 | 50.296 (fast) | +5.296 | met (extracted) |
 | TIA op-amp unity-gain frequency into its load | at least 4 | MHz | 11.526 (slow) | +7.526 | 12.636 (slow) | +8.636 | met (extracted) |
-| input-referred current noise at f0 of the demodulated, chopped outputs, the demodulators' own noise included, an estimate from .noise with the poly resistors' thermal noise restored | at most 200 | fA/rtHz | 135.44 (tt) | +64.56 | 135.43 (tt) | +64.57 | met (extracted) |
+| input-referred current noise at f0 of the demodulated, chopped outputs, the demodulators' own noise included, an estimate from .noise with the poly resistors' thermal noise restored | at most 200 | fA/rtHz | 135.44 (tt) | +64.56 | 135.42 (tt) | +64.58 | met (extracted) |
 | supply current of the whole channel, from a transient | at most 500 | uA | 387.47 (tt) | +112.5 | 387.04 (tt) | +113 | met (extracted) |
-| model against transistors on the I output amplitude | at most 3 | % | not measured |  | 0.12772 (slow) | +2.872 | met (extracted) |
+| model against transistors on the I output amplitude | at most 3 | % | not measured |  | 0.1271 (slow) | +2.873 | met (extracted) |
 | quadrature rejection into I over -40 to 85 C after a 27 C trim (model), stretch | at least 50 | dB | not measured |  | 45.688 (slow) | -4.312 | missed (extracted) (stretch) |
 | self-checking bench of the trim logic around the model: failed checks | at most 0 |  | not measured |  | 0 (tt) | +0 | met (extracted) |
 | outputs unknown after reset in the Icarus reset test | at most 0 |  | not measured |  | 0 (tt) | +0 | met (extracted) |
@@ -61,8 +61,8 @@ about 0.05 to 0.1 deg of lag below the AC zero (the demodulator's closed-loop de
 | slow | 2 | 1.352 | 2.818 | 0.0978 | 1.51 | 1 | 1.51 | 13.49 |
 | slow | 3 | 1.358 | 2.825 | 0.0978 | 1.45 | 1 | 1.45 | 13.55 |
 | slow | 4 | 1.357 | 2.828 | 0.0981 | 1.45 | 1 | 1.45 | 13.55 |
-| fast | 1 | 0.800 | 1.620 | 0.0547 | 12.79 | 11 | 12.79 | 2.21 |
-| fast | 2 | 0.800 | 1.626 | 0.0551 | 12.71 | 12 | 12.71 | 2.29 |
+| fast | 1 | 0.800 | 1.620 | 0.0547 | 12.79 | 12 | 12.79 | 2.21 |
+| fast | 2 | 0.800 | 1.626 | 0.0551 | 12.71 | 11 | 12.71 | 2.29 |
 | fast | 3 | 0.805 | 1.631 | 0.0551 | 12.62 | 11 | 12.62 | 2.38 |
 | fast | 4 | 0.804 | 1.632 | 0.0552 | 12.61 | 11 | 12.61 | 2.39 |
 
@@ -76,15 +76,15 @@ other benches ran beside it).
 
 | corner | sample | floor | code (AC) | start | code | phase_pre (deg) | phase_err (deg) | at 27 (deg) | drift (deg) | transients | tran_s_max (s) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1 | 1 | 6 | 5 | 5 | 0.140 | -0.085 | -0.085 | 0.210 | 4 | 291 |
-| tt | 2 | 1 | 6 | 5 | 5 | 0.145 | -0.082 | -0.082 | 0.212 | 4 | 309 |
-| tt | 3 | 1 | 6 | 5 | 5 | 0.150 | -0.076 | -0.076 | 0.213 | 4 | 306 |
-| tt | 4 | 1 | 6 | 5 | 5 | 0.151 | -0.077 | -0.077 | 0.215 | 4 | 291 |
-| slow | 1 | 1 | 2 | 1 | 1 | 0.624 | 0.164 | -0.059 | 0.223 | 3 | 285 |
-| slow | 2 | 1 | 2 | 1 | 1 | 0.631 | 0.168 | -0.057 | 0.225 | 3 | 240 |
-| slow | 3 | 1 | 1 | 1 | 1 | 0.638 | 0.177 | -0.049 | 0.226 | 3 | 227 |
-| slow | 4 | 1 | 1 | 1 | 1 | 0.639 | 0.177 | -0.052 | 0.228 | 3 | 227 |
-| fast | 1 | 1 | 13 | 11 | 11 | -0.264 | -0.265 | -0.111 | 0.198 | 4 | 269 |
-| fast | 2 | 1 | 13 | 11 | 12 | -0.261 | -0.214 | -0.051 | 0.209 | 4 | 267 |
-| fast | 3 | 1 | 13 | 11 | 11 | -0.257 | -0.257 | -0.101 | 0.200 | 4 | 256 |
-| fast | 4 | 1 | 13 | 11 | 11 | -0.256 | -0.260 | -0.102 | 0.202 | 4 | 257 |
+| tt | 1 | 1 | 6 | 5 | 5 | 0.140 | -0.085 | -0.085 | 0.210 | 4 | 77 |
+| tt | 2 | 1 | 6 | 5 | 5 | 0.145 | -0.081 | -0.081 | 0.212 | 4 | 75 |
+| tt | 3 | 1 | 6 | 5 | 5 | 0.150 | -0.075 | -0.075 | 0.213 | 4 | 75 |
+| tt | 4 | 1 | 6 | 5 | 5 | 0.151 | -0.077 | -0.077 | 0.215 | 4 | 79 |
+| slow | 1 | 1 | 2 | 1 | 1 | 0.624 | 0.165 | -0.058 | 0.223 | 3 | 82 |
+| slow | 2 | 1 | 2 | 1 | 1 | 0.631 | 0.169 | -0.056 | 0.225 | 3 | 78 |
+| slow | 3 | 1 | 1 | 1 | 1 | 0.638 | 0.178 | -0.049 | 0.226 | 3 | 86 |
+| slow | 4 | 1 | 1 | 1 | 1 | 0.639 | 0.177 | -0.051 | 0.228 | 3 | 76 |
+| fast | 1 | 1 | 13 | 11 | 12 | -0.264 | -0.216 | -0.055 | 0.207 | 4 | 74 |
+| fast | 2 | 1 | 13 | 11 | 11 | -0.261 | -0.262 | -0.106 | 0.200 | 4 | 75 |
+| fast | 3 | 1 | 13 | 11 | 11 | -0.257 | -0.257 | -0.101 | 0.200 | 4 | 74 |
+| fast | 4 | 1 | 13 | 11 | 11 | -0.256 | -0.259 | -0.102 | 0.202 | 4 | 79 |
