@@ -106,7 +106,11 @@ from the schematic or the extracted layout; doc/results.md holds the whole run's
        8 cores, nothing else on the machine; the model, logic and flow benches and their faults
        included): exit 0, SIGNOFF PASS on both configurations, 19.2 minutes of wall time and
        90.8 CPU-minutes (user 89.4, sys 1.4), under the 150 budget (doc/failures.md: 245.3
-       before these fixes, 118.4 with the trim bench's alone). Covered.
+       before these fixes, 118.4 with the trim bench's alone). A second clean-clone run of
+       the same code (commit 36492c4, which changes only docs) took 23.7 minutes and 123.2
+       CPU-minutes (user 121.6, sys 1.6), with the same figures. Its trim transients ran 95 to
+       134 s against 74 to 86 s, so the machine itself was slower; the budget was met in both.
+       Covered.
    * - S1
      - The chopping polarity had no owner: a trim logic four cycles out of step with the
        clock source trims a code-2 part to 14 or 15 (about 1.1 deg); two cycles out of step, I

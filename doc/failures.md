@@ -283,7 +283,10 @@ Each entry: what failed, its cause, its fix. Figures name the run that showed th
     sys 1.6). Its trim transients took 76 to 126 s of wall time each. With the two fixes below
     (noise's operating point by Newton; the guesses' name holders), a clean-clone run of cb9863b
     took 19.2 minutes of wall time and 90.8 CPU-minutes (user 89.4, sys 1.4), with the same
-    figures; its trim transients took 73 to 86 s each. At fast, samples 1 and 2
+    figures; its trim transients took 73 to 86 s each. A second run of the same code (36492c4,
+    docs only after cb9863b) took 23.7 minutes and 123.2 CPU-minutes (user 121.6, sys 1.6), with
+    the same figures and trim transients of 95 to 134 s: this machine's speed moves the CPU time
+    by about a third from run to run. At fast, samples 1 and 2
     now choose codes 12 and 11, where that earlier run chose 11 and 12. Each sat at a near-tie of
     |I| between the two codes: 0.0159 against 0.0153 mV and 0.0149 against 0.0166 mV (codes 11
     and 12) now, 0.0151 against 0.0161 mV and 0.0168 against 0.0148 mV before.
