@@ -283,7 +283,7 @@ Each entry: what failed, its cause, its fix. Figures name the run that showed th
     sys 1.6). Its trim transients took 76 to 126 s of wall time each. With the two fixes below
     (noise's operating point by Newton; the guesses' name holders), a clean-clone run of cb9863b
     took 19.2 minutes of wall time and 90.8 CPU-minutes (user 89.4, sys 1.4), with the same
-    figures; its trim transients took 73 to 86 s each. A second run of the same code (36492c4,
+    figures; its trim transients took 74 to 86 s each. A second run of the same code (36492c4,
     docs only after cb9863b) took 23.7 minutes and 123.2 CPU-minutes (user 121.6, sys 1.6), with
     the same figures and trim transients of 95 to 134 s: this machine's speed moves the CPU time
     by about a third from run to run. At fast, samples 1 and 2
