@@ -19,12 +19,11 @@ The sources feed kit inverters in the bench, so each source is the complement of
 clocks_quad_track.inc (the trim bench's decks) and clocks_rate_track.inc (the model bench's
 transistor channel) have the same demodulator clocks with the ADC input held in track: trk high
 and rst low throughout, so that each output carries the sampling capacitor through its closed
-gate, without the 64 sampling edges a cycle. Those edges took 57% of
-a trim transient's CPU time (124 s against 53 s, extracted cells, tt, code 5, 27 C) and moved its
-continuous phase error by 0.0005 deg: the demodulator settles from each kick within the track
-window, and the bench reads the ADC's samples from the output at the sample instants either way.
-The channel bench keeps the switching input. make trim_adc_check records the trim bench both ways
-at the three corners (doc/results.md).
+gate, without the 64 sampling edges a cycle. A trim transient then takes about half the time,
+and its continuous phase error moves by at most 0.0006 deg: the demodulator settles from each
+kick within the track window, and the bench reads the ADC's samples from the output at the sample
+instants either way. The channel bench keeps the switching input. make trim_adc_check records the
+trim bench both ways at the three corners (doc/trim_adc.md).
 """
 import sys
 from pathlib import Path

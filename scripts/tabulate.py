@@ -375,7 +375,7 @@ def trim_adc(runs, doc):
         for bench, figs in (("trim", held), ("trim_switched", switched)):
             if "phase_err_deg" not in figs:
                 missing.append(f"{bench} at {c}")
-        names = [(f, h, fmt) for f, h, fmt in TRIM_ADC]
+        names = list(TRIM_ADC)
         # the chopped I of the ADC samples at every code that either run measured
         codes = sorted({k for k in (*held, *switched) if k.startswith("i_adc_mv_c")})
         names += [(k, f"I of the ADC samples at code {int(k[-2:])}, mV", "{:.4f}") for k in codes]

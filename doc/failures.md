@@ -255,15 +255,15 @@ Each entry: what failed, its cause, its fix. Figures name the run that showed th
   each, and tia_loop at slow took about 310 s for each pad, against about 10 s at tt and fast.
 - Cause: (1) each trim transient carried the ADC's switching sampling input on both outputs
   (benches/adc.inc): four edges per sample, 64 per cycle, after each of which ngspice climbs back
-  to the 0.3 us step over about 20 time points. The same deck took 124 s of CPU with the
-  switching input and 53 s with
-  the input held in track (extracted cells, tt, code 5, 27 C, one ngspice run each), and had
-  19 402 time points against 10 054. The model bench's transistor channel had the same edges. (2) tia_loop's operating points at slow: each
+  to the 0.3 us step over about 20 time points. In `make trim_adc_check` (doc/trim_adc.md, six
+  runs sharing the machine), the longest transient of a run took 220 to 232 s with the switching
+  input and 116 to 131 s with the input held in track. The model bench's transistor channel had
+  the same edges. (2) tia_loop's operating points at slow: each
   code takes three (the check's op and the two AC runs' own), and at slow every one went through
   ngspice's dynamic gmin stepping, about 6 s each. The bench's guesses for the op-amps' inner
   nodes and the bias outputs were typical values; at slow the bias outputs sit 0.25 V lower and
-  nx 0.22 V lower. With every guess at its slow value, Newton converged at once (1.1 s an
-  operating point against 6.0 s). The earlier landed run's 116 to 186 s a transient, for the same
+  nx 0.22 V lower. With guesses chosen by the supply, the bench's slow runs step gmin no more
+  (below). The earlier landed run's 116 to 186 s a transient, for the same
   decks, was not reproduced on this machine.
 - Fix:
   - The trim bench's decks hold the ADC input in track: its 2 pF stays on each output through
@@ -295,17 +295,14 @@ Each entry: what failed, its cause, its fix. Figures name the run that showed th
 - What: noise, opamp_offset and code_needed took every operating point from a 100 us transient
   from rest, though their comments said Newton from the guesses came first. signoff noted on every
   whole run that noise's operating point "converged only by ngspice's transient fallback".
-  code_needed took 132 s of wall time a mismatch sample in make mc: 16 transient operating points,
-  one for each code's AC run.
+  code_needed ran a transient operating point for each of its 16 codes' AC runs, in every
+  mismatch sample of make mc.
 - Cause: the first three numbers of ngspice's `optran` switch the first Newton iteration, gmin
-  stepping and source stepping on (1) or off (0). `optran 0 0 0` leaves only the transient. These
-  timings were measured on noise.sp's deck at tt:
-  - a plain op: Newton, 0.94 s;
-  - `optran 1 0 0`: Newton, 1.2 s, no transient;
-  - `optran 0 0 0`: a transient operating point, 8.4 s.
-
-  On tia_loop's slow deck with typical guesses, where Newton fails, `optran 1 0 0` fell back to the
-  transient (8.2 s). The earlier entry above read the flags the other way round.
+  stepping and source stepping on (1) or off (0). `optran 0 0 0` leaves only the transient, as
+  ngspice's README.optran says ("no initial iteration, no gmin stepping, no source stepping").
+  The noise bench's log showed it: 'Transient op started' at tt, where its checked Newton start now
+  converges with no transient (the runs under Results). The earlier entry above read the flags
+  the other way round.
 - Fix: in the three decks, the operating point is found by Newton from the guesses, then by gmin
   stepping. It is checked: every amplifier output must be within 50 mV of vcm. A refused point is
   found again from the transient alone (`optran 0 0 0`). A second refusal stops the run with no
@@ -324,10 +321,12 @@ Each entry: what failed, its cause, its fix. Figures name the run that showed th
   gave no noise figure at any corner: ngspice stopped with '.nodeset syntax error' on the TIA's
   guesses. The extracted run had passed.
 - Cause: ngspice ignores a .nodeset with a number on a node that does not exist, with a warning.
-  With a parameter (a value in braces) on such a node, it stops with that syntax error. A
-  five-line deck showed both. Each TIA inner net has two names: xop_<net> in the extracted TIA
-  and xop.<net> in its schematic. In each view one of the two does not exist. Guesses in ngspice's
-  `.if` branches broke the kit's own parameters ('Undefined parameter'), so they were not kept.
+  With a parameter (a value in braces) on such a node, it stops with that syntax error. The
+  noise runs of `make schematic` at b5dcc80 printed both: the warning, then the error on the same
+  line. Each TIA inner net has two names: xop_<net> in the extracted TIA and xop.<net> in its
+  schematic. In each view one of the two does not exist. Guesses in ngspice's `.if` branches were
+  tried in a working copy and not kept: they broke the kit's own parameters ('Undefined
+  parameter').
 - Fix: benches/loop_env.inc holds each of the TIA's inner nets a1, a2, tail, f1, f2 and nx under
   both names, by 1e15 ohm to ground. The TC restores already held vcn, vbn, o1 and nz that way.
   `signoff sim ... tia_loop noise diffamp_loop demod_loop opamp_ugf opamp_offset --corner

@@ -4,8 +4,8 @@ The trim bench (benches/trim.py) simulates the whole channel for each code and t
 needs. On each output sits the ADC's sampling input of benches/adc.inc: a 2 pF capacitor behind a
 transmission gate, reset to vcm after each sample. Switching, it has four edges per sample and 64
 per cycle, and ngspice takes about 20 time points to climb back to the 0.3 us step after each.
-That was 57% of a trim transient's CPU time: 124 s switching and 53 s held, for the extracted
-cells at tt, code 5, 27 C, one ngspice run each, with seven runs sharing the machine.
+Held in track, a trim transient takes about half the time: in the table below, the longest
+transient of a run took 116 to 131 s held and 220 to 232 s switching.
 
 The bench reads the ADC's samples as the output voltage at the sample instants (benches/
 korvane_meas.py chopped_adc_samples), not from the sampling capacitor. The demodulator settles
