@@ -6,18 +6,24 @@ planted fault is applied to a copy of the repository and this bench is rerun the
 
     python3 benches/logic.py [BUILD_DIR]
 
-BUILD_DIR defaults to $SIGNOFF_DIR, else build/logic. Two parts, each run even if the other
+BUILD_DIR defaults to $SIGNOFF_DIR, else build/logic. Three parts, each run even if another
 fails:
 1. the Icarus reset test, `make -f rtl/rtl.mk logic_reset` (rtl/tb/korvane_trim_reset_tb.sv,
    built in BUILD_DIR/rtl): prints `x_outputs = N`, the count of unknown output bits after
    reset;
-2. the self-checking bench of the logic around the model, `make logic_bench`
+2. the Icarus unit bench, `make -f rtl/rtl.mk logic_unit` (rtl/tb/korvane_trim_tb.sv): prints
+   `unit_failures = N` and `unit_checks = M` (its `failures` and `checks`; it exits non-zero
+   after printing them when a check failed, and those failures are the figure);
+3. the self-checking bench of the logic around the model, `make logic_bench`
    (model/korvane_trim_bench.sv, target logic_bench of model/model.mk; given
-   LOGIC_BUILD=BUILD_DIR/bench): prints `failures = N` and `checks = M`.
-Each tool's whole output goes to BUILD_DIR/logic_reset.log and BUILD_DIR/logic_bench.log;
-only the figures are printed on stdout. Exits non-zero when a tool is missing, a part's source
-is missing, a build or run fails, a figure line is not found exactly once, or the model bench
-made no check; a part that did not run prints no figure (never a zero for it).
+   LOGIC_BUILD=BUILD_DIR/bench): prints `bench_failures = N` and `bench_checks = M` (its
+   `failures` and `checks` on clean inputs), and `bad_input_failures = N` and
+   `bad_input_cases = M` (its bad-input cases not met, and run).
+Then `failures` and `checks`, the unit bench's and the model bench's added (row logic_bench),
+once both ran. Each tool's whole output goes to BUILD_DIR/logic_reset.log, logic_unit.log and
+logic_bench.log; only the figures are printed on stdout. Exits non-zero when a tool is missing,
+a part's source is missing, a build or run fails, a figure line is not found exactly once, or
+a bench made no check; a part that did not run prints no figure (never a zero for it).
 """
 import os
 import re
@@ -35,11 +41,17 @@ def fail(msg):
     return False
 
 
-def run_make(args, log):
-    """make in ROOT; the whole output into log. Returns (ok, stdout)."""
+def run_make(args, log, fails_after=None):
+    """make in ROOT; the whole output into log. Returns (ok, stdout). fails_after names a figure
+    line: a non-zero exit that follows one such line with a value above zero is the bench
+    reporting its failed checks, not a failure to run."""
     r = subprocess.run(["make", "--no-print-directory", *args], cwd=ROOT,
                        capture_output=True, text=True)
     log.write_text(f"$ make {' '.join(args)}\n{r.stdout}\n{r.stderr}\nexit {r.returncode}\n")
+    if fails_after and r.returncode != 0:
+        found = re.findall(rf"^{fails_after} = (\d+)\s*$", r.stdout, re.M)
+        if len(found) == 1 and int(found[0]) > 0:
+            return True, r.stdout
     if r.returncode != 0:
         tail = (r.stdout + r.stderr).strip().splitlines()[-15:]
         print("\n".join(f"| {line}" for line in tail), file=sys.stderr)
@@ -71,6 +83,34 @@ def reset_test(build):
     return True
 
 
+def counted(out, log, names, what):
+    """The figure lines `name = N` of names, each found once, or None."""
+    values = [figure(out, name, log) for name in names]
+    if any(v is None for v in values):
+        return None
+    if values[-1] <= 0:
+        fail(f"the {what} made {values[-1]} {names[-1]}")
+        return None
+    return values
+
+
+def unit_bench(build):
+    log = build / "logic_unit.log"
+    for src in ("rtl/korvane_trim.sv", "rtl/tb/korvane_trim_tb.sv", "rtl/rtl.mk"):
+        if not (ROOT / src).is_file():
+            return fail(f"unit bench: {src} is missing")
+    ok, out = run_make(["-f", "rtl/rtl.mk", "logic_unit", f"RTL_BUILD={build / 'rtl'}"], log,
+                       fails_after="failures")
+    if not ok:
+        return None
+    values = counted(out, log, ("failures", "checks"), "unit bench")
+    if values is None:
+        return None
+    print(f"unit_failures = {values[0]}")
+    print(f"unit_checks = {values[1]}")
+    return values
+
+
 def model_bench(build):
     log = build / "logic_bench.log"
     for src in ("rtl/korvane_trim.sv", "model/korvane_trim_bench.sv", "model/model.mk"):
@@ -79,16 +119,16 @@ def model_bench(build):
     ok, out = run_make(["logic_bench", f"LOGIC_BUILD={build / 'bench'}",
                         f"RTL_BUILD={build / 'rtl'}"], log)
     if not ok:
-        return False
-    failures = figure(out, "failures", log)
-    checks = figure(out, "checks", log)
-    if failures is None or checks is None:
-        return False
-    print(f"failures = {failures}")
-    print(f"checks = {checks}")
-    if checks <= 0:
-        return fail(f"the model bench made {checks} checks")
-    return True
+        return None
+    clean = counted(out, log, ("failures", "checks"), "model bench")
+    bad = counted(out, log, ("bad_failures", "bad_cases"), "model bench")
+    if clean is not None:
+        print(f"bench_failures = {clean[0]}")
+        print(f"bench_checks = {clean[1]}")
+    if bad is not None:
+        print(f"bad_input_failures = {bad[0]}")
+        print(f"bad_input_cases = {bad[1]}")
+    return clean if bad is not None else None
 
 
 def main(argv):
@@ -108,8 +148,13 @@ def main(argv):
         fail(f"missing tool(s): {', '.join(missing)}")
         return 1
     ok_reset = reset_test(build)
-    ok_bench = model_bench(build)
-    return 0 if ok_reset and ok_bench else 1
+    unit = unit_bench(build)
+    bench = model_bench(build)
+    if unit is None or bench is None:
+        return 1
+    print(f"failures = {unit[0] + bench[0]}")
+    print(f"checks = {unit[1] + bench[1]}")
+    return 0 if ok_reset else 1
 
 
 if __name__ == "__main__":

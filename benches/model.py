@@ -16,7 +16,8 @@ corner's models in SIGNOFF_HEADER and the cells in SIGNOFF_NETLIST.
      85 C.
    They are written as the model's parameters (model_params.txt here; `make model_params`
    copies each corner's file to model/params/).
-2. The model (build/model/korvane_model, built by `make model`): I with the channel bench's rate
+2. The model (build/model/korvane_model, built first by `make model`, a no-op when it is newer
+   than model/*.sv; corners run at once take turns through a lock file): I with the channel bench's rate
    input (20 nA alone, code 8, Cpad 10 pF) at the corner's temperature; the production trim at
    27 C with quadrature 30 nA alone and the quadrature rejection into I from -40 to 85 C in 5 C
    steps; the chain lag at the trimmed code at -40, 27 and 85 C.
@@ -34,6 +35,7 @@ and the figures that make them. Exits non-zero when a simulation, the model or a
 fails.
 """
 import cmath
+import fcntl
 import math
 import os
 import re
@@ -339,10 +341,24 @@ def write_params(p, path):
 
 # ------------------------------------------------------------------------------ the model
 
+def build_model():
+    """`make model` in ROOT (a no-op when the binary is current), one bench at a time: the
+    corners of one signoff run may start together, and two builds would share one object
+    folder."""
+    MODEL.parent.mkdir(parents=True, exist_ok=True)
+    with open(MODEL.parent / "build.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        proc = subprocess.run(["make", "--no-print-directory", "model"], cwd=ROOT,
+                              capture_output=True, text=True, timeout=TIMEOUT_S)
+    if proc.returncode != 0 or not MODEL.exists():
+        raise RuntimeError(f"make model failed ({proc.returncode}): "
+                           f"{(proc.stdout + proc.stderr).strip()[-800:]}")
+
+
 def run_model(params, *args):
     """Run the model binary; returns its `name = value` figures (any other line fails)."""
     if not MODEL.exists():
-        raise RuntimeError(f"{MODEL} is missing: run `make model`")
+        raise RuntimeError(f"{MODEL} is missing: build_model() was not run")
     proc = subprocess.run([str(MODEL), f"+params={params}", *args], capture_output=True,
                           text=True, timeout=TIMEOUT_S)
     if proc.returncode != 0:
@@ -441,6 +457,7 @@ def main():
     if corner_temp not in corner_tag:
         raise RuntimeError(f"the model prints the phase error at {sorted(corner_tag)} C only, "
                            f"not at {corner_temp:g} C")
+    build_model()
     params, out = block_params()
     pfile = folder / "model_params.txt"
     write_params(params, pfile)

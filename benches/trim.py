@@ -335,11 +335,14 @@ def logic_trim(tr, start, floor):
         proc = subprocess.run([str(REPLAY), f"+samples={path}", f"+start={start}",
                                f"+floor={floor}"], capture_output=True, text=True, timeout=600)
         # one answer line (Verilator adds its own '- ... $finish' note to stdout)
-        found = re.findall(r"^(next|code) = (\d+)$", proc.stdout, re.M)
+        found = re.findall(r"^(next|code|error) = (\d+)$", proc.stdout, re.M)
         m = found[0] if len(found) == 1 else None
         if proc.returncode != 0 or not m:
             raise RuntimeError(f"trim logic replay failed ({proc.returncode}): "
                                f"{proc.stdout.strip()!r} {proc.stderr.strip()[-300:]!r}")
+        if m[0] == "error":
+            raise km.TrimError(f"the trim logic ended in error (err_cause {m[1]}) after "
+                               f"measuring {measured}")
         code = int(m[1])
         if m[0] == "code":
             return code, {c: tr.done[(c, TRIM_TEMP)]["i_adc"] for c in measured}

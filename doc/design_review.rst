@@ -4,7 +4,10 @@ Design review table
 Every finding of the channel's design reviews: R1 to R10 (the first review, of the channel's
 design before any circuit), S1 (a second reading of it), R11 to R20 (a review of the landed
 schematic channel: netlists read, waveforms and operating points looked at, short decks run at
-one corner each), R21 (a reading of how the trim bench runs the trim logic). For each: the failing case, its severity, the fix or the reason for none, and
+one corner each), R21 (a reading of how the trim bench runs the trim logic), R30 to R34 (a
+review of the trim logic, its benches and its flow: the RTL read, slips planted one at a time in
+copies of the RTL, a small Icarus test of bad inputs, the flow's netlist simulated at gate
+level). For each: the failing case, its severity, the fix or the reason for none, and
 the test or run that covers it. "Run" names a signoff bench (``signoff sim
 signoff/korvane.toml BENCH --corner C``, or ``make BENCH CORNER=C``) or the whole ``signoff run
 signoff/korvane.toml``; "test" a pytest file run by ``make test``. Figures say whether they come
@@ -240,3 +243,58 @@ from the schematic or the extracted layout; doc/results.md holds the whole run's
      - Run: trim (benches/trim.py logic_trim: the Verilator build of rtl/ decides every step on
        the transients' ADC codes, two transients at 27 C a sample at tt); logic (starts from 8
        and from other codes at the three corners' model parameters). Covered.
+   * - R30
+     - A lost ADC strobe or railed samples silently give a wrong code: the logic summed whatever
+       samples a group held, so the demodulator's offset at outi cancelled only when both
+       groups held equal counts (tt slope, 2 mV of offset: clean inputs code 5, one
+       polarity-A sample lost in each group code 4); every sample railed gave the floor code.
+     - medium
+     - A group is taken only when whole (64 samples of one polarity, doc/trim_logic.md); any
+       other is retaken, and six groups at a code without a whole pair end the trim with
+       error, cause 0; a summed railed sample ends it with cause 1. cf then goes to
+       max(8, floor).
+     - Run: logic (row logic_bad_input: 17 cases at each of the three corners' model
+       parameters, among them lost strobes in every A group, in every B group and in every
+       third group, added strobes, railed samples at either end; row logic_bench: the unit
+       bench's groups of 63 and 65 samples and railed samples); the planted fault
+       logic_group_count (the count dropped) fails logic_bad_input. Tests:
+       tests/test_logic.py (the replay on railed samples). Covered.
+   * - R31
+     - No time-out and no error output: a dead chop_start left busy high for good; a stuck
+       chop_pol or a dead sample_valid kept busy high past 60 groups; the 300-cycle bound lived
+       in the bench alone.
+     - medium
+     - Watchdogs in clock counts: no chop_start for 32768 clocks (3.28 ms) ends the trim with
+       cause 2; a 97th group boundary in one trim with cause 3; the per-code bound of six
+       groups gives cause 0 for a stuck polarity or a dead strobe. New outputs error and
+       err_cause[1:0]; the bounds in clocks and milliseconds in doc/trim_logic.md and the
+       datasheet.
+     - Run: logic (row logic_bad_input: chop_start dead from the start and from 10 cycles in,
+       chop_pol stuck at either value, sample_valid dead from the start and from 10 cycles in,
+       each judged on its cause and its bound; row logic_bench: the unit bench's 96 and 97
+       group boundaries on the 16-code walk). Covered.
+   * - R32
+     - The signed-off row missed slips that the unit bench saw (9 of 14 caught by the row, 13
+       by the unit bench, run only by make test), and the unit bench missed busy rising one
+       clock late.
+     - low
+     - benches/logic.py runs the unit bench too and adds its failures to the row logic_bench;
+       the unit bench checks busy in the clock after start.
+     - Run: logic (unit_failures in failures). Record: make slips (doc/logic_slips.md: each
+       slip of tests/cases/slips/, the row that caught it, misses listed with their reason).
+       Covered.
+   * - R33
+     - Nothing tied the flow's netlist to the RTL; the flow edits the elaborated design with a
+       regular-expression pass (flow/unsigned_ports.tcl). The netlist passed at gate level, so
+       a missing check, not a fault.
+     - low
+     - The flow bench simulates the synthesised netlist with the kit's cell models at zero
+       delay through the reset test and the unit bench.
+     - Run: flow (row flow_gate: the gate-level failures and unknown output bits). Covered.
+   * - R34
+     - benches/model.py ran the prebuilt model binary: a signoff run straight after an edit of
+       model/*.sv judged the old one.
+     - low
+     - benches/model.py runs make model (a no-op when current, one corner at a time through a
+       lock file) before it runs the model.
+     - Run: model (each corner). Covered.

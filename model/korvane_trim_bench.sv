@@ -31,8 +31,28 @@
 //   floor     cf stayed within floor..15 while busy
 //   behaviour never busy and done together; done stays high and cf unchanged until the next
 //             start or reset; done within the bound (300 cycles of f0)
-// Prints `failures = N` and `checks = M` (and a '#' line for each failure and for each part);
-// exits 0 once the checks ran, non-zero when a file, a plusarg or the model fails.
+// Prints `failures = N` and `checks = M` (and a '#' line for each failure and for each part).
+//
+// Then, at each corner, the bad-input cases (design review R30, R31) on the nominal part, each a
+// trim from start code 8 and floor 0 with one fault of the clock source or the ADC put in at
+// the start, or 10 cycles of f0 into the trim where the case says so:
+//   lost strobes     sample 10 dropped in every polarity-A group; in every polarity-B group;
+//                    in every third group
+//   extra strobes    one more strobe, 7 clocks after sample 10, in every group; in every third
+//   railed samples   every sample at +32767; at -32768; sample 20 of every group at +32767; at
+//                    -32768
+//   dead chop_start  from the start; from 10 cycles in
+//   stuck chop_pol   at 1 (A); at 0 (B)
+//   dead strobe      sample_valid dead from the start; from 10 cycles in
+//   reset and start  reset 7.3 cycles into the trim (mid-group), start again 1.6 cycles later
+// A case is met when the trim ends as the inputs allow: with the model's best code where every
+// group of one polarity is still whole in time (one fault in three groups, the reset case),
+// else with error, its err_cause, cf = max(8, floor) and busy and done low, within its bound
+// after the fault: 9 groups (36 cycles) for a lost group, 5 groups (20 cycles) for a railed
+// sample, 10 cycles for a dead chop_start (the logic's watchdog: 32768 clocks, 9.65 cycles);
+// the behaviour monitor must stay quiet through it. Prints `bad_failures = N` (cases not met)
+// and `bad_cases = M`, with a '#' line for each case not met.
+// Exits 0 once the checks ran, non-zero when a file, a plusarg or the model fails.
 `timescale 1ns / 1ps
 // A bench's idioms, not design faults: variables with an initial value that a process then
 // drives, a monitor that keeps its books with blocking assignments, delays computed from the
@@ -106,36 +126,65 @@ module korvane_trim_bench;
   logic [3:0] floor_code = 4'd0;
   logic chop_pol, chop_start, sample_valid;
   logic signed [15:0] sample;
-  logic busy, done;
+  logic busy, done, error;
+  logic [1:0] err_cause;
 
   korvane_trim dut (
     .clk, .rst_n, .start, .start_code, .floor_code, .chop_pol, .chop_start, .sample_valid,
-    .sample, .cf, .busy, .done
+    .sample, .cf, .busy, .done, .error, .err_cause
   );
 
   always #(CLK_NS / 2.0) clk = ~clk;
 
   // ---------------------------------------------- the clock source's events in model time
   bit running = 0;
-  bit grp_toggle = 0;          // toggles at each group boundary
+  bit src_grp = 0;             // toggles at each group boundary of the clock source
+  bit grp_toggle = 0;          // the same as the logic receives it
   bit pol_src = 0;             // the polarity of the group that runs
-  bit adc_toggle = 0;          // toggles at each ADC sample instant
+  bit adc_toggle = 0;          // toggles at each ADC sample instant the logic receives
   shortint adc_hold = 0;       // the last sample's code
+
+  // the faults of the bad-input cases, none while zero (or -1)
+  int f_drop_pol = -1;         // sample 10 dropped in every group of this polarity (1 = A)
+  int f_drop_every = 0;        // sample 10 dropped in every f_drop_every-th group
+  int f_extra_every = 0;       // a strobe added after sample 10 in every f_extra_every-th group
+  int f_rail = 0;              // +1 / -1: every sample at +32767 / -32768; +2 / -2: sample 20
+  bit f_dead_grp = 0;          // no group boundary reaches the logic
+  int f_stuck_pol = -1;        // chop_pol stuck at this value
+  bit f_dead_adc = 0;          // no ADC strobe reaches the logic
 
   initial begin : model_time
     step_t st;
+    static int g_index = 0;    // groups since the start of the run
+    static int s_index = 0;    // samples of the group that runs
+    static bit extra_due = 0;
     wait (running);
     u_ch.restart();
     forever begin
       st = u_ch.advance();     // the step from now to now + h; its sample, if any, at its end
       if (st.chop_start) begin
         pol_src = st.chop_pol;
-        grp_toggle = !grp_toggle;
+        src_grp = !src_grp;
+        if (!f_dead_grp) grp_toggle = !grp_toggle;
+        g_index++;
+        s_index = 0;
       end
       #(1e9 / (corner_m.f0_hz * STEPS));
-      if (st.adc_strobe) begin
-        adc_hold = st.adc_code_i;
+      if (extra_due) begin     // one step (7 clocks) after sample 10: a second strobe
         adc_toggle = !adc_toggle;
+        extra_due = 0;
+      end
+      if (st.adc_strobe) begin
+        adc_hold = f_rail == 1 ? 16'sh7fff : f_rail == -1 ? 16'sh8000
+                 : (f_rail == 2 && s_index == 20) ? 16'sh7fff
+                 : (f_rail == -2 && s_index == 20) ? 16'sh8000 : st.adc_code_i;
+        if (!(f_dead_adc
+              || (s_index == 10 && f_drop_pol == int'(st.chop_pol))
+              || (s_index == 10 && f_drop_every > 0 && g_index % f_drop_every == 0)))
+          adc_toggle = !adc_toggle;
+        extra_due = s_index == 10 && f_extra_every > 0 && g_index % f_extra_every == 0
+                    && !f_dead_adc;
+        s_index++;
       end
     end
   end
@@ -146,7 +195,7 @@ module korvane_trim_bench;
   always_ff @(posedge clk) begin
     grp_sync <= {grp_sync[1:0], grp_toggle};
     adc_sync <= {adc_sync[1:0], adc_toggle};
-    pol_sync <= {pol_sync[0], pol_src};
+    pol_sync <= {pol_sync[0], f_stuck_pol >= 0 ? f_stuck_pol[0] : pol_src};
   end
   assign chop_start = grp_sync[2] ^ grp_sync[1];
   assign chop_pol = pol_sync[1];
@@ -319,7 +368,7 @@ module korvane_trim_bench;
     for (int attempt = 0; attempt < 2; attempt++) begin
       // a group of the wanted polarity opens (at the clock source); the start comes lead cycles
       // (and jitter clocks) later
-      do @(grp_toggle); while (pol_src != pol_a);
+      do @(src_grp); while (pol_src != pol_a);
       #(t0_ns * lead + CLK_NS * jitter);
       behaviour_check({what, " (before start)"});
       seen = {};
@@ -364,6 +413,131 @@ module korvane_trim_bench;
       behaviour_check(what);
       break;
     end
+  endtask
+
+  // ---------------------------------------------------------------------- bad-input cases
+
+  localparam int BAD_CASES = 17;
+  localparam real WD_CYCLES_MAX = 10.0;      // 32768 clocks of the watchdog and the resync
+  localparam real GROUP_CYCLES = 4.0;
+  int bad_failures = 0;
+  int bad_cases = 0;
+
+  task automatic quiet_reset();
+    @(posedge clk);
+    #(CLK_NS * 0.37);
+    rst_n = 1'b0;
+    in_trim = 0;
+    repeat (3) @(posedge clk);
+    @(negedge clk);
+    rst_n = 1'b1;
+    violations_seen = violations;
+  endtask
+
+  task automatic clear_faults();
+    f_drop_pol = -1;
+    f_drop_every = 0;
+    f_extra_every = 0;
+    f_rail = 0;
+    f_dead_grp = 0;
+    f_stuck_pol = -1;
+    f_dead_adc = 0;
+  endtask
+
+  // the fault of case b, put in now
+  task automatic set_fault(int b);
+    case (b)
+      0: f_drop_pol = 1;
+      1: f_drop_pol = 0;
+      2: f_drop_every = 3;
+      3: f_extra_every = 1;
+      4: f_extra_every = 3;
+      5: f_rail = 1;
+      6: f_rail = -1;
+      7: f_rail = 2;
+      8: f_rail = -2;
+      9, 10: f_dead_grp = 1;
+      11: f_stuck_pol = 1;
+      12: f_stuck_pol = 0;
+      13, 14: f_dead_adc = 1;
+      default: ;               // 15, 16: no fault of the source
+    endcase
+  endtask
+
+  task automatic run_bad(int b, real sums[CODE_MAX + 1]);
+    localparam string NAMES[BAD_CASES] = '{
+      "sample 10 lost in every polarity-A group", "sample 10 lost in every polarity-B group",
+      "sample 10 lost in every third group", "a strobe added in every group",
+      "a strobe added in every third group", "every sample railed at +32767",
+      "every sample railed at -32768", "sample 20 of every group railed at +32767",
+      "sample 20 of every group railed at -32768", "chop_start dead from the start",
+      "chop_start dead from 10 cycles in", "chop_pol stuck at 1 (A)", "chop_pol stuck at 0 (B)",
+      "sample_valid dead from the start", "sample_valid dead from 10 cycles in",
+      "reset 7.3 cycles into the trim, start again 1.6 cycles later",
+      "start 2.5 cycles into a group of polarity B"};
+    // the expected end: -1 the model's best code, else the error cause; its bound in cycles
+    localparam int WANT_ERR[BAD_CASES] = '{0, 0, -1, 0, -1, 1, 1, 1, 1, 2, 2, 0, 0, 0, 0, -1, -1};
+    real t0_ns = 1e9 / corner.f0_hz;
+    bit mid = (b == 10 || b == 14);
+    int want_err = WANT_ERR[b];
+    real bound = want_err < 0 ? real'(BOUND_CYCLES) : want_err == 0 ? 9 * GROUP_CYCLES
+               : want_err == 1 ? 5 * GROUP_CYCLES : WD_CYCLES_MAX;
+    int path[$];
+    int want = expected_walk(sums, 8, 0, path);
+    real t_fault, waited;
+    string why = "";
+    // the trim starts 1.5 cycles into a group of polarity A (2.5 into one of B for case 16)
+    do @(src_grp); while (pol_src != (b != 16));
+    #(t0_ns * (b == 16 ? 2.5 : 1.5));
+    violations_seen = violations;
+    if (!mid) set_fault(b);
+    pulse_start(4'd8, 4'd0);
+    t_fault = $realtime;
+    if (mid) begin
+      #(t0_ns * 10.0);
+      if (!busy) why = "not busy 10 cycles in, the fault came too late; ";
+      set_fault(b);
+      t_fault = $realtime;
+    end
+    if (b == 15) begin
+      #(t0_ns * 7.3);
+      if (!busy) why = "not busy 7.3 cycles in; ";
+      rst_n = 1'b0;
+      #(CLK_NS * 3.5);
+      if (!(cf == 4'd8 && !busy && !done && !error)) why = {why, "reset values wrong; "};
+      rst_n = 1'b1;
+      #(t0_ns * 1.6);
+      pulse_start(4'd8, 4'd0);
+      t_fault = $realtime;
+    end
+    waited = 0.0;
+    while (!(done || error) && waited <= bound + 1.0) begin
+      #(t0_ns / 16.0);
+      waited += 1.0 / 16.0;
+    end
+    clear_faults();
+    #1;
+    if (!(done || error)) why = {why, $sformatf("no end within %0.1f cycles", waited)};
+    else if (waited > bound) why = {why, $sformatf("ended %0.2f cycles after the fault, bound %0.1f",
+                                                    waited, bound)};
+    if (want_err < 0 && (done || error) && !(done && !error && !busy && int'(cf) == want))
+      why = {why, $sformatf("done %0b error %0b cause %0d cf %0d, the model's best code %0d", done,
+                            error, err_cause, cf, want)};
+    if (want_err >= 0 && (done || error)
+        && !(error && !done && !busy && int'(err_cause) == want_err && cf == 4'd8))
+      why = {why, $sformatf("done %0b error %0b cause %0d cf %0d, expected error cause %0d, cf 8",
+                            done, error, err_cause, cf, want_err)};
+    if (violations != violations_seen) why = {why, "behaviour: ", first_violation};
+    bad_cases++;
+    $display("# bad input, %s: %s: %s after %0.2f cycles of f0 (bound %0.1f)", corner.corner,
+             NAMES[b], done ? $sformatf("done, code %0d", cf)
+             : error ? $sformatf("error, cause %0d, cf %0d", err_cause, cf) : "no end",
+             waited, bound);
+    if (why != "") begin
+      bad_failures++;
+      $display("# BAD-INPUT FAIL %s: %s: %s", corner.corner, NAMES[b], why);
+    end
+    quiet_reset();
   endtask
 
   // ------------------------------------------------------------------------------- main
@@ -419,11 +593,19 @@ module korvane_trim_bench;
                    $sformatf("%s part %0d", corner.corner, seed0 + k));
         end
       end
+      part = nominal_part();
+      update_model();
+      reference_sums(sums);
+      behaviour_check($sformatf("%s before the bad-input cases", corner.corner));
+      quiet_reset();
+      for (int b = 0; b < BAD_CASES; b++) run_bad(b, sums);
     end
     behaviour_check("end of the run");
     $display("# %.3f s of the chip's time simulated", $realtime * 1e-9);
     $display("failures = %0d", failures);
     $display("checks = %0d", checks);
+    $display("bad_failures = %0d", bad_failures);
+    $display("bad_cases = %0d", bad_cases);
     quit(0);
   end
 endmodule

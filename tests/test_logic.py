@@ -117,13 +117,14 @@ def _replay_once(binary, path, start, floor, extra=()):
     r = subprocess.run([str(binary), f"+samples={path}", f"+start={start}", f"+floor={floor}",
                         *extra], capture_output=True, text=True)
     assert r.returncode == 0, r.stdout + r.stderr
-    found = re.findall(r"^(code|next) = (\d+)$", r.stdout, re.M)
+    found = re.findall(r"^(code|next|error) = (\d+)$", r.stdout, re.M)
     assert len(found) == 1, r.stdout
     return found[0][0], int(found[0][1])
 
 
 def _replay(binary, tmp_path, table, start, floor, extra=()):
-    """Drive the replay as the transistor bench does: add each code it asks for, rerun."""
+    """Drive the replay as the transistor bench does: add each code it asks for, rerun. Returns
+    (code, measured), or (('error', cause), measured) when the logic ends in error."""
     measured = []
     path = tmp_path / "samples.txt"
     for _ in range(17):
@@ -131,6 +132,8 @@ def _replay(binary, tmp_path, table, start, floor, extra=()):
         kind, n = _replay_once(binary, path, start, floor, extra)
         if kind == "code":
             return n, measured
+        if kind == "error":
+            return ("error", n), measured
         assert n not in measured, f"asked again for code {n} after {measured}"
         measured.append(n)
     raise AssertionError(f"no answer after {measured}")
@@ -171,7 +174,8 @@ SEQUENCES = {
     "top end from 15": ([300 - 5 * c for c in range(16)], 15, 0, 15),
     "non-monotonic up": ([0] * 8 + [10, -2, 5] + [0] * 5, 8, 0, 9),
     "non-monotonic down": ([0] * 5 + [-30, 1, -20, -10] + [0] * 7, 8, 0, 6),
-    "full scale": ([40000] * 10 + [-40000] * 6, 8, 0, 9),
+    # one code short of the rails: the ripple's peak reaches +-32766
+    "full scale": ([31766] * 10 + [-31766] * 6, 8, 0, 9),
 }
 
 
@@ -183,6 +187,17 @@ def test_replay_agrees_with_trim_local(replay_bin, tmp_path, name):
     assert ref_code == expected              # the sequence is the case it is named for
     code, measured = _replay(replay_bin, tmp_path, table, start, floor)
     assert (code, measured) == (ref_code, ref_meas)
+
+
+@pytest.mark.parametrize("itab,start,measured", [
+    ([40000] * 10 + [-40000] * 6, 8, [8]),                   # every sample railed
+    ([300] * 7 + [40000] + [-300] * 8, 3, [3, 4, 5, 6, 7]),  # the walk up meets a railed code
+])
+def test_replay_railed_samples_end_in_error(replay_bin, tmp_path, itab, start, measured):
+    """A code with a railed sample (+32767 or -32768) ends the trim with err_cause 1 when the
+    logic measures it; trim_local has no such rule, so the replay alone is judged."""
+    table = _table(itab, off=0)
+    assert _replay(replay_bin, tmp_path, table, start, 0) == (("error", 1), measured)
 
 
 @pytest.mark.parametrize("pol0,lead", [("B", 0), ("A", 2), ("B", 2), ("A", 4), ("B", 5)])

@@ -35,8 +35,10 @@
 // changed, which the logic does not use). While the logic is not busy, samples of a code the
 // file does not hold are 0.
 //
-// Output: one line on stdout, `code = N` when done rises (N the answer on cf), or `next = N`
-// when the logic, busy, asks for a code N that the file does not hold; exit 0 either way.
+// Output: one line on stdout, `code = N` when done rises (N the answer on cf), `error = N` when
+// the logic ends the trim with its error output (N its err_cause: a railed sample gives 1), or
+// `next = N` when the logic, busy, asks for a code N that the file does not hold; exit 0 in
+// each case.
 // An error (malformed file, bad argument, no answer within 20 measurements' time) prints
 // `korvane_trim_replay: error: ...` on stderr and exits non-zero ($fatal).
 // Time unit 1 ns (Verilator --timescale 1ns/1ps, rtl/rtl.mk).
@@ -53,7 +55,8 @@ module korvane_trim_replay;
   logic sample_valid = 1'b0;
   logic signed [15:0] sample = '0;
   logic [3:0] cf;
-  logic busy, done;
+  logic busy, done, error;
+  logic [1:0] err_cause;
 
   korvane_trim dut (.*);
 
@@ -219,6 +222,10 @@ module korvane_trim_replay;
     if (clocks >= 8) begin
       if (started && done === 1'b1) begin
         $display("code = %0d", cf);
+        $finish;
+      end
+      if (started && error === 1'b1) begin
+        $display("error = %0d", err_cause);
         $finish;
       end
       if (started && busy === 1'b1 && !have[cf]) begin

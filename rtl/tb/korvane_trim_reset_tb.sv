@@ -3,11 +3,12 @@
 // Applies the asynchronous reset twice: first with every input unknown (the clock too, then a
 // running clock with the other inputs still unknown), then with every input driven (all ones:
 // start, chop_start and sample_valid high, the codes at 15, the sample at -1). After each reset
-// it checks, with ===, that no bit of cf, busy and done is x or z: while reset is held, and
-// after reset is released with every input held 0, at once and after 8 clocks. It also checks
-// the reset values (cf 8, busy 0, done 0) and prints them when they differ.
+// it checks, with ===, that no bit of cf, busy, done, error and err_cause is x or z: while
+// reset is held, and after reset is released with every input held 0, at once and after 8
+// clocks. It also checks the reset values (cf 8, busy 0, done 0, error 0, err_cause 0) and
+// prints them when they differ.
 // Prints one line `x_outputs = N`, N the count of unknown output bits found over the six
-// checks (6 bits each); exits 0 (the count is the figure).
+// checks (9 bits each); exits 0 (the count is the figure).
 `timescale 1ns/1ps
 module korvane_trim_reset_tb;
   logic clk;
@@ -20,7 +21,8 @@ module korvane_trim_reset_tb;
   logic sample_valid;
   logic signed [15:0] sample;
   logic [3:0] cf;
-  logic busy, done;
+  logic busy, done, error;
+  logic [1:0] err_cause;
 
   korvane_trim dut (.*);
 
@@ -30,15 +32,18 @@ module korvane_trim_reset_tb;
   always #50 if (run_clk) clk = ~clk;      // 10 MHz while run_clk
 
   task automatic count_unknown(input string where);
-    logic [5:0] outs;
+    logic [8:0] outs;
     int n;
-    outs = {cf, busy, done};
+    outs = {cf, busy, done, error, err_cause};
     n = 0;
-    for (int i = 0; i < 6; i++)
+    for (int i = 0; i < 9; i++)
       if (outs[i] === 1'bx || outs[i] === 1'bz) n++;
-    if (n != 0) $display("unknown output bits %s: %0d (cf=%b busy=%b done=%b)", where, n, cf, busy, done);
-    else if (!(cf === 4'd8 && busy === 1'b0 && done === 1'b0))
-      $display("known but not the reset values %s: cf=%b busy=%b done=%b", where, cf, busy, done);
+    if (n != 0)
+      $display("unknown output bits %s: %0d (cf=%b busy=%b done=%b error=%b err_cause=%b)", where,
+               n, cf, busy, done, error, err_cause);
+    else if (!(cf === 4'd8 && busy === 1'b0 && done === 1'b0 && error === 1'b0 && err_cause === 2'd0))
+      $display("known but not the reset values %s: cf=%b busy=%b done=%b error=%b err_cause=%b",
+               where, cf, busy, done, error, err_cause);
     x_outputs += n;
   endtask
 

@@ -3,22 +3,31 @@
 // A clock source model runs without a break: groups of 64 samples (four cycles of f0, 16 a
 // cycle), a chop_start pulse at each group boundary with chop_pol valid from it, polarities
 // alternating (or drawn at random when randpol is set, so that two groups in a row can share
-// one). Each sample is a chopped sine with a known I per code:
+// one, in runs of at most three). Each sample is a chopped sine with a known I per code:
 //     sample = clamp16(off + p x (itab[cf] + ripple[k mod 16])),  p = +1 in A, -1 in B,
 // where the ripple (a 16-point sine) sums to zero over a cycle and off stands for the
 // demodulator's offset. After every change of cf the rest of that group and the whole next
 // one carry random codes (settling), which the logic must never add. The expected I of a code
 // is E(c) = sum over one A group - sum over one B group of those samples (128 itab[c] without
-// clamping).
+// clamping). A code with a railed sample (-32768 or +32767) ends the trim with error cause 1 and
+// cf at max(8, floor). With badper set, one group in badper carries 63 samples (badlong: 65,
+// one strobe added mid-group): every third group leaves the answer and every sum as they were;
+// every second group, always of one polarity, ends the trim at its first code with cause 0.
+// With badafter set, the badafter groups that follow each settle group carry 63 samples: a
+// code then takes 4 + badafter group boundaries, and a trim that would pass 96 ends in error
+// with cause 3 (five or more end it at its first code with cause 0).
 //
 // Checks, for every case (start, floor, I table) and every way of driving it (first polarity
 // A or B; start 0, 2 and 4 cycles into a group; sample strobes in step with chop_start or
 // midway; random polarities):
 //   - the codes that the logic measures, in order, are those of the rule of doc/trim_logic.md
 //     (trim_local of benches/korvane_meas.py without its step bound, written out below);
-//   - the sum it forms for each code equals E(code);
-//   - the answer on cf when done rises is the rule's; busy falls with it; cf and done hold for
-//     two more groups; a start pulse while busy is ignored.
+//   - the sum it forms for each code equals E(code) (not at gate level, -DGATE_LEVEL: the sum
+//     is an internal register);
+//   - busy high and done and error low the clock after start;
+//   - the answer on cf when done rises is the rule's, or the error with its cause and cf when
+//     the case calls for one; busy falls with it; cf and done (or error) hold for two more
+//     groups; a start pulse while busy is ignored.
 // Prints `checks = N` and `failures = M`; calls $fatal when M > 0 (it stops after the run in
 // which M reaches 20) or when a run does not end within its bound (a count of clocks).
 `timescale 1ns/1ps
@@ -33,7 +42,8 @@ module korvane_trim_tb;
   logic sample_valid = 1'b0;
   logic signed [15:0] sample = '0;
   logic [3:0] cf;
-  logic busy, done;
+  logic busy, done, error;
+  logic [1:0] err_cause;
 
   korvane_trim dut (.*);
 
@@ -45,6 +55,9 @@ module korvane_trim_tb;
   int sp = 8;               // clocks between samples (212 in the chip; shorter here for speed)
   int soff = 4;             // clock of the first sample after chop_start (0: in the same clock)
   bit randpol = 0;          // polarities drawn at random rather than alternating
+  int badper = 0;           // one group in badper has a wrong sample count (0: none)
+  bit badlong = 0;          // that group has 65 samples (else 63)
+  int badafter = 0;         // groups with 63 samples after each settle group
   int ripple [0:15] = '{0, 383, 707, 924, 1000, 924, 707, 383,
                         0, -383, -707, -924, -1000, -924, -707, -383};
   int seed = 12345;
@@ -64,6 +77,16 @@ module korvane_trim_tb;
     return clamp16(pol ? off + a : off - a);
   endfunction
 
+  function automatic bit railed_at(input int code);
+    int k, va, vb;
+    railed_at = 0;
+    for (k = 0; k < 64; k = k + 1) begin
+      va = smp(code, 1'b1, k);
+      vb = smp(code, 1'b0, k);
+      if (va == 32767 || va == -32768 || vb == 32767 || vb == -32768) railed_at = 1;
+    end
+  endfunction
+
   function automatic longint expect_i(input int code);
     longint s;
     s = 0;
@@ -71,14 +94,27 @@ module korvane_trim_tb;
     return s;
   endfunction
 
-  // the rule (trim_local without its step bound): the answer and the codes measured in order
+  // the rule (trim_local without its step bound): the answer and the codes measured in order;
+  // ref_err = 0 (none) or 1 + the cause when the trim ends in error, ans then max(8, floor)
   int ref_seq [0:31];
   int ref_n;
+  int ref_err;
+  // the cause + 1 with which the trim ends at its idx-th measured code (from 0), or 0
+  function automatic int end_cause(input int code, input int idx);
+    if (badper == 2 || badafter >= 5) return 1;        // no whole pair within six groups
+    if (badafter > 0 && (idx + 1) * (4 + badafter) > 96) return 4;
+    if (railed_at(code)) return 2;
+    return 0;
+  endfunction
+
   task automatic ref_walk(input int st, input int fl, output int ans);
     int c;
     longint ic, ib;
     ref_n = 0;
+    ref_err = 0;
     c = (st > fl) ? st : fl;
+    ref_err = end_cause(c, ref_n);
+    if (ref_err != 0) begin ans = (fl > 8) ? fl : 8; return; end
     ic = expect_i(c);
     ref_seq[ref_n++] = c;
     if (ic > 0) begin
@@ -86,6 +122,8 @@ module korvane_trim_tb;
         if (c == 15) begin ans = 15; return; end
         ib = ic;
         c = c + 1;
+        ref_err = end_cause(c, ref_n);
+        if (ref_err != 0) begin ans = (fl > 8) ? fl : 8; return; end
         ic = expect_i(c);
         ref_seq[ref_n++] = c;
         if (ic <= 0) begin
@@ -95,6 +133,8 @@ module korvane_trim_tb;
       end
     end
     while (c > fl) begin
+      ref_err = end_cause(c - 1, ref_n);
+      if (ref_err != 0) begin ans = (fl > 8) ? fl : 8; return; end
       ib = expect_i(c - 1);
       ref_seq[ref_n++] = c - 1;
       if (ib > 0) begin
@@ -111,8 +151,13 @@ module korvane_trim_tb;
   int ccount = 0;           // clock within the group
   int kidx = 0;             // sample within the group
   int garbage = 0;          // groups still unsettled after a code change
+  int badleft = 0;          // groups with 63 samples still to come after the settle group
   logic [3:0] cf_seen = 4'd8;
+  logic busy_seen = 1'b0;
   bit gpol = 1'b0;
+  int prun = 0;             // groups in a row of the polarity gpol
+  int gidx = 0;             // groups since the source started
+  int nsmp = 64;            // samples of this group
   bit started = 0;          // the source runs once reset is released
 
   // inputs change on the falling edge, the logic takes them on the rising one
@@ -120,19 +165,33 @@ module korvane_trim_tb;
     chop_start   <= 1'b0;
     sample_valid <= 1'b0;
     if (started) begin
-      if (cf !== cf_seen) begin
+      if (cf !== cf_seen || (busy === 1'b1 && busy_seen !== 1'b1)) begin
         garbage = 2;                        // this group's rest and the whole next one
-        cf_seen = cf;
+        badleft = badafter;
       end
+      cf_seen = cf;
+      busy_seen = busy;
       if (ccount == 0) begin
+        bit np, bad_now;
         if (garbage > 0) garbage = garbage - 1;
-        gpol = randpol ? $urandom(seed) % 2 : ~gpol;
+        bad_now = (garbage == 0 && badleft > 0);
+        if (bad_now) badleft = badleft - 1;
+        np = (randpol && prun < 3) ? $urandom(seed) % 2 : ~gpol;
+        prun = (np == gpol) ? prun + 1 : 1;
+        gpol = np;
         seed = seed + 1;
+        gidx = gidx + 1;
+        nsmp = (badper != 0 && gidx % badper == 0) ? (badlong ? 65 : 63) : 64;
+        if (bad_now) nsmp = 63;
         chop_start <= 1'b1;
         chop_pol   <= gpol;
         kidx = 0;
       end
-      if (ccount % sp == soff && kidx < 64) begin
+      if (nsmp == 65 && ccount == 10 * sp + soff + sp / 2) begin
+        sample_valid <= 1'b1;                   // the added strobe, between samples 10 and 11
+        sample <= 16'($urandom(seed));
+      end
+      if (ccount % sp == soff && kidx < nsmp) begin
         sample_valid <= 1'b1;
         if (garbage > 0) sample <= 16'($urandom(seed));
         else sample <= 16'(smp(cf, gpol, kidx));
@@ -150,15 +209,17 @@ module korvane_trim_tb;
   logic busy_q = 1'b0, done_q = 1'b0;
 
   always @(negedge clk) begin
-    if (started && rst_n && busy_q && (cf !== cf_q || (done && !done_q))) begin
+    if (started && rst_n && busy_q && error !== 1'b1 && (cf !== cf_q || (done && !done_q))) begin
       // a decision: cf_q was measured, its sum is in dut.isum
       if (got_n < 32) got_seq[got_n] = cf_q;
       got_n++;
+`ifndef GATE_LEVEL
       checks++;
       if (longint'(dut.isum) != expect_i(cf_q)) begin
         failures++;
         $display("FAIL sum at code %0d: got %0d, expected %0d", cf_q, dut.isum, expect_i(cf_q));
       end
+`endif
     end
     cf_q   = cf;
     busy_q = busy;
@@ -187,11 +248,11 @@ module korvane_trim_tb;
     got_n = 0;
     start <= 1'b1;
     @(negedge clk);
+    check(busy === 1'b1 && done === 1'b0 && error === 1'b0,
+          $sformatf("%s: busy %b done %b error %b the clock after start", name, busy, done, error));
     start <= 1'b0;
-    @(negedge clk);
-    check(busy === 1'b1 && done === 1'b0, {name, ": busy after start"});
     n = 0;
-    while (!(done === 1'b1) && n < 16 * 6 * 64 * sp + 1000) begin
+    while (!(done === 1'b1 || error === 1'b1) && n < 16 * 6 * 64 * sp + 1000) begin
       @(negedge clk);
       n++;
       if (poke_busy && n == 3 * 64 * sp + 5) begin      // a start while busy: ignored
@@ -203,16 +264,20 @@ module korvane_trim_tb;
       end
     end
     start <= 1'b0;
-    if (done !== 1'b1) begin
+    if (done !== 1'b1 && error !== 1'b1) begin
       failures++;
-      $display("FAIL %s: no done within %0d clocks", name, n);
+      $display("FAIL %s: no done or error within %0d clocks", name, n);
       $display("checks = %0d", checks);
       $display("failures = %0d", failures);
       $fatal(1, "korvane_trim_tb: a run did not end");
     end
     @(negedge clk);
     check(cf == 4'(ans), $sformatf("%s: answer %0d, expected %0d", name, cf, ans));
-    check(busy === 1'b0, {name, ": busy low with done"});
+    check(busy === 1'b0, {name, ": busy low with done or error"});
+    check(ref_err == 0 ? (done === 1'b1 && error === 1'b0)
+                       : (done === 1'b0 && error === 1'b1 && err_cause == 2'(ref_err - 1)),
+          $sformatf("%s: done %b error %b cause %0d, expected error cause %0d (-1: done)", name,
+                    done, error, err_cause, ref_err - 1));
     check(got_n == ref_n, $sformatf("%s: %0d codes measured, expected %0d", name, got_n, ref_n));
     for (int i = 0; i < ref_n && i < got_n; i++)
       check(got_seq[i] == ref_seq[i],
@@ -220,7 +285,8 @@ module korvane_trim_tb;
     if ($test$plusargs("verbose"))
       $display("%s: start %0d floor %0d, %0d codes measured, answer %0d", name, st, fl, got_n, cf);
     repeat (2 * 64 * sp) @(negedge clk);
-    check(cf == 4'(ans) && done === 1'b1 && busy === 1'b0, {name, ": cf and done held"});
+    check(cf == 4'(ans) && busy === 1'b0 && done === (ref_err == 0) && error === (ref_err != 0),
+          {name, ": cf and done (or error) held"});
     if (failures >= 20) begin                           // enough shown: stop early
       $display("checks = %0d", checks);
       $display("failures = %0d", failures);
@@ -233,7 +299,8 @@ module korvane_trim_tb;
     for (int fp = 0; fp < 2; fp++)
       for (int d = 0; d <= 4; d += 2)
         run(st, fl, fp[0], d, (d == 2), $sformatf("%s pol%s +%0dcyc", name, fp ? "A" : "B", d));
-    randpol = 1;
+    if (badper != 0) return;               // with random polarities too, a code may see no
+    randpol = 1;                           // whole pair within its six groups
     run(st, fl, 1'b0, 0, 1'b0, {name, " random polarities"});
     randpol = 0;
   endtask
@@ -249,7 +316,7 @@ module korvane_trim_tb;
     for (int c = 0; c < 16; c++) itab[c] = 0;
     // reset, then the source starts
     repeat (3) @(negedge clk);
-    check(cf === 4'd8 && busy === 1'b0 && done === 1'b0, "reset values");
+    check(cf === 4'd8 && busy === 1'b0 && done === 1'b0 && error === 1'b0, "reset values");
     rst_n = 1'b1;
     started = 1;
     repeat (5) @(negedge clk);
@@ -283,17 +350,49 @@ module korvane_trim_tb;
     for (int c = 0; c < 16; c++) itab[c] = 300 - 5 * c;
     run_all(8, 0, "top");
     run_all(15, 0, "top from 15");
-    // full-scale samples: no overflow of the sum
+    // full-scale samples one code short of the rails: no overflow of the sum
     off = 0;
-    for (int c = 0; c < 16; c++) itab[c] = (c < 10) ? 40000 : -40000;
+    for (int c = 0; c < 16; c++) itab[c] = (c < 10) ? 31766 : -31766;
     run(8, 0, 1'b1, 0, 1'b0, "full scale up");
     run(12, 0, 1'b0, 2, 1'b0, "full scale down");
+    // railed samples: the trim ends in error at the first code that has one
+    for (int c = 0; c < 16; c++) itab[c] = (c < 10) ? 40000 : -40000;
+    run(8, 0, 1'b1, 0, 1'b0, "railed up");
+    run(12, 0, 1'b0, 2, 1'b0, "railed down");
+    off = 31790;                             // the ripple's peak alone reaches the rail
+    set_linear(40, 47, 0);
+    run(8, 0, 1'b1, 0, 1'b0, "one railed sample a group");
+    run(8, 11, 1'b0, 2, 1'b0, "one railed sample a group, floor 11");
+    off = 0;                                 // the walk up meets a railed code after four
+    for (int c = 0; c < 16; c++) itab[c] = (c < 7) ? 1000 - 100 * c : (c == 7) ? 40000 : -1000;
+    run_all(3, 0, "railed code 7 in the walk");
     off = 32767;
     for (int c = 0; c < 16; c++) itab[c] = 33000;
     run(14, 0, 1'b1, 4, 1'b0, "rail");
     off = -32768;
     for (int c = 0; c < 16; c++) itab[c] = -33000;
     run(1, 0, 1'b0, 0, 1'b0, "negative rail");
+    // a group with 63 or 65 samples is retaken: every third one leaves the answer and the sums
+    // as they were; every second one (always of one polarity) ends the trim in error
+    off = 900;
+    set_linear(40, 47, 0);
+    for (int lg = 0; lg < 2; lg++) begin
+      badlong = lg[0];
+      badper = 3;
+      run_all(8, 0, lg ? "65 samples every third group" : "63 samples every third group");
+      badper = 2;
+      run(8, 0, 1'b1, 0, 1'b0, lg ? "65 samples every second group" : "63 samples every second group");
+      run(3, 10, 1'b0, 2, 1'b0, lg ? "65 samples every second group, floor 10"
+                                   : "63 samples every second group, floor 10");
+    end
+    badper = 0;
+    // 2, 3, 4 and 5 groups with 63 samples after every settle group, on the longest walk
+    for (int c = 0; c < 16; c++) itab[c] = 300 - 5 * c;
+    for (int b = 2; b <= 5; b++) begin
+      badafter = b;
+      run(0, 0, b % 2, 2, 1'b0, $sformatf("%0d short groups after each settle group, 16 codes", b));
+    end
+    badafter = 0;
     // non-monotonic sequences: fixed hand cases, then 40 drawn with a fixed seed
     off = 200;
     for (int c = 0; c < 16; c++) itab[c] = 0;
@@ -323,11 +422,11 @@ module korvane_trim_tb;
     repeat (100 * sp) @(negedge clk);
     rst_n = 1'b0;
     #1;
-    check(cf === 4'd8 && busy === 1'b0 && done === 1'b0, "asynchronous reset mid-run");
+    check(cf === 4'd8 && busy === 1'b0 && done === 1'b0 && error === 1'b0, "asynchronous reset mid-run");
     repeat (2) @(negedge clk);
     rst_n = 1'b1;
     repeat (4 * 64 * sp) @(negedge clk);
-    check(cf === 4'd8 && busy === 1'b0 && done === 1'b0, "idle after reset");
+    check(cf === 4'd8 && busy === 1'b0 && done === 1'b0 && error === 1'b0, "idle after reset");
 
     $display("checks = %0d", checks);
     $display("failures = %0d", failures);

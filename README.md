@@ -83,10 +83,13 @@ signoff/pending, which `make check` prints: what is not met yet (the stretch row
 best figures and the attempts made), and a 'tool:' row where the sign-off tool itself is wrong
 (Magic's extraction counts each MIM's plate overlap twice: doc/cf_array.md).
 Besides the analog benches, signoff/korvane.toml runs the model bench (the model against the
-whole transistor channel at each corner), the logic bench (the Icarus reset test and the
-self-checking bench around the model) and the flow bench (the trim logic routed and timed at slow
-and fast), and four planted faults (tests/faults/: two in circuits, one of which moves a figure of
-the model, one in the logic; the layout's is in signoff/korvane_tia.toml).
+whole transistor channel at each corner), the logic bench (the Icarus reset test, the unit bench,
+and the self-checking bench around the model with its bad-input cases: lost and added ADC
+strobes, railed samples, a dead clock source, which must end in the right code or in the logic's
+error output) and the flow bench (the trim logic routed and timed at slow and fast, and its
+synthesised netlist simulated at gate level), and five planted faults (tests/faults/: two in
+circuits, one of which moves a figure of the model, two in the logic; the layout's is in
+signoff/korvane_tia.toml).
 The limits are the specification's, in signoff/korvane.limits.toml and
 signoff/korvane_tia.limits.toml, unchanged copies of the locked files; signoff/korvane.toml and
 signoff/korvane_tia.toml name the cells, the layouts, the benches and the planted faults.

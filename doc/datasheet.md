@@ -46,10 +46,22 @@ alternate groups of four cycles (chopping). Rate scale factor (2/pi) x 2 Rf Gd =
 | outd | out | difference-amplifier output (observation) |
 | outi, outq | out | demodulated I and Q, to the ADC sampling inputs |
 
-Trim logic (korvane_trim, rtl/korvane_trim.sv; doc/trim_logic.md): clk (10 MHz), rst_n
-(asynchronous, active low), start, start_code[3:0] (tied to 8 in the chip), floor_code[3:0],
-chop_pol, chop_start, sample_valid, sample[15:0] (signed ADC code of outi - vcm, 20 uV a step),
-cf[3:0] (reset 8), busy, done.
+Trim logic (korvane_trim, rtl/korvane_trim.sv; doc/trim_logic.md):
+
+| pin | direction | function |
+|---|---|---|
+| clk | in | 10 MHz |
+| rst_n | in | asynchronous reset, active low |
+| start | in | one-clock pulse: begin a trim; ignored while busy |
+| start_code[3:0] | in | first code measured; tied to 8 in the chip |
+| floor_code[3:0] | in | least code for the measured pad capacitance |
+| chop_pol, chop_start | in | from the clock source: polarity (1 = A) and a pulse at each group boundary |
+| sample_valid, sample[15:0] | in | a pulse with each ADC sample; the signed ADC code of outi - vcm, 20 uV a step |
+| cf[3:0] | out | Cf code to both TIAs; reset 8 |
+| busy | out | a trim runs |
+| done | out | the trim ended with its answer on cf |
+| error | out | the trim ended without an answer; cf at max(8, floor_code) |
+| err_cause[1:0] | out | while error: 0 groups (lost or added strobes, dead sample_valid, stuck chop_pol), 1 railed sample, 2 no chop_start for 3.28 ms, 3 more than 96 groups |
 
 ## Operating conditions
 
@@ -81,6 +93,13 @@ In production, at 27 C:
    around the sign change by |I|, the lower on a tie, never below the floor. done rises with the
    answer held on cf. Each code takes four groups (about 5.4 ms); a walk from code 8 takes at
    most nine codes.
+   A group counts only with exactly 64 samples of one polarity; a code gets six groups to find
+   one of each polarity. Faulty inputs end the trim with error high (busy and done low) and
+   err_cause: six groups at a code without a whole pair (cause 0, within 10.9 ms of the code's
+   start), a railed sample in a summed group (cause 1), no chop_start for 3.28 ms (cause 2), a
+   97th group boundary (cause 3; a trim on a working clock source takes at most 64, 87 ms).
+   cf then holds max(8, floor_code), and the part is not trimmed: the tester reads busy low,
+   then done or error.
 4. Phase error is the chain lag minus 1.5 deg; it is reported at the reset code (before) and at
    the chosen code (after).
 
@@ -102,7 +121,9 @@ Details and the runs behind them: doc/interface.md.
 - ADC code for the trim logic: round((outi - vcm) / 20 uV), 16 bits two's complement, saturated.
 - Chopping polarity: owned by the chip's clock source. It inverts both demodulator clocks on
   alternate groups of four whole cycles, drives chop_pol (1 = polarity A) and pulses chop_start
-  at each group boundary; the trim logic never counts its own groups.
+  at each group boundary; the trim logic never counts its own groups to find a polarity. Each
+  group holds exactly 64 ADC strobes (four cycles of 16) and keeps one chop_pol; a group
+  boundary comes at least every 32767 clocks (3.28 ms) during a trim.
 - vcm: 0.35 V from the chip through at most about 50 ohm.
 - ibias: 10 uA into the pin; start-up within 19 us of vdd, vcm and ibias (ramped over 10 us).
 

@@ -332,3 +332,32 @@ Each entry: what failed, its cause, its fix. Figures name the run that showed th
   `signoff sim ... tia_loop noise diffamp_loop demod_loop opamp_ugf opamp_offset --corner
   tt,slow,fast --samples 0` then ran in both views. Only opamp_ugf stepped gmin (its own deck
   asks for it), and the figures were those of the extracted run before.
+
+## The trim logic trusted its clock source and ADC
+- What: the first release's logic (design review R30 to R34) took whatever samples a group held
+  and had no time-out. In a small Icarus test of bad inputs (tt model's slope, 2 mV of
+  demodulator offset), one polarity-A sample lost in each group moved the answer from code 5 to
+  4 with no flag, railed samples gave the floor code, and a dead chop_start, a stuck chop_pol or
+  a dead sample_valid left busy high for good. The signed-off row logic_bench (the bench around
+  the model alone) missed 5 of 14 planted slips that the unit bench, run only by make test,
+  caught.
+- Cause: the logic counted no samples, so the chopped sum cancelled the demodulator's offset
+  only when both groups held equal counts; it had no bound of its own (the 300-cycle bound was
+  the bench's); and the row did not count the unit bench.
+- Fix: whole groups only (64 samples of one polarity), six groups a code, a railed-sample flag,
+  a 32768-clock watchdog on chop_start and a 96-group bound on the trim, with outputs error and
+  err_cause and cf at max(8, floor) on an error (doc/trim_logic.md); the bench around the model
+  gained 17 bad-input cases a corner (row logic_bad_input), benches/logic.py adds the unit
+  bench's failures to logic_bench, and the unit bench checks busy in the clock after start.
+  `python3 benches/logic.py` on this code: x_outputs 0, unit bench 0 of 2533 checks failed,
+  bench around the model 0 of 2404, bad-input cases 0 of 51 not met.
+
+## The unit bench crashed Icarus (vvp segmentation fault)
+- What: the unit bench's first version with the railed-sample rule stopped with a segmentation
+  fault in vvp (Icarus 13.0) in its fifth case, with no message; gdb showed a null function
+  called from a fork inside a function call.
+- Cause: a nested `for (int k ...) for (int p ...)` with loop-scoped variables in an automatic
+  function called from a task's function; Icarus makes each loop scope a forked thread, and
+  this nesting crashed it.
+- Fix: the function declares its loop variables at its top (rtl/tb/korvane_trim_tb.sv
+  railed_at); the bench runs through.
