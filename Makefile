@@ -16,6 +16,7 @@
 #   make logic_replay     the trim logic's replay program for the trim bench (Verilator)
 #   make logic_reset      the trim logic's Icarus reset test; make logic_bench its bench around the model
 #   make flow             the trim logic through the stock OpenROAD flow (sky130hd), build/flow/
+#   make flow_gate        the flow's gate-level step alone, on NETLIST (flow/flow.mk)
 #   make plots            the datasheet's curves (doc/plot_*.png) from runs on the extracted cells
 #   make trim_adc_check   the trim bench with the ADC input held in track and switching (outside
 #                         CI): doc/trim_adc.md

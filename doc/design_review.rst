@@ -290,7 +290,9 @@ from the schematic or the extracted layout; doc/results.md holds the whole run's
      - low
      - The flow bench simulates the synthesised netlist with the kit's cell models at zero
        delay through the reset test and the unit bench.
-     - Run: flow (row flow_gate: the gate-level failures and unknown output bits). Covered.
+     - Run: flow (row flow_gate: the gate-level failures and unknown output bits; make flow
+       on this code: 1838 checks, none failed, no unknown bit). On a copy of that netlist with
+       one or2 cell (input cf[3]) changed to and2, make flow_gate gave 27 failures. Covered.
    * - R34
      - benches/model.py ran the prebuilt model binary: a signoff run straight after an edit of
        model/*.sv judged the old one.
