@@ -26,8 +26,9 @@ export FAST_LIB_FILES  = $(KORVANE_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export ABC_AREA               = 1
 export ABC_CLOCK_PERIOD_IN_PS = 100000
 
-# About 1300 cells (117 flip-flops, 24-bit sums) on a 40 % core: a die of 159.5 um square.
-# (Measured, whole run on one thread: a 55 % core at density 0.70 took 558 s CPU, with a
+# About 1470 cells (152 flip-flops: 24-bit sums, sample counts, watchdogs) on a 40 % core: a die
+# of 173.5 um square (make flow, this logic). (Measured on the first release's 1300 cells, whole
+# run on one thread: a 55 % core at density 0.70 took 558 s CPU, with a
 # stubborn-tile pass; a 30 % core at 0.45, 326 s; this one, 323 s.)
 export CORE_UTILIZATION  = 40
 export CORE_ASPECT_RATIO = 1
