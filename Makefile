@@ -17,6 +17,8 @@
 #   make logic_reset      the trim logic's Icarus reset test; make logic_bench its bench around the model
 #   make flow             the trim logic through the stock OpenROAD flow (sky130hd), build/flow/
 #   make flow_gate        the flow's gate-level step alone, on NETLIST (flow/flow.mk)
+#   make slips            the trim logic's planted slips (tests/cases/slips/) against its command
+#                         bench, five at a time (outside CI): doc/logic_slips.md
 #   make plots            the datasheet's curves (doc/plot_*.png) from runs on the extracted cells
 #   make trim_adc_check   the trim bench with the ADC input held in track and switching (outside
 #                         CI): doc/trim_adc.md
@@ -25,7 +27,7 @@ CONFIG := signoff/korvane.toml
 BENCHES := channel trim tia_loop opamp_ugf diffamp_loop demod_loop noise startup passives step_check code_needed opamp_offset
 PYTHON ?= python3
 
-.PHONY: all setup check test signoff pending floor clocks crossings mc layout layout_png schematic cf_table model_params model_record plots trim_adc_check $(BENCHES)
+.PHONY: all setup check test signoff pending floor clocks crossings mc layout layout_png schematic cf_table model_params model_record plots trim_adc_check slips $(BENCHES)
 
 all: check
 
@@ -148,6 +150,13 @@ model_params: layout model
 	  f=build/signoff/model_params/spec/model/$$c/model_params.txt; \
 	  test -s $$f || { echo "model_params: $$f is missing"; exit 1; }; \
 	  cp $$f model/params/$$c.txt; done
+
+# The trim logic's planted slips (outside CI): scripts/slips.py runs benches/logic.py on a copy
+# of the repository with each slip of tests/cases/slips/ applied, SLIPS_J at a time, and rewrites
+# the table of doc/logic_slips.md (which row caught each slip, misses kept with their reason).
+SLIPS_J ?= 5
+slips:
+	$(PYTHON) scripts/slips.py doc/logic_slips.md -j $(SLIPS_J)
 
 # The records that the model carries (outside CI, seconds): scripts/model_record.py runs the
 # model at each corner's parameters (model/params/) and writes doc/model.md.

@@ -44,13 +44,19 @@ The trim logic (rtl/korvane_trim.sv, doc/trim_logic.md) takes each ADC sample of
 +-60 mV with 30 nA of quadrature at tt), with a one-clock sample_valid strobe on its 10 MHz clock.
 The logic uses only the codes' sums, their signs and their magnitudes: a gain error of the ADC
 does not move the chosen code, an offset is removed by chopping. The transistor trim bench
-converts its sampled voltages the same way (benches/korvane_meas.py adc_codes).
+converts its sampled voltages the same way (benches/korvane_meas.py adc_codes). Each group must
+carry exactly 64 strobes (16 a cycle): the logic drops a group with any other count, and a code
+whose groups keep failing ends the trim with its error output. A code at either end of the range
+(-32768 or +32767) counts as railed and ends the trim with its error output too, so the ADC must
+saturate there and nowhere inside the range.
 
 ## The clock source: chopping polarity and group start
 The clock source owns the chopping polarity: it inverts both demodulator clocks on alternate
 groups of four whole cycles of f0 and tells the trim logic which polarity each group has
 (chop_pol) and when a group starts (chop_start). A trim that counted its own groups out of step
-would trim the wrong way (doc/trim_logic.md; tests/test_polarity.py). The I and Q clocks lag the
+would trim the wrong way (doc/trim_logic.md; tests/test_polarity.py). chop_pol holds its value
+through each group, and a chop_start comes at least every 32767 clocks of 10 MHz (3.28 ms)
+while a trim runs, or the logic ends the trim with its error output. The I and Q clocks lag the
 drive reference by 1.5 and 91.5 deg, with CMOS levels and real edges (the benches: 2 ns source
 edges through a kit inverter).
 
