@@ -43,6 +43,7 @@
 //                    -32768
 //   dead chop_start  from the start; from 10 cycles in
 //   stuck chop_pol   at 1 (A); at 0 (B)
+//   chop_pol glitch  turned over for samples 32 to 39 of every group; of every third group
 //   dead strobe      sample_valid dead from the start; from 10 cycles in
 //   reset and start  reset 7.3 cycles into the trim (mid-group), start again 1.6 cycles later
 // A case is met when the trim ends as the inputs allow: with the model's best code where every
@@ -152,6 +153,8 @@ module korvane_trim_bench;
   bit f_dead_grp = 0;          // no group boundary reaches the logic
   int f_stuck_pol = -1;        // chop_pol stuck at this value
   bit f_dead_adc = 0;          // no ADC strobe reaches the logic
+  int f_flip_every = 0;        // chop_pol turned over for samples 32..39 of every n-th group
+  bit pol_fed = 0;             // the polarity the logic receives, with its glitch
 
   initial begin : model_time
     step_t st;
@@ -164,6 +167,7 @@ module korvane_trim_bench;
       st = u_ch.advance();     // the step from now to now + h; its sample, if any, at its end
       if (st.chop_start) begin
         pol_src = st.chop_pol;
+        pol_fed = st.chop_pol;
         src_grp = !src_grp;
         if (!f_dead_grp) grp_toggle = !grp_toggle;
         g_index++;
@@ -175,6 +179,8 @@ module korvane_trim_bench;
         extra_due = 0;
       end
       if (st.adc_strobe) begin
+        if (f_flip_every > 0 && g_index % f_flip_every == 0 && (s_index == 32 || s_index == 40))
+          pol_fed = !pol_fed;
         adc_hold = f_rail == 1 ? 16'sh7fff : f_rail == -1 ? 16'sh8000
                  : (f_rail == 2 && s_index == 20) ? 16'sh7fff
                  : (f_rail == -2 && s_index == 20) ? 16'sh8000 : st.adc_code_i;
@@ -195,7 +201,7 @@ module korvane_trim_bench;
   always_ff @(posedge clk) begin
     grp_sync <= {grp_sync[1:0], grp_toggle};
     adc_sync <= {adc_sync[1:0], adc_toggle};
-    pol_sync <= {pol_sync[0], f_stuck_pol >= 0 ? f_stuck_pol[0] : pol_src};
+    pol_sync <= {pol_sync[0], f_stuck_pol >= 0 ? f_stuck_pol[0] : pol_fed};
   end
   assign chop_start = grp_sync[2] ^ grp_sync[1];
   assign chop_pol = pol_sync[1];
@@ -417,7 +423,7 @@ module korvane_trim_bench;
 
   // ---------------------------------------------------------------------- bad-input cases
 
-  localparam int BAD_CASES = 17;
+  localparam int BAD_CASES = 19;
   localparam real WD_CYCLES_MAX = 10.0;      // 32768 clocks of the watchdog and the resync
   localparam real GROUP_CYCLES = 4.0;
   int bad_failures = 0;
@@ -442,6 +448,7 @@ module korvane_trim_bench;
     f_dead_grp = 0;
     f_stuck_pol = -1;
     f_dead_adc = 0;
+    f_flip_every = 0;
   endtask
 
   // the fault of case b, put in now
@@ -460,6 +467,8 @@ module korvane_trim_bench;
       11: f_stuck_pol = 1;
       12: f_stuck_pol = 0;
       13, 14: f_dead_adc = 1;
+      17: f_flip_every = 1;
+      18: f_flip_every = 3;
       default: ;               // 15, 16: no fault of the source
     endcase
   endtask
@@ -474,9 +483,12 @@ module korvane_trim_bench;
       "chop_start dead from 10 cycles in", "chop_pol stuck at 1 (A)", "chop_pol stuck at 0 (B)",
       "sample_valid dead from the start", "sample_valid dead from 10 cycles in",
       "reset 7.3 cycles into the trim, start again 1.6 cycles later",
-      "start 2.5 cycles into a group of polarity B"};
+      "start 2.5 cycles into a group of polarity B",
+      "chop_pol turned over for samples 32 to 39 of every group",
+      "chop_pol turned over for samples 32 to 39 of every third group"};
     // the expected end: -1 the model's best code, else the error cause; its bound in cycles
-    localparam int WANT_ERR[BAD_CASES] = '{0, 0, -1, 0, -1, 1, 1, 1, 1, 2, 2, 0, 0, 0, 0, -1, -1};
+    localparam int WANT_ERR[BAD_CASES] = '{0, 0, -1, 0, -1, 1, 1, 1, 1, 2, 2, 0, 0, 0, 0, -1, -1,
+                                           0, -1};
     real t0_ns = 1e9 / corner.f0_hz;
     bit mid = (b == 10 || b == 14);
     int want_err = WANT_ERR[b];

@@ -13,6 +13,11 @@
 // cf at max(8, floor). With badper set, one group in badper carries 63 samples (badlong: 65,
 // one strobe added mid-group): every third group leaves the answer and every sum as they were;
 // every second group, always of one polarity, ends the trim at its first code with cause 0.
+// With flipper set, chop_pol is turned over for samples 32 to 39 of one group in flipper (the
+// samples keep the group's polarity): such a group is mixed and retaken, as a group with a
+// wrong count is.
+// With stale set, the group after each settle group is 37 codes off on every sample and the
+// next group has its polarity: it must replace the stale one, and the sums stay E(code).
 // With badafter set, the badafter groups that follow each settle group carry 63 samples: a
 // code then takes 4 + badafter group boundaries, and a trim that would pass 96 ends in error
 // with cause 3 (five or more end it at its first code with cause 0).
@@ -58,6 +63,8 @@ module korvane_trim_tb;
   int badper = 0;           // one group in badper has a wrong sample count (0: none)
   bit badlong = 0;          // that group has 65 samples (else 63)
   int badafter = 0;         // groups with 63 samples after each settle group
+  int flipper = 0;          // one group in flipper has chop_pol turned over for samples 32..39
+  bit stale = 0;            // a stale group after each settle group, then one of its polarity
   int ripple [0:15] = '{0, 383, 707, 924, 1000, 924, 707, 383,
                         0, -383, -707, -924, -1000, -924, -707, -383};
   int seed = 12345;
@@ -101,7 +108,7 @@ module korvane_trim_tb;
   int ref_err;
   // the cause + 1 with which the trim ends at its idx-th measured code (from 0), or 0
   function automatic int end_cause(input int code, input int idx);
-    if (badper == 2 || badafter >= 5) return 1;        // no whole pair within six groups
+    if (badper == 2 || flipper == 2 || badafter >= 5) return 1;  // no whole pair in six groups
     if (badafter > 0 && (idx + 1) * (4 + badafter) > 96) return 4;
     if (railed_at(code)) return 2;
     return 0;
@@ -152,6 +159,9 @@ module korvane_trim_tb;
   int kidx = 0;             // sample within the group
   int garbage = 0;          // groups still unsettled after a code change
   int badleft = 0;          // groups with 63 samples still to come after the settle group
+  int staleleft = 0;        // 2: the next clean group is stale, 1: the next repeats its polarity
+  bit stale_now = 0;        // this group is stale
+  bit flip_now = 0;         // this group's chop_pol turns over for samples 32..39
   logic [3:0] cf_seen = 4'd8;
   logic busy_seen = 1'b0;
   bit gpol = 1'b0;
@@ -168,21 +178,26 @@ module korvane_trim_tb;
       if (cf !== cf_seen || (busy === 1'b1 && busy_seen !== 1'b1)) begin
         garbage = 2;                        // this group's rest and the whole next one
         badleft = badafter;
+        staleleft = stale ? 2 : 0;
       end
       cf_seen = cf;
       busy_seen = busy;
       if (ccount == 0) begin
-        bit np, bad_now;
+        bit np, bad_now, repeat_pol;
         if (garbage > 0) garbage = garbage - 1;
         bad_now = (garbage == 0 && badleft > 0);
         if (bad_now) badleft = badleft - 1;
-        np = (randpol && prun < 3) ? $urandom(seed) % 2 : ~gpol;
+        stale_now = (garbage == 0 && staleleft == 2);
+        repeat_pol = (garbage == 0 && staleleft == 1);
+        if (garbage == 0 && staleleft > 0) staleleft = staleleft - 1;
+        np = repeat_pol ? gpol : (randpol && prun < 3) ? $urandom(seed) % 2 : ~gpol;
         prun = (np == gpol) ? prun + 1 : 1;
         gpol = np;
         seed = seed + 1;
         gidx = gidx + 1;
         nsmp = (badper != 0 && gidx % badper == 0) ? (badlong ? 65 : 63) : 64;
         if (bad_now) nsmp = 63;
+        flip_now = (flipper != 0 && gidx % flipper == 0);
         chop_start <= 1'b1;
         chop_pol   <= gpol;
         kidx = 0;
@@ -194,7 +209,9 @@ module korvane_trim_tb;
       if (ccount % sp == soff && kidx < nsmp) begin
         sample_valid <= 1'b1;
         if (garbage > 0) sample <= 16'($urandom(seed));
-        else sample <= 16'(smp(cf, gpol, kidx));
+        else sample <= 16'(smp(cf, gpol, kidx) + (stale_now ? 37 : 0));
+        if (flip_now && kidx == 32) chop_pol <= ~gpol;
+        if (flip_now && kidx == 40) chop_pol <= gpol;
         seed = seed + 7;
         kidx = kidx + 1;
       end
@@ -299,7 +316,7 @@ module korvane_trim_tb;
     for (int fp = 0; fp < 2; fp++)
       for (int d = 0; d <= 4; d += 2)
         run(st, fl, fp[0], d, (d == 2), $sformatf("%s pol%s +%0dcyc", name, fp ? "A" : "B", d));
-    if (badper != 0) return;               // with random polarities too, a code may see no
+    if (badper != 0 || flipper != 0) return;  // with random polarities too, a code may see no
     randpol = 1;                           // whole pair within its six groups
     run(st, fl, 1'b0, 0, 1'b0, {name, " random polarities"});
     randpol = 0;
@@ -386,6 +403,18 @@ module korvane_trim_tb;
                                    : "63 samples every second group, floor 10");
     end
     badper = 0;
+    // chop_pol turned over within every third group (retaken) or every second (error, cause 0)
+    flipper = 3;
+    run_all(8, 0, "chop_pol turned over in every third group");
+    flipper = 2;
+    run(8, 0, 1'b1, 2, 1'b0, "chop_pol turned over in every second group");
+    flipper = 0;
+    // a stale group after each settle group, replaced by the next, of its polarity
+    stale = 1;
+    run_all(8, 0, "a stale group replaced after each settle group");
+    set_linear(55, 126, 0);
+    run_all(8, 0, "a stale group replaced, walking up");
+    stale = 0;
     // 2, 3, 4 and 5 groups with 63 samples after every settle group, on the longest walk
     for (int c = 0; c < 16; c++) itab[c] = 300 - 5 * c;
     for (int b = 2; b <= 5; b++) begin
@@ -408,10 +437,12 @@ module korvane_trim_tb;
       fl = $urandom(seed) % 16;
       off = int'($urandom(seed) % 4001) - 2000;
       run(st, fl, r % 2, 2 * (r % 3), (r % 5 == 0), $sformatf("random %0d", r));
-      if (r % 4 == 0) begin
+      if (r % 4 == 0) begin                  // at random polarities; with a stale group too
+        stale = (r % 8 == 0);
         randpol = 1;
         run(st, fl, 1'b0, 0, 1'b0, $sformatf("random %0d, random polarities", r));
         randpol = 0;
+        stale = 0;
       end
     end
     // reset in the middle of a run: back to the reset values
