@@ -253,7 +253,7 @@ from the schematic or the extracted layout; doc/results.md holds the whole run's
        other is retaken, and six groups at a code without a whole pair end the trim with
        error, cause 0; a summed railed sample ends it with cause 1. cf then goes to
        max(8, floor).
-     - Run: logic (row logic_bad_input: 17 cases at each of the three corners' model
+     - Run: logic (row logic_bad_input: 19 cases at each of the three corners' model
        parameters, among them lost strobes in every A group, in every B group and in every
        third group, added strobes, railed samples at either end; row logic_bench: the unit
        bench's groups of 63 and 65 samples and railed samples); the planted fault

@@ -58,7 +58,8 @@ module korvane_trim (
   localparam logic [6:0] GROUP_N = 7'd64;
   // groups closed at one code before its pair is complete: 2 on clean inputs, so 4 retakes
   localparam logic [2:0] GROUP_TRIES = 3'd6;
-  // a group lasts 13581 clocks at f0 = 2945.294 Hz: 32767 (3.28 ms) is 2.4 groups
+  // a group lasts 13581 clocks at f0 = 2945.294 Hz: the watchdog trips 2^15 = 32768 clocks
+  // (3.28 ms, 2.4 groups) after the last chop_start
   localparam int WD_W = 15;
   // group boundaries in a trim: the longest walk (16 codes) takes 4 a code on clean inputs;
   // 6 a code leaves it two retaken groups at every code: 96 groups, 130.4 ms at f0

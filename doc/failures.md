@@ -347,10 +347,11 @@ Each entry: what failed, its cause, its fix. Figures name the run that showed th
 - Fix: whole groups only (64 samples of one polarity), six groups a code, a railed-sample flag,
   a 32768-clock watchdog on chop_start and a 96-group bound on the trim, with outputs error and
   err_cause and cf at max(8, floor) on an error (doc/trim_logic.md); the bench around the model
-  gained 17 bad-input cases a corner (row logic_bad_input), benches/logic.py adds the unit
+  gained 19 bad-input cases a corner (row logic_bad_input), benches/logic.py adds the unit
   bench's failures to logic_bench, and the unit bench checks busy in the clock after start.
-  `python3 benches/logic.py` on this code: x_outputs 0, unit bench 0 of 2533 checks failed,
-  bench around the model 0 of 2404, bad-input cases 0 of 51 not met.
+  The logic bench on this code (the unpatched row of `make slips`, doc/logic_slips.md):
+  x_outputs 0, unit bench 0 of 2835 checks failed, bench around the model 0 of 2404,
+  bad-input cases 0 of 57 not met; all 27 planted slips are caught.
 
 ## The unit bench crashed Icarus (vvp segmentation fault)
 - What: the unit bench's first version with the railed-sample rule stopped with a segmentation

@@ -126,7 +126,9 @@ Groups at f0 = 2945.294 Hz: one group is four cycles, 1.358 ms, 13581 clocks at 
   a reset mid-run, for monotonic walks both ways, ties, I = 0 at a code, floors, a start below
   the floor, the top end, samples one code short of the rails, railed samples (every sample,
   one a group, a railed code met after four in the walk), groups of 63 or 65 samples every
-  third group (answer and sums unchanged) and every second (error, cause 0), two to five short
+  third group (answer and sums unchanged) and every second (error, cause 0), chop_pol turned
+  over for eight samples of every third group (retaken) and every second (error, cause 0), a
+  stale group after each settle group that the next of its polarity must replace, two to five short
   groups after every settle group on the 16-code walk (96 group boundaries pass, 97 end in
   cause 3, five short groups in cause 0), non-monotonic and 40 drawn sequences, with both
   starting polarities and a start 0, 2 and 4 cycles into a group. Prints `checks = N` and
@@ -134,12 +136,12 @@ Groups at f0 = 2945.294 Hz: one group is four cycles, 1.358 ms, 13581 clocks at 
   netlist.
 - `make logic_bench`: model/korvane_trim_bench.sv (Verilator) around the channel model at each
   corner's parameters: 50 mismatch parts, two trims each from 24 scenarios (its header), then
-  17 bad-input cases on the nominal part at each corner (lost strobes in every A group, every
+  19 bad-input cases on the nominal part at each corner (lost strobes in every A group, every
   B group, every third group; an added strobe in every group, every third group; every sample
   railed at either end, one sample a group railed at either end; chop_start dead from the
-  start and from 10 cycles in; chop_pol stuck at either value; sample_valid dead from the
-  start and from 10 cycles in; a reset mid-group then a start mid-group; a start mid-group of
-  polarity B). A case is met by the model's best code where every group of one polarity is
+  start and from 10 cycles in; chop_pol stuck at either value; chop_pol turned over for eight
+  samples of every group, of every third group; sample_valid dead from the start and from 10
+  cycles in; a reset mid-group then a start mid-group; a start mid-group of polarity B). A case is met by the model's best code where every group of one polarity is
   still whole in time (a fault in one group of three, the reset, the start), else by the error
   with its cause and cf = 8 within its bound (9 groups for cause 0, 5 for cause 1, 10 cycles of
   f0 for cause 2). Prints `failures`, `checks`, `bad_failures` and `bad_cases`, and a '#' line
