@@ -98,7 +98,8 @@ def unit_bench(build):
     log = build / "logic_unit.log"
     for src in ("rtl/korvane_trim.sv", "rtl/tb/korvane_trim_tb.sv", "rtl/rtl.mk"):
         if not (ROOT / src).is_file():
-            return fail(f"unit bench: {src} is missing")
+            fail(f"unit bench: {src} is missing")
+            return None
     ok, out = run_make(["-f", "rtl/rtl.mk", "logic_unit", f"RTL_BUILD={build / 'rtl'}"], log,
                        fails_after="failures")
     if not ok:
@@ -115,7 +116,8 @@ def model_bench(build):
     log = build / "logic_bench.log"
     for src in ("rtl/korvane_trim.sv", "model/korvane_trim_bench.sv", "model/model.mk"):
         if not (ROOT / src).is_file():
-            return fail(f"model bench: {src} is missing (not built yet)")
+            fail(f"model bench: {src} is missing (not built yet)")
+            return None
     ok, out = run_make(["logic_bench", f"LOGIC_BUILD={build / 'bench'}",
                         f"RTL_BUILD={build / 'rtl'}"], log)
     if not ok:
