@@ -93,9 +93,14 @@ pending:
 
 # the layout, the trim logic's replay program (the trim bench runs it) and the model (the model
 # bench runs it) are built before signoff runs
+# at most SIGNOFF_J jobs at a time (default: the machine's cores, at most 4). With eight at once on
+# eight cores, each spawning threads of its own (the flow, the Verilator builds), a trim transient
+# took 138 s of CPU in the whole run where it takes 60 s alone and 59 to 71 s four at a time
+# (doc/failures.md): the CPU budget is spent on contention, not on simulation.
+SIGNOFF_J ?= $(shell n=$$(nproc); [ $$n -gt 4 ] && n=4; echo $$n)
 signoff: layout logic_replay model
 	@for c in signoff/*.toml; do case $$c in *.limits.toml) continue;; esac; \
-	  signoff run $$c || exit $$?; done
+	  signoff run -j $(SIGNOFF_J) $$c || exit $$?; done
 
 check: test pending signoff
 
