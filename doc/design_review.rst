@@ -113,7 +113,13 @@ from the schematic or the extracted layout; doc/results.md holds the whole run's
        the same code (commit 36492c4, which changes only docs) took 23.7 minutes and 123.2
        CPU-minutes (user 121.6, sys 1.6), with the same figures. Its trim transients ran 95 to
        134 s against 74 to 86 s, so the machine itself was slower; the budget was met in both.
-       Covered.
+       With the trim logic's repairs (R30 to R34: the unit bench in the logic bench, 19
+       bad-input cases a corner, a second logic fault, the flow's gate-level step), a clean-clone
+       run of c9dfd3d's code (3ade15a) with signoff's default of eight jobs took 30.2 minutes
+       and 154.9 CPU-minutes (user 153.0, sys 1.9), over the budget; its trim transients took
+       66 to 161 s. make signoff now runs at most four jobs (SIGNOFF_J): the clean-clone run of
+       da7780b took 45.2 minutes and 140.8 CPU-minutes (user 138.9, sys 1.9), exit 0, SIGNOFF
+       PASS on both configurations (doc/failures.md). Covered, with 9 CPU-minutes to spare.
    * - S1
      - The chopping polarity had no owner: a trim logic four cycles out of step with the
        clock source trims a code-2 part to 14 or 15 (about 1.1 deg); two cycles out of step, I

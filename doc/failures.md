@@ -362,3 +362,22 @@ Each entry: what failed, its cause, its fix. Figures name the run that showed th
   this nesting crashed it.
 - Fix: the function declares its loop variables at its top (rtl/tb/korvane_trim_tb.sv
   railed_at); the bench runs through.
+
+## The whole CI run took 155 CPU-minutes with the logic's repairs
+- What: the clean-clone .ci/run of 3ade15a (the trim logic's repairs: the unit bench inside the
+  logic bench, 19 bad-input cases a corner, the fault logic_group_count, the flow's gate-level
+  step) exited 0 with SIGNOFF PASS on both configurations, in 30.2 minutes of wall time and
+  154.9 CPU-minutes (user 153.0, sys 1.9), against the budget of 150.
+- Cause: mostly contention, not simulation. signoff runs as many jobs as the machine has cores
+  (eight here), and several jobs start threads of their own (the flow's two, the Verilator
+  builds' two). Its 44 trim transients took 66 to 161 s each (5069 s together; 163 to 188 s the
+  longest of a sample), where the same deck (tt sample 1, code 5, 27 C, with signoff's ngspice
+  start-up file) takes 57 s alone on the quiet machine and 71 to 82 s four at a time. The
+  repairs themselves add about 11 CPU-minutes: three runs of the logic bench at about 4.6
+  each (two before, at 3.4), and about 2.5 for the gate-level unit bench.
+- Fix: make signoff passes `-j $(SIGNOFF_J)` to signoff run, the machine's cores but at most
+  four. The clean-clone run of da7780b took 45.2 minutes and 140.8 CPU-minutes (user 138.9,
+  sys 1.9), with the same figures; its trim transients still took 93 to 143 s (the longest of
+  a sample), so this machine was slower than the quiet single runs above even with four jobs.
+  The margin is 9 CPU-minutes; the trim bench's transients are where more would come from.
+

@@ -37,9 +37,11 @@ figure is a transistor simulation. Margins are the distance to the limit (positi
 | self-checking bench of the trim logic around the model: failed checks | at most 0 |  | not measured |  | 0 (tt) | +0 | met (extracted) |
 | outputs unknown after reset in the Icarus reset test | at most 0 |  | not measured |  | 0 (tt) | +0 | met (extracted) |
 | violations left after routing the trim logic in the kit's stock flow | at most 0 |  | not measured |  | 0 (tt) | +0 | met (extracted) |
-| worst setup slack of the trim logic at slow and fast, 5% derate | at least 0 | ns | not measured |  | 56.54 (tt) | +56.54 | met (extracted) |
-| worst hold slack of the trim logic at slow and fast, 5% derate | at least 0 | ns | not measured |  | 0.207 (tt) | +0.207 | met (extracted) |
+| worst setup slack of the trim logic at slow and fast, 5% derate | at least 0 | ns | not measured |  | 53.17 (tt) | +53.17 | met (extracted) |
+| worst hold slack of the trim logic at slow and fast, 5% derate | at least 0 | ns | not measured |  | 0.2367 (tt) | +0.2367 | met (extracted) |
+| the flow's synthesised netlist at zero delay with the kit's cell models through the reset test and the unit bench: failed checks and unknown output bits | at most 0 |  | not measured |  | 0 (tt) | +0 | met (extracted) |
 | start-up: vdd, vcm and bias ramped from zero over 10 us; time until every op-amp output stays within 5 mV of vcm | at most 50 | us | 18.265 (slow) | +31.73 | 18.854 (slow) | +31.15 | met (extracted) |
+| trim logic around the model on faulty clock-source and ADC inputs: cases not met | at most 0 |  | not measured |  | 0 (tt) | +0 | met (extracted) |
 | model against transistors: change of the chain lag at f0 from 27 C to either temperature end, same code | at most 0.03 | deg | not measured |  | 0.0079426 (slow) | +0.02206 | met (extracted) |
 | TIA phase margin at the chosen code, 2 and 10 pF pad, drawn and extracted TIA alone | at least 50 | deg | not measured |  | 52.961 (fast cpad=10p) | +2.961 | met (extracted) |
 
@@ -76,15 +78,15 @@ other benches ran beside it).
 
 | corner | sample | floor | code (AC) | start | code | phase_pre (deg) | phase_err (deg) | at 27 (deg) | drift (deg) | transients | tran_s_max (s) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1 | 1 | 6 | 5 | 5 | 0.140 | -0.085 | -0.085 | 0.210 | 4 | 77 |
-| tt | 2 | 1 | 6 | 5 | 5 | 0.145 | -0.081 | -0.081 | 0.212 | 4 | 75 |
-| tt | 3 | 1 | 6 | 5 | 5 | 0.150 | -0.075 | -0.075 | 0.213 | 4 | 75 |
-| tt | 4 | 1 | 6 | 5 | 5 | 0.151 | -0.077 | -0.077 | 0.215 | 4 | 79 |
-| slow | 1 | 1 | 2 | 1 | 1 | 0.624 | 0.165 | -0.058 | 0.223 | 3 | 82 |
-| slow | 2 | 1 | 2 | 1 | 1 | 0.631 | 0.169 | -0.056 | 0.225 | 3 | 78 |
-| slow | 3 | 1 | 1 | 1 | 1 | 0.638 | 0.178 | -0.049 | 0.226 | 3 | 86 |
-| slow | 4 | 1 | 1 | 1 | 1 | 0.639 | 0.177 | -0.051 | 0.228 | 3 | 76 |
-| fast | 1 | 1 | 13 | 11 | 12 | -0.264 | -0.216 | -0.055 | 0.207 | 4 | 74 |
-| fast | 2 | 1 | 13 | 11 | 11 | -0.261 | -0.262 | -0.106 | 0.200 | 4 | 75 |
-| fast | 3 | 1 | 13 | 11 | 11 | -0.257 | -0.257 | -0.101 | 0.200 | 4 | 74 |
-| fast | 4 | 1 | 13 | 11 | 11 | -0.256 | -0.259 | -0.102 | 0.202 | 4 | 79 |
+| tt | 1 | 1 | 6 | 5 | 5 | 0.140 | -0.085 | -0.085 | 0.210 | 4 | 143 |
+| tt | 2 | 1 | 6 | 5 | 5 | 0.145 | -0.081 | -0.081 | 0.212 | 4 | 132 |
+| tt | 3 | 1 | 6 | 5 | 5 | 0.150 | -0.075 | -0.075 | 0.213 | 4 | 133 |
+| tt | 4 | 1 | 6 | 5 | 5 | 0.151 | -0.077 | -0.077 | 0.215 | 4 | 131 |
+| slow | 1 | 1 | 2 | 1 | 1 | 0.624 | 0.165 | -0.058 | 0.223 | 3 | 127 |
+| slow | 2 | 1 | 2 | 1 | 1 | 0.631 | 0.169 | -0.056 | 0.225 | 3 | 133 |
+| slow | 3 | 1 | 1 | 1 | 1 | 0.638 | 0.178 | -0.049 | 0.226 | 3 | 130 |
+| slow | 4 | 1 | 1 | 1 | 1 | 0.639 | 0.177 | -0.051 | 0.228 | 3 | 120 |
+| fast | 1 | 1 | 13 | 11 | 12 | -0.264 | -0.216 | -0.055 | 0.207 | 4 | 115 |
+| fast | 2 | 1 | 13 | 11 | 11 | -0.261 | -0.262 | -0.106 | 0.200 | 4 | 100 |
+| fast | 3 | 1 | 13 | 11 | 11 | -0.257 | -0.257 | -0.101 | 0.200 | 4 | 97 |
+| fast | 4 | 1 | 13 | 11 | 11 | -0.256 | -0.259 | -0.102 | 0.202 | 4 | 93 |
