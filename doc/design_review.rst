@@ -115,7 +115,7 @@ from the schematic or the extracted layout; doc/results.md holds the whole run's
        134 s against 74 to 86 s, so the machine itself was slower; the budget was met in both.
        With the trim logic's repairs (R30 to R34: the unit bench in the logic bench, 19
        bad-input cases a corner, a second logic fault, the flow's gate-level step), a clean-clone
-       run of c9dfd3d's code (3ade15a) with signoff's default of eight jobs took 30.2 minutes
+       run of 3ade15a with signoff's default of eight jobs took 30.2 minutes
        and 154.9 CPU-minutes (user 153.0, sys 1.9), over the budget; its trim transients took
        66 to 161 s. make signoff now runs at most four jobs (SIGNOFF_J): the clean-clone run of
        da7780b took 45.2 minutes and 140.8 CPU-minutes (user 138.9, sys 1.9), exit 0, SIGNOFF
