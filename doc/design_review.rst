@@ -119,7 +119,11 @@ from the schematic or the extracted layout; doc/results.md holds the whole run's
        and 154.9 CPU-minutes (user 153.0, sys 1.9), over the budget; its trim transients took
        66 to 161 s. make signoff now runs at most four jobs (SIGNOFF_J): the clean-clone run of
        da7780b took 45.2 minutes and 140.8 CPU-minutes (user 138.9, sys 1.9), exit 0, SIGNOFF
-       PASS on both configurations (doc/failures.md). Covered, with 9 CPU-minutes to spare.
+       PASS on both configurations (doc/failures.md); a second one, of 1a697fb (docs only after
+       da7780b), 47.9 minutes and 147.3 CPU-minutes (user 145.2, sys 2.0), the same verdicts.
+       Covered, with 2.7 to 9.2 CPU-minutes to spare: thin, and the trim bench's transients
+       (about 100 to 140 s each in these runs against 57 s alone) are where more would come
+       from.
    * - S1
      - The chopping polarity had no owner: a trim logic four cycles out of step with the
        clock source trims a code-2 part to 14 or 15 (about 1.1 deg); two cycles out of step, I

@@ -379,5 +379,8 @@ Each entry: what failed, its cause, its fix. Figures name the run that showed th
   four. The clean-clone run of da7780b took 45.2 minutes and 140.8 CPU-minutes (user 138.9,
   sys 1.9), with the same figures; its trim transients still took 93 to 143 s (the longest of
   a sample), so this machine was slower than the quiet single runs above even with four jobs.
-  The margin is 9 CPU-minutes; the trim bench's transients are where more would come from.
+  A second clean-clone run, of 1a697fb (docs only after da7780b), took 47.9 minutes and 147.3
+  CPU-minutes (user 145.2, sys 2.0), exit 0, the same verdicts; its trim transients took 85 to
+  139 s. The margin is 2.7 to 9.2 CPU-minutes, too thin to trust on a slower day; the trim
+  bench's transients are where more would come from (not done in this change).
 
