@@ -68,11 +68,19 @@ def figure(text, name, log):
     return int(found[0])
 
 
+def sources_missing(part, sources):
+    """True (with a message) when one of a part's sources is not in the tree."""
+    for src in ("rtl/korvane_trim.sv", *sources):
+        if not (ROOT / src).is_file():
+            fail(f"{part}: {src} is missing")
+            return True
+    return False
+
+
 def reset_test(build):
     log = build / "logic_reset.log"
-    for src in ("rtl/korvane_trim.sv", "rtl/tb/korvane_trim_reset_tb.sv", "rtl/rtl.mk"):
-        if not (ROOT / src).is_file():
-            return fail(f"reset test: {src} is missing")
+    if sources_missing("reset test", ("rtl/tb/korvane_trim_reset_tb.sv", "rtl/rtl.mk")):
+        return False
     ok, out = run_make(["-f", "rtl/rtl.mk", "logic_reset", f"RTL_BUILD={build / 'rtl'}"], log)
     if not ok:
         return False
@@ -96,10 +104,8 @@ def counted(out, log, names, what):
 
 def unit_bench(build):
     log = build / "logic_unit.log"
-    for src in ("rtl/korvane_trim.sv", "rtl/tb/korvane_trim_tb.sv", "rtl/rtl.mk"):
-        if not (ROOT / src).is_file():
-            fail(f"unit bench: {src} is missing")
-            return None
+    if sources_missing("unit bench", ("rtl/tb/korvane_trim_tb.sv", "rtl/rtl.mk")):
+        return None
     ok, out = run_make(["-f", "rtl/rtl.mk", "logic_unit", f"RTL_BUILD={build / 'rtl'}"], log,
                        fails_after="failures")
     if not ok:
@@ -114,10 +120,8 @@ def unit_bench(build):
 
 def model_bench(build):
     log = build / "logic_bench.log"
-    for src in ("rtl/korvane_trim.sv", "model/korvane_trim_bench.sv", "model/model.mk"):
-        if not (ROOT / src).is_file():
-            fail(f"model bench: {src} is missing (not built yet)")
-            return None
+    if sources_missing("model bench", ("model/korvane_trim_bench.sv", "model/model.mk")):
+        return None
     ok, out = run_make(["logic_bench", f"LOGIC_BUILD={build / 'bench'}",
                         f"RTL_BUILD={build / 'rtl'}"], log)
     if not ok:

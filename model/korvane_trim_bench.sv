@@ -45,9 +45,10 @@
 //   stuck chop_pol   at 1 (A); at 0 (B)
 //   chop_pol glitch  turned over for samples 32 to 39 of every group; of every third group
 //   dead strobe      sample_valid dead from the start; from 10 cycles in
-//   reset and start  reset 7.3 cycles into the trim (mid-group), start again 1.6 cycles later
+//   reset and start  reset 7.3 cycles into the trim (mid-group), start again 1.6 cycles later;
+//                    a start 2.5 cycles into a group of polarity B
 // A case is met when the trim ends as the inputs allow: with the model's best code where every
-// group of one polarity is still whole in time (one fault in three groups, the reset case),
+// group of one polarity is still whole in time (one fault in three groups, the two starts),
 // else with error, its err_cause, cf = max(8, floor) and busy and done low, within its bound
 // after the fault: 9 groups (36 cycles) for a lost group, 5 groups (20 cycles) for a railed
 // sample, 10 cycles for a dead chop_start (the logic's watchdog: 32768 clocks, 9.65 cycles);
