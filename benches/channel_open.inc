@@ -4,12 +4,12 @@
 * source's AC value; its current injection a current source into the fb node). With every AC value
 * zero this is the same circuit as korvane_channel; tests/test_netlists.py compares the two.
 * Nodes: vdd 0 ibias vcm inp inn cf3 cf2 cf1 cf0 clki clkq outd outi outq; fb_tp fb_tn fb_d fb_i fb_q.
-xbias vdd 0 ibias bp bn bd bi bq korvane_bias
+xbias vdd 0 ibias bp bn bd bi bq bl korvane_bias
 xtp vdd 0 bp vcm inp vtp fb_tp cf3 cf2 cf1 cf0 korvane_tia
 vj_tp fb_tp vtp dc 0 ac 0
 xtn vdd 0 bn vcm inn vtn fb_tn cf3 cf2 cf1 cf0 korvane_tia
 vj_tn fb_tn vtn dc 0 ac 0
-xd vdd 0 bd vcm vtn vtp outd fb_d korvane_diffamp
+xd vdd 0 bd bl vcm vtn vtp outd fb_d korvane_diffamp
 vj_d fb_d outd dc 0 ac 0
 xdi vdd 0 bi vcm outd clki outi fb_i korvane_demod
 vj_i fb_i outi dc 0 ac 0
@@ -40,16 +40,16 @@ cw_inn inn 0 20f
 * parameter-valued .nodeset on a node that does not exist (a syntax error, where a number only
 * draws a warning), so benches/loop_env.inc, which every deck that includes this file includes
 * too, holds each TIA inner net under both names.
-.param g_a1={vdd < 1.75 ? 1.57 : (vdd > 1.85 ? 1.71 : 1.64)}
-.param g_a2={vdd < 1.75 ? 1.57 : (vdd > 1.85 ? 1.7 : 1.63)}
-.param g_tail={vdd < 1.75 ? 1.34 : (vdd > 1.85 ? 1.03 : 1.17)}
-.param g_f1={vdd < 1.75 ? 0.33 : (vdd > 1.85 ? 0.34 : 0.33)}
-.param g_f2={vdd < 1.75 ? 0.34 : (vdd > 1.85 ? 0.34 : 0.33)}
-.param g_nx={vdd < 1.75 ? 0.53 : (vdd > 1.85 ? 0.97 : 0.76)}
-.param g_vbn={vdd < 1.75 ? 0.82 : (vdd > 1.85 ? 0.79 : 0.81)}
-.param g_vcn={vdd < 1.75 ? 1.06 : (vdd > 1.85 ? 0.93 : 0.99)}
-.param g_o1={vdd < 1.75 ? 0.72 : (vdd > 1.85 ? 0.62 : 0.66)}
-.param g_nz={vdd < 1.75 ? 0.72 : (vdd > 1.85 ? 0.62 : 0.66)}
+.param g_a1={vdd < 1.75 ? 1.48 : (vdd > 1.85 ? 1.59 : 1.53)}
+.param g_a2={vdd < 1.75 ? 1.48 : (vdd > 1.85 ? 1.59 : 1.53)}
+.param g_tail={vdd < 1.75 ? 1.37 : (vdd > 1.85 ? 1.07 : 1.21)}
+.param g_f1={vdd < 1.75 ? 0.26 : (vdd > 1.85 ? 0.38 : 0.33)}
+.param g_f2={vdd < 1.75 ? 0.26 : (vdd > 1.85 ? 0.38 : 0.33)}
+.param g_nx={vdd < 1.75 ? 0.42 : (vdd > 1.85 ? 0.81 : 0.62)}
+.param g_vbn={vdd < 1.75 ? 0.83 : (vdd > 1.85 ? 0.8 : 0.81)}
+.param g_vcn={vdd < 1.75 ? 1.0 : (vdd > 1.85 ? 1.03 : 1.02)}
+.param g_o1={vdd < 1.75 ? 0.71 : (vdd > 1.85 ? 0.62 : 0.66)}
+.param g_nz={vdd < 1.75 ? 0.71 : (vdd > 1.85 ? 0.62 : 0.66)}
 .param g_b={vdd < 1.75 ? 0.59 : (vdd > 1.85 ? 1.07 : 0.84)}
 .nodeset v(xtp.xop_a1)={g_a1} v(xtp.xop_a2)={g_a2} v(xtp.xop_tail)={g_tail} v(xtp.xop_f1)={g_f1} v(xtp.xop_f2)={g_f2}
 + v(xtp.xop_nx)={g_nx} v(xtp.xop_vbn)={g_vbn} v(xtp.xop_vcn)={g_vcn} v(xtp.xop_o1)={g_o1} v(xtp.xop_nz)={g_nz}

@@ -38,20 +38,27 @@ xrrn inn xdut.vtn korvane_rrestore w=0.35 l=67.83 nseg=2
 * by 1e15 ohm) and does nothing; benches/trim.py checks, at every temperature's operating point,
 * that one set sits on the op-amp's real nets (korvane_meas.tc_sets_attached)
 .nodeset v(xdut.xtp.xop_nz)=0.65 v(xdut.xtn.xop_nz)=0.65 v(xdut.xtp.xop_o1)=0.65 v(xdut.xtn.xop_o1)=0.65
-xtctp1f xdut.xtp.xop_vcn xdut.xtp.xop_vbn korvane_rtc w=1.41 l=12.9
-xtctpzf xdut.xtp.xop_o1 xdut.xtp.xop_nz korvane_rtc w=2.85 l=12.22
-xtctn1f xdut.xtn.xop_vcn xdut.xtn.xop_vbn korvane_rtc w=1.41 l=12.9
-xtctnzf xdut.xtn.xop_o1 xdut.xtn.xop_nz korvane_rtc w=2.85 l=12.22
-xtctp1 xdut.xtp.xop.vcn xdut.xtp.xop.vbn korvane_rtc w=1.41 l=12.9
-xtctpz xdut.xtp.xop.o1 xdut.xtp.xop.nz korvane_rtc w=2.85 l=12.22
-xtctn1 xdut.xtn.xop.vcn xdut.xtn.xop.vbn korvane_rtc w=1.41 l=12.9
-xtctnz xdut.xtn.xop.o1 xdut.xtn.xop.nz korvane_rtc w=2.85 l=12.22
-xtcd1 xdut.xd.xop.vcn xdut.xd.xop.vbn korvane_rtc w=1.41 l=12.9
-xtcdz xdut.xd.xop.o1 xdut.xd.xop.nz korvane_rtc w=2.85 l=12.22
-xtci1 xdut.xdi.xop.vcn xdut.xdi.xop.vbn korvane_rtc w=1.41 l=12.9
-xtciz xdut.xdi.xop.o1 xdut.xdi.xop.nz korvane_rtc w=2.85 l=12.22
-xtcq1 xdut.xdq.xop.vcn xdut.xdq.xop.vbn korvane_rtc w=1.41 l=12.9
-xtcqz xdut.xdq.xop.o1 xdut.xdq.xop.nz korvane_rtc w=2.85 l=12.22
+rhold_tctp1f_a xdut.xtp.xop_vcn 0 1e15
+rhold_tctp1f_b xdut.xtp.xop_vbn 0 1e15
+xtctpzf xdut.xtp.xop_o1 xdut.xtp.xop_nz korvane_rtc w=2.85 l=18
+rhold_tctn1f_a xdut.xtn.xop_vcn 0 1e15
+rhold_tctn1f_b xdut.xtn.xop_vbn 0 1e15
+xtctnzf xdut.xtn.xop_o1 xdut.xtn.xop_nz korvane_rtc w=2.85 l=18
+rhold_tctp1_a xdut.xtp.xop.vcn 0 1e15
+rhold_tctp1_b xdut.xtp.xop.vbn 0 1e15
+xtctpz xdut.xtp.xop.o1 xdut.xtp.xop.nz korvane_rtc w=2.85 l=18
+rhold_tctn1_a xdut.xtn.xop.vcn 0 1e15
+rhold_tctn1_b xdut.xtn.xop.vbn 0 1e15
+xtctnz xdut.xtn.xop.o1 xdut.xtn.xop.nz korvane_rtc w=2.85 l=18
+rhold_tcd1_a xdut.xd.xop.vcn 0 1e15
+rhold_tcd1_b xdut.xd.xop.vbn 0 1e15
+xtcdz xdut.xd.xop.o1 xdut.xd.xop.nz korvane_rtc w=2.85 l=18
+rhold_tci1_a xdut.xdi.xop.vcn 0 1e15
+rhold_tci1_b xdut.xdi.xop.vbn 0 1e15
+xtciz xdut.xdi.xop.o1 xdut.xdi.xop.nz korvane_rtc w=2.85 l=18
+rhold_tcq1_a xdut.xdq.xop.vcn 0 1e15
+rhold_tcq1_b xdut.xdq.xop.vbn 0 1e15
+xtcqz xdut.xdq.xop.o1 xdut.xdq.xop.nz korvane_rtc w=2.85 l=18
 xtcdr1 xdut.vtp xdut.xd.nm korvane_rtc w=2.85 l=139.7
 xtcdr2 xdut.xd.nm outd korvane_rtc w=2.85 l=139.7
 xtcdr3 xdut.vtn xdut.xd.np korvane_rtc w=2.85 l=139.7

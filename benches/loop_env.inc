@@ -63,20 +63,27 @@ rhold_xtn_s_tail xtn.xop.tail 0 1e15
 rhold_xtn_s_f1 xtn.xop.f1 0 1e15
 rhold_xtn_s_f2 xtn.xop.f2 0 1e15
 rhold_xtn_s_nx xtn.xop.nx 0 1e15
-xtctp1f xtp.xop_vcn xtp.xop_vbn korvane_rtc w=1.41 l=12.9
-xtctpzf xtp.xop_o1 xtp.xop_nz korvane_rtc w=2.85 l=12.22
-xtctn1f xtn.xop_vcn xtn.xop_vbn korvane_rtc w=1.41 l=12.9
-xtctnzf xtn.xop_o1 xtn.xop_nz korvane_rtc w=2.85 l=12.22
-xtctp1 xtp.xop.vcn xtp.xop.vbn korvane_rtc w=1.41 l=12.9
-xtctpz xtp.xop.o1 xtp.xop.nz korvane_rtc w=2.85 l=12.22
-xtctn1 xtn.xop.vcn xtn.xop.vbn korvane_rtc w=1.41 l=12.9
-xtctnz xtn.xop.o1 xtn.xop.nz korvane_rtc w=2.85 l=12.22
-xtcd1 xd.xop.vcn xd.xop.vbn korvane_rtc w=1.41 l=12.9
-xtcdz xd.xop.o1 xd.xop.nz korvane_rtc w=2.85 l=12.22
-xtci1 xdi.xop.vcn xdi.xop.vbn korvane_rtc w=1.41 l=12.9
-xtciz xdi.xop.o1 xdi.xop.nz korvane_rtc w=2.85 l=12.22
-xtcq1 xdq.xop.vcn xdq.xop.vbn korvane_rtc w=1.41 l=12.9
-xtcqz xdq.xop.o1 xdq.xop.nz korvane_rtc w=2.85 l=12.22
+rhold_tctp1f_a xtp.xop_vcn 0 1e15
+rhold_tctp1f_b xtp.xop_vbn 0 1e15
+xtctpzf xtp.xop_o1 xtp.xop_nz korvane_rtc w=2.85 l=18
+rhold_tctn1f_a xtn.xop_vcn 0 1e15
+rhold_tctn1f_b xtn.xop_vbn 0 1e15
+xtctnzf xtn.xop_o1 xtn.xop_nz korvane_rtc w=2.85 l=18
+rhold_tctp1_a xtp.xop.vcn 0 1e15
+rhold_tctp1_b xtp.xop.vbn 0 1e15
+xtctpz xtp.xop.o1 xtp.xop.nz korvane_rtc w=2.85 l=18
+rhold_tctn1_a xtn.xop.vcn 0 1e15
+rhold_tctn1_b xtn.xop.vbn 0 1e15
+xtctnz xtn.xop.o1 xtn.xop.nz korvane_rtc w=2.85 l=18
+rhold_tcd1_a xd.xop.vcn 0 1e15
+rhold_tcd1_b xd.xop.vbn 0 1e15
+xtcdz xd.xop.o1 xd.xop.nz korvane_rtc w=2.85 l=18
+rhold_tci1_a xdi.xop.vcn 0 1e15
+rhold_tci1_b xdi.xop.vbn 0 1e15
+xtciz xdi.xop.o1 xdi.xop.nz korvane_rtc w=2.85 l=18
+rhold_tcq1_a xdq.xop.vcn 0 1e15
+rhold_tcq1_b xdq.xop.vbn 0 1e15
+xtcqz xdq.xop.o1 xdq.xop.nz korvane_rtc w=2.85 l=18
 xtcdr1 vtp xd.nm korvane_rtc w=2.85 l=139.7
 xtcdr2 xd.nm fb_d korvane_rtc w=2.85 l=139.7
 xtcdr3 vtn xd.np korvane_rtc w=2.85 l=139.7

@@ -22,6 +22,8 @@ ibt ibt 0 10u
 rbt ibt 0 10meg
 cbt ibt 0 1p
 ibtl ibtl 0 10u
+ibtll ibtll 0 5u
+rbtll ibtll 0 10meg
 rbtl ibtl 0 10meg
 cbtl ibtl 0 1p
 vcf3 cf3 0 {vdd*(floor(code/8)-2*floor(code/16))}
@@ -33,15 +35,18 @@ vinn inn vcmt 0
 iin 0 inp dc 0 ac 0
 xtp vdd 0 ibt vcmt inp vtp vtp cf3 cf2 cf1 cf0 korvane_tia
 xrrp inp vtp korvane_rrestore w=0.35 l=67.83 nseg=2
-xtl vdd 0 ibtl vcmt vcmt vtp outtl outtl korvane_diffamp
+xtl vdd 0 ibtl ibtll vcmt vcmt vtp outtl outtl korvane_diffamp
 * the TIA op-amp's inner nets under both names (xop_<net> extracted, xop.<net> schematic: the one
 * absent sits on nodes of its own, benches/loop_env.inc)
-xtctp1f xtp.xop_vcn xtp.xop_vbn korvane_rtc w=1.41 l=12.9
-xtctpzf xtp.xop_o1 xtp.xop_nz korvane_rtc w=2.85 l=12.22
-xtctp1 xtp.xop.vcn xtp.xop.vbn korvane_rtc w=1.41 l=12.9
-xtctpz xtp.xop.o1 xtp.xop.nz korvane_rtc w=2.85 l=12.22
-xtctl1 xtl.xop.vcn xtl.xop.vbn korvane_rtc w=1.41 l=12.9
-xtctlz xtl.xop.o1 xtl.xop.nz korvane_rtc w=2.85 l=12.22
+rhold_tctp1f_a xtp.xop_vcn 0 1e15
+rhold_tctp1f_b xtp.xop_vbn 0 1e15
+xtctpzf xtp.xop_o1 xtp.xop_nz korvane_rtc w=2.85 l=18
+rhold_tctp1_a xtp.xop.vcn 0 1e15
+rhold_tctp1_b xtp.xop.vbn 0 1e15
+xtctpz xtp.xop.o1 xtp.xop.nz korvane_rtc w=2.85 l=18
+rhold_tctl1_a xtl.xop.vcn 0 1e15
+rhold_tctl1_b xtl.xop.vbn 0 1e15
+xtctlz xtl.xop.o1 xtl.xop.nz korvane_rtc w=2.85 l=18
 xtctlr1 vtp xtl.nm korvane_rtc w=2.85 l=139.7
 xtctlr2 xtl.nm outtl korvane_rtc w=2.85 l=139.7
 xtctlr3 vcmt xtl.np korvane_rtc w=2.85 l=139.7
@@ -55,6 +60,8 @@ xtctlr4 xtl.np vcmt korvane_rtc w=2.85 l=139.7
 vcmd vcmdx 0 {vcmv}
 rcmd vcmdx vcmd 50
 ibd ibd 0 10u
+ibdl ibdl 0 5u
+rbdl ibdl 0 10meg
 rbd ibd 0 10meg
 cbd ibd 0 1p
 ibdi ibdi 0 10u
@@ -65,7 +72,7 @@ rbdq ibdq 0 10meg
 cbdq ibdq 0 1p
 vpd posd vcmd dc 0 ac 0
 vnd negd vcmd dc 0 ac 0
-xdb vdd 0 ibd vcmd posd negd outdb outdb korvane_diffamp
+xdb vdd 0 ibd ibdl vcmd posd negd outdb outdb korvane_diffamp
 vckdi ckdi 0 {vdd}
 vckdq ckdq 0 0
 xdli vdd 0 ibdi vcmd outdb ckdi outdli outdli korvane_demod
@@ -74,16 +81,19 @@ vtrkd trkd 0 {vdd}
 vrstd rstd 0 0
 xadli vdd 0 vcmd outdli trkd rstd csdli korvane_adcin
 xadlq vdd 0 vcmd outdlq trkd rstd csdlq korvane_adcin
-xtcdb1 xdb.xop.vcn xdb.xop.vbn korvane_rtc w=1.41 l=12.9
-xtcdbz xdb.xop.o1 xdb.xop.nz korvane_rtc w=2.85 l=12.22
+rhold_tcdb1_a xdb.xop.vcn 0 1e15
+rhold_tcdb1_b xdb.xop.vbn 0 1e15
+xtcdbz xdb.xop.o1 xdb.xop.nz korvane_rtc w=2.85 l=18
 xtcdbr1 negd xdb.nm korvane_rtc w=2.85 l=139.7
 xtcdbr2 xdb.nm outdb korvane_rtc w=2.85 l=139.7
 xtcdbr3 posd xdb.np korvane_rtc w=2.85 l=139.7
 xtcdbr4 xdb.np vcmd korvane_rtc w=2.85 l=139.7
-xtcdli1 xdli.xop.vcn xdli.xop.vbn korvane_rtc w=1.41 l=12.9
-xtcdliz xdli.xop.o1 xdli.xop.nz korvane_rtc w=2.85 l=12.22
-xtcdlq1 xdlq.xop.vcn xdlq.xop.vbn korvane_rtc w=1.41 l=12.9
-xtcdlqz xdlq.xop.o1 xdlq.xop.nz korvane_rtc w=2.85 l=12.22
+rhold_tcdli1_a xdli.xop.vcn 0 1e15
+rhold_tcdli1_b xdli.xop.vbn 0 1e15
+xtcdliz xdli.xop.o1 xdli.xop.nz korvane_rtc w=2.85 l=18
+rhold_tcdlq1_a xdlq.xop.vcn 0 1e15
+rhold_tcdlq1_b xdlq.xop.vbn 0 1e15
+xtcdlqz xdlq.xop.o1 xdlq.xop.nz korvane_rtc w=2.85 l=18
 
 * Demodulator block: its input driven by a bench source (the difference amplifier's output, a
 * closed-loop op-amp output), its clock static (high: gain +1; low: -1), out and fb joined by
@@ -102,8 +112,9 @@ xdm vdd 0 ibm vcmm inm ckm outm outm korvane_demod
 vtrkm trkm 0 {vdd}
 vrstm rstm 0 0
 xadm vdd 0 vcmm outm trkm rstm csm korvane_adcin
-xtcm1 xdm.xop.vcn xdm.xop.vbn korvane_rtc w=1.41 l=12.9
-xtcmz xdm.xop.o1 xdm.xop.nz korvane_rtc w=2.85 l=12.22
+rhold_tcm1_a xdm.xop.vcn 0 1e15
+rhold_tcm1_b xdm.xop.vbn 0 1e15
+xtcmz xdm.xop.o1 xdm.xop.nz korvane_rtc w=2.85 l=18
 xtcmr1 xdm.a xdm.a2 korvane_rtc w=2.85 l=139.7
 xtcmr2 xdm.a2 outm korvane_rtc w=2.85 l=139.7
 xtcmr3 xdm.b xdm.b2 korvane_rtc w=2.85 l=139.7

@@ -40,14 +40,14 @@ vdd vdd 0 {vdd}
 
 * the channel of benches/channel_open.inc, the inp TIA's out/fb join replaced by the opening
 * (tests/test_opamp_ugf.py checks that the two differ only there)
-xbias vdd 0 ibias bp bn bd bi bq korvane_bias
+xbias vdd 0 ibias bp bn bd bi bq bl korvane_bias
 xtp vdd 0 bp vcm inp vtp fb_tp cf3 cf2 cf1 cf0 korvane_tia
 lbrk fb_tp vtp 1e9
 cinj drv fb_tp 1
 vinj drv 0 dc 0 ac 1
 xtn vdd 0 bn vcm inn vtn fb_tn cf3 cf2 cf1 cf0 korvane_tia
 vj_tn fb_tn vtn dc 0 ac 0
-xd vdd 0 bd vcm vtn vtp outd fb_d korvane_diffamp
+xd vdd 0 bd bl vcm vtn vtp outd fb_d korvane_diffamp
 vj_d fb_d outd dc 0 ac 0
 xdi vdd 0 bi vcm outd clki outi fb_i korvane_demod
 vj_i fb_i outi dc 0 ac 0
@@ -92,11 +92,13 @@ cwl inl 0 20f
 cftl vcm inl 100a
 xtcrl inl vtp korvane_rtc w=0.35 l=67.83 nseg=2
 * the copy's op-amp inner nets, under both of their names (see benches/loop_env.inc)
-xtcl1f xtl.xop_vcn xtl.xop_vbn korvane_rtc w=1.41 l=12.9
-xtclzf xtl.xop_o1 xtl.xop_nz korvane_rtc w=2.85 l=12.22
+rhold_tcl1f_a xtl.xop_vcn 0 1e15
+rhold_tcl1f_b xtl.xop_vbn 0 1e15
+xtclzf xtl.xop_o1 xtl.xop_nz korvane_rtc w=2.85 l=18
 .nodeset v(xtl.xop_nz)=0.65 v(xtl.xop_o1)=0.65
-xtcl1 xtl.xop.vcn xtl.xop.vbn korvane_rtc w=1.41 l=12.9
-xtclz xtl.xop.o1 xtl.xop.nz korvane_rtc w=2.85 l=12.22
+rhold_tcl1_a xtl.xop.vcn 0 1e15
+rhold_tcl1_b xtl.xop.vbn 0 1e15
+xtclz xtl.xop.o1 xtl.xop.nz korvane_rtc w=2.85 l=18
 .nodeset v(inl)=0.35 v(outl)=0.35 v(xtl.xop.nz)=0.65 v(xtl.xop.o1)=0.65
 
 .control

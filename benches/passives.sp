@@ -23,8 +23,8 @@ v1 r1a 0 0.1
 xr1 r1a 0 0 sky130_fd_pr__res_xhigh_po w=1.41 l=12.9
 xrr1 r1a 0 korvane_rrestore w=1.41 l=12.9 nseg=1 vt=0.05
 vz rza 0 0.1
-xrz rza 0 0 sky130_fd_pr__res_xhigh_po w=2.85 l=12.22
-xrrz rza 0 korvane_rrestore w=2.85 l=12.22 nseg=1 vt=0.05
+xrz rza 0 0 sky130_fd_pr__res_xhigh_po w=2.85 l=18
+xrrz rza 0 korvane_rrestore w=2.85 l=18 nseg=1 vt=0.05
 vcu cua 0 dc 0 ac 1
 xcu cua 0 sky130_fd_pr__cap_mim_m3_1 w=5.62 l=5.62
 vcc cca 0 dc 0 ac 1

@@ -91,7 +91,7 @@ rnm a b rnmod r={-rn} noisy=0
 * coefficients (a few 1e-4 at 0.35 V) and, in a mismatch sample, the resistor's own draw (1.1%
 * sigma for w=1.41 l=12.9), times 1 - f(T) (-0.18 at -40 C, 0.13 at 85 C). Measured by
 * tests/test_rrestore.py (no mismatch; tt, slow and fast parameters; -40, 25, 27, 85 C; w=1.41
-* l=12.9, w=2.85 l=12.22, w=2.85 l=139.7): within 1.4e-4 of korvane_rrestore's replica restore;
+* l=12.9, w=2.85 l=16, w=2.85 l=139.7): within 1.4e-4 of korvane_rrestore's replica restore;
 * R(T)/R(27) of the w=1.41 l=12.9 resistor within 4e-4 of f(T)/f(27) (its heads, 0.7% of it,
 * keep their own small TC). In a mismatch sample, by the estimate above, about 2e-3 at -40 C.
 .subckt korvane_rtc a b params: w=0.35 l=20 nseg=1

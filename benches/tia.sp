@@ -21,6 +21,8 @@ ibt ibt 0 10u
 rbt ibt 0 10meg
 cbt ibt 0 1p
 ibd ibd 0 10u
+ibdl ibdl 0 5u
+rbdl ibdl 0 10meg
 rbd ibd 0 10meg
 cbd ibd 0 1p
 vcf3 cf3 0 {vdd}
@@ -33,16 +35,19 @@ xtp vdd 0 ibt vcm inp vtp fb_tp cf3 cf2 cf1 cf0 korvane_tia
 vj_tp fb_tp vtp dc 0 ac 0
 iprobe 0 fb_tp dc 0 ac 0
 xrrp inp fb_tp korvane_rrestore w=0.35 l=67.83 nseg=2
-xd vdd 0 ibd vcm vcm vtp outd outd korvane_diffamp
+xd vdd 0 ibd ibdl vcm vcm vtp outd outd korvane_diffamp
 * the card's TC on every other res_xhigh_po (korvane_rtc of benches/rrestore.inc, as in
 * benches/loop_env.inc): the op-amps' xr1 and xrz, the difference amplifier's four
-xtct1f xtp.xop_vcn xtp.xop_vbn korvane_rtc w=1.41 l=12.9
-xtctzf xtp.xop_o1 xtp.xop_nz korvane_rtc w=2.85 l=12.22
-xtct1 xtp.xop.vcn xtp.xop.vbn korvane_rtc w=1.41 l=12.9
-xtctz xtp.xop.o1 xtp.xop.nz korvane_rtc w=2.85 l=12.22
+rhold_tct1f_a xtp.xop_vcn 0 1e15
+rhold_tct1f_b xtp.xop_vbn 0 1e15
+xtctzf xtp.xop_o1 xtp.xop_nz korvane_rtc w=2.85 l=18
+rhold_tct1_a xtp.xop.vcn 0 1e15
+rhold_tct1_b xtp.xop.vbn 0 1e15
+xtctz xtp.xop.o1 xtp.xop.nz korvane_rtc w=2.85 l=18
 .nodeset v(xtp.xop.nz)=0.65 v(xtp.xop.o1)=0.65
-xtcd1 xd.xop.vcn xd.xop.vbn korvane_rtc w=1.41 l=12.9
-xtcdz xd.xop.o1 xd.xop.nz korvane_rtc w=2.85 l=12.22
+rhold_tcd1_a xd.xop.vcn 0 1e15
+rhold_tcd1_b xd.xop.vbn 0 1e15
+xtcdz xd.xop.o1 xd.xop.nz korvane_rtc w=2.85 l=18
 xtcdr1 vtp xd.nm korvane_rtc w=2.85 l=139.7
 xtcdr2 xd.nm outd korvane_rtc w=2.85 l=139.7
 xtcdr3 vcm xd.np korvane_rtc w=2.85 l=139.7

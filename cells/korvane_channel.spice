@@ -11,10 +11,10 @@
 * is high. Each feedback cell's out and fb pins are joined here (vtp, vtn, outd, outi, outq).
 
 .subckt korvane_channel vdd vss ibias vcm inp inn cf3 cf2 cf1 cf0 clki clkq outd outi outq
-xbias vdd vss ibias bp bn bd bi bq korvane_bias ; bias tree: one 10 uA sink per op-amp
+xbias vdd vss ibias bp bn bd bi bq bl korvane_bias ; bias tree: one 10 uA sink per op-amp, 5 uA for the difference amplifier's first stage
 xtp vdd vss bp vcm inp vtp vtp cf3 cf2 cf1 cf0 korvane_tia ; TIA of the inp electrode; out and fb joined by vtp
 xtn vdd vss bn vcm inn vtn vtn cf3 cf2 cf1 cf0 korvane_tia ; TIA of the inn electrode; out and fb joined by vtn
-xd vdd vss bd vcm vtn vtp outd outd korvane_diffamp ; difference amplifier: outd = vcm + (vtn - vtp)
+xd vdd vss bd bl vcm vtn vtp outd outd korvane_diffamp ; difference amplifier: outd = vcm + (vtn - vtp)
 xdi vdd vss bi vcm outd clki outi outi korvane_demod ; I demodulator
 xdq vdd vss bq vcm outd clkq outq outq korvane_demod ; Q demodulator
 * vcm decoupling: 2 x 2.5 pF MIM against the 50 ohm source and the switched loads

@@ -14,7 +14,7 @@
 * every gate sees the same two-inverter clock tree and both edges have the same delay.
 
 .subckt korvane_demod vdd vss ib vcm in clk out fb
-xop vdd vss ib b2 a2 out korvane_opamp ; the shared op-amp
+xop vdd vss ib ib b2 a2 out korvane_opamp ; the shared op-amp
 * the four matched 100 kohm resistors (w = 2.85, a kit width: 0.23% mismatch sigma each)
 xr1 a a2 vss sky130_fd_pr__res_xhigh_po w=2.85 l=139.7 ; 100 kohm (w 2.85, a kit width; l 139.7): 0.23% mismatch sigma each, 0.33% on a ratio
 xr2 a2 fb vss sky130_fd_pr__res_xhigh_po w=2.85 l=139.7 ; 100 kohm (w 2.85, a kit width; l 139.7): 0.23% mismatch sigma each, 0.33% on a ratio

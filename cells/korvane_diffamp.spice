@@ -11,8 +11,8 @@
 * resistors' noise, referred to the input current, at about 13 fA/rtHz each).
 * make passives (schematic, the card's TC restored): 99.6 / 136.0 / 74.0 kohm at tt / slow / fast.
 
-.subckt korvane_diffamp vdd vss ib vcm pos neg out fb
-xop vdd vss ib np nm out korvane_opamp ; the shared op-amp
+.subckt korvane_diffamp vdd vss ib ibl vcm pos neg out fb
+xop vdd vss ibl ib np nm out korvane_opamp_lag ; the op-amp with its first stage sized for the lag (cells/korvane_opamp_lag.spice)
 * inverting side: neg -> nm, feedback nm -> fb
 xr1 neg nm vss sky130_fd_pr__res_xhigh_po w=2.85 l=139.7 ; 100 kohm (w 2.85, a kit width; l 139.7): 0.23% mismatch sigma; light load on the 1 Mohm TIAs
 xr2 nm fb vss sky130_fd_pr__res_xhigh_po w=2.85 l=139.7 ; 100 kohm (w 2.85, a kit width; l 139.7): 0.23% mismatch sigma; light load on the 1 Mohm TIAs

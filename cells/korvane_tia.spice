@@ -28,7 +28,7 @@
 .subckt korvane_tia vdd vss ib vcm in out fb cf3 cf2 cf1 cf0
 
 * the op-amp: + input on vcm, - input the summing node
-xop vdd vss ib vcm in out korvane_opamp ; the shared op-amp; + input on vcm, - input the summing node
+xop vdd vss ib ib vcm in out korvane_opamp ; the shared op-amp; + input on vcm, - input the summing node
 
 * Rf: 2 x 499.8 kohm, w = 0.35 (narrowest, shortest for 1 Mohm: 136 um in all; 0.67% mismatch sigma)
 xrf1 in rfm vss sky130_fd_pr__res_xhigh_po w=0.35 l=67.83 ; Rf half 1: w 0.35 is the narrowest, so 1 Mohm takes 136 um in all; 0.95% mismatch sigma per half
