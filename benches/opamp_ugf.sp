@@ -26,11 +26,24 @@ korvane opamp_ugf: the TIA op-amp's open-loop gain into its real load
 * phase at the crossing is far from a two-stage amplifier's), and the return ratio over the
 * network's transfer, T / beta, which is A near the crossing but not at low frequency, where the
 * 50 ohm vcm source closes a second loop through the op-amp's + input that the opening does not
-* cut. tests/test_opamp_ugf.py runs this method on a single-pole amplifier with korvane_tia's pins,
+* cut.
+* The bandwidth is the lower of the first |A| = 1 crossing and the single-pole extrapolation: the
+* nulling resistor's zero, below the crossing, lifts a shelf of gain above 0 dB, and the crossing
+* then lies far above gm1/Cc (this bench at slow, extracted op-amp and TIA: 12.6 MHz against
+* 3.55); where the gain falls faster than one pole before it crosses (fast), the crossing is the
+* lower. The extrapolation is |A| f where A is one pole: the first run, up from 10 Hz and at least
+* 0.2 decade long, where the local slope of log|A| on log f is within 0.05 of -1 and |A| is more
+* than 10 dB above 1 (the slope near a crossing after a shelf passes -1 too) and more than 10 dB
+* below its 10 Hz value; the figure is the median of |A| f over that run, which a stray point at
+* either end does not move. With no crossing or no such run ugf_mhz is not printed, and the row
+* then fails.
+* tests/test_opamp_ugf.py runs this method on a single-pole amplifier with korvane_tia's pins,
 * whose A is known (UGF within 0.1%), and shows the injected reading's error there (|A| 2.3 and
-* -31 deg where the known A is 1 and -88 deg).
-* Prints ugf_mhz (|A| = 1), ph_ugf_deg (phase of A there: 0 deg at DC, falling) and a0_db
-* (|A| at 10 Hz).
+* -31 deg where the known A is 1 and -88 deg); and on a two-stage amplifier whose zero lifts such
+* a shelf (crossing 3.7 times gm1/Cc), where it must give gm1/Cc within 3%, not the crossing.
+* Prints ugf_mhz, ugf_cross_mhz (|A| = 1), gbw_mhz (the extrapolation, read from gbw_lo_hz to
+* gbw_hi_hz), ph_ugf_deg (phase of A at the crossing: 0 deg at DC, falling) and a0_db (|A| at
+* 10 Hz).
 .param lx=730000 cx=4f cpad=10p vcmv=0.35
 .include benches/sensor.inc
 .include benches/adc.inc
@@ -124,13 +137,75 @@ if op_dev_mv < 20
   let aol = -(v(vtp) - v(vcm)) / (v(inp) - v(vcm))
   let amag = abs(aol)
   let aph = 180/pi*cph(aol)
+  let ugf = -1
   meas ac ugf when amag=1 fall=1
   meas ac phu find aph at=ugf
   meas ac a0 find amag at=10
-  let ugf_mhz = ugf/1e6
+  let fr = real(frequency)
+  let la = log10(amag)
+  let lf = log10(fr)
+  let kn = length(la)
+  let gk = 1
+  let g0 = 0
+  let gn = 0
+  let gspan = 0
+  while gk < kn - 1
+    let gsl = (la[gk+1] - la[gk-1]) / (lf[gk+1] - lf[gk-1])
+    if abs(gsl + 1) < 0.05 and amag[gk] > sqrt(10) and amag[gk] < a0/sqrt(10)
+      if gn = 0
+        let g0 = gk
+      end
+      let gn = gn + 1
+      let gspan = lf[gk] - lf[g0]
+    else
+      if gspan >= 0.2
+        break
+      end
+      let gn = 0
+      let gspan = 0
+    end
+    let gk = gk + 1
+  end
+  if gspan >= 0.2
+    let gp = amag[g0,g0+gn-1] * fr[g0,g0+gn-1]
+    let mlo = 0
+    let mhi = 0
+    let gi = 0
+    while gi < gn
+      let below = gn*mean(gp lt gp[gi])
+      let upto = gn*mean(gp le gp[gi])
+      if below < floor((gn-1)/2) + 0.5 and upto > floor((gn-1)/2) + 0.5
+        let mlo = gp[gi]
+      end
+      if below < floor(gn/2) + 0.5 and upto > floor(gn/2) + 0.5
+        let mhi = gp[gi]
+      end
+      let gi = gi + 1
+    end
+    let gbw_mhz = (mlo + mhi)/2e6
+    let gbw_lo_hz = fr[g0]
+    let gbw_hi_hz = fr[g0+gn-1]
+    echo "gbw_mhz = $&gbw_mhz"
+    echo "gbw_lo_hz = $&gbw_lo_hz"
+    echo "gbw_hi_hz = $&gbw_hi_hz"
+  else
+    echo "opamp_ugf: no single-pole run of 0.2 decade, no gain-bandwidth figure"
+  end
+  if ugf > 0
+    let ugf_cross_mhz = ugf/1e6
+    echo "ugf_cross_mhz = $&ugf_cross_mhz"
+    echo "ph_ugf_deg = $&phu"
+  end
+  if ugf > 0 and gspan >= 0.2
+    let ugf_mhz = gbw_mhz
+    if ugf_cross_mhz < gbw_mhz
+      let ugf_mhz = ugf_cross_mhz
+    end
+    echo "ugf_mhz = $&ugf_mhz"
+  else
+    echo "opamp_ugf: no crossing or no gain-bandwidth figure, no ugf_mhz"
+  end
   let a0_db = 20*log10(a0)
-  echo "ugf_mhz = $&ugf_mhz"
-  echo "ph_ugf_deg = $&phu"
   echo "a0_db = $&a0_db"
 else
   echo "opamp_ugf: false operating point, nothing measured"

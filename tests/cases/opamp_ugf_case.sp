@@ -54,13 +54,75 @@ ac dec 40 10 1g
 let aol = -(v(vtp) - v(vcm)) / (v(inp) - v(vcm))
 let amag = abs(aol)
 let aph = 180/pi*cph(aol)
+let ugf = -1
 meas ac ugf when amag=1 fall=1
 meas ac phu find aph at=ugf
 meas ac a0 find amag at=10
-let ugf_mhz = ugf/1e6
+let fr = real(frequency)
+let la = log10(amag)
+let lf = log10(fr)
+let kn = length(la)
+let gk = 1
+let g0 = 0
+let gn = 0
+let gspan = 0
+while gk < kn - 1
+  let gsl = (la[gk+1] - la[gk-1]) / (lf[gk+1] - lf[gk-1])
+  if abs(gsl + 1) < 0.05 and amag[gk] > sqrt(10) and amag[gk] < a0/sqrt(10)
+    if gn = 0
+      let g0 = gk
+    end
+    let gn = gn + 1
+    let gspan = lf[gk] - lf[g0]
+  else
+    if gspan >= 0.2
+      break
+    end
+    let gn = 0
+    let gspan = 0
+  end
+  let gk = gk + 1
+end
+if gspan >= 0.2
+  let gp = amag[g0,g0+gn-1] * fr[g0,g0+gn-1]
+  let mlo = 0
+  let mhi = 0
+  let gi = 0
+  while gi < gn
+    let below = gn*mean(gp lt gp[gi])
+    let upto = gn*mean(gp le gp[gi])
+    if below < floor((gn-1)/2) + 0.5 and upto > floor((gn-1)/2) + 0.5
+      let mlo = gp[gi]
+    end
+    if below < floor(gn/2) + 0.5 and upto > floor(gn/2) + 0.5
+      let mhi = gp[gi]
+    end
+    let gi = gi + 1
+  end
+  let gbw_mhz = (mlo + mhi)/2e6
+  let gbw_lo_hz = fr[g0]
+  let gbw_hi_hz = fr[g0+gn-1]
+  echo "gbw_mhz = $&gbw_mhz"
+  echo "gbw_lo_hz = $&gbw_lo_hz"
+  echo "gbw_hi_hz = $&gbw_hi_hz"
+else
+  echo "opamp_ugf: no single-pole run of 0.2 decade, no gain-bandwidth figure"
+end
+if ugf > 0
+  let ugf_cross_mhz = ugf/1e6
+  echo "ugf_cross_mhz = $&ugf_cross_mhz"
+  echo "ph_ugf_deg = $&phu"
+end
+if ugf > 0 and gspan >= 0.2
+  let ugf_mhz = gbw_mhz
+  if ugf_cross_mhz < gbw_mhz
+    let ugf_mhz = ugf_cross_mhz
+  end
+  echo "ugf_mhz = $&ugf_mhz"
+else
+  echo "opamp_ugf: no crossing or no gain-bandwidth figure, no ugf_mhz"
+end
 let a0_db = 20*log10(a0)
-echo "ugf_mhz = $&ugf_mhz"
-echo "ph_ugf_deg = $&phu"
 echo "a0_db = $&a0_db"
 let aold = -(v(vtpo) - v(vcm)) / (v(inpo) - v(vcm))
 let are = real(aol)
