@@ -6,14 +6,18 @@ simulated from their extracted netlists): it runs once per corner, in SIGNOFF_DI
 corner's models in SIGNOFF_HEADER and the cells in SIGNOFF_NETLIST.
 
 1. Block simulations (benches/model_blocks.inc: each block alone with its next stage as load, the
-   card's TC on every res_xhigh_po), in one ngspice run:
+   card's TC on every res_xhigh_po), in one ngspice run at 27 C, then -40 C and 85 C (`option
+   temp`; operating points and AC only):
    - the TIA: Z = v(out) / I at 10 Hz (Rf) and at f0 for every code (its lag: Cf(code)), at
      27 C; Rf at -40 and 85 C (its ratio to 27 C is printed beside the kit's f(T)/f(27), which
      the model applies: the resistor's TC enters the model there alone);
-   - the difference amplifier: both inputs' gains at f0 and its lag there (fd);
-   - the demodulator: its gain in both clock states and its closed-loop delay (fdm);
-   - the TIA op-amp's unity-gain frequency into its load (benches/opamp_ugf.sp) at -40, 27 and
-     85 C.
+   - the difference amplifier: both inputs' gains at f0 and its lag there (gd_p, gd_n, fd) at
+     -40, 27 and 85 C;
+   - the demodulator: its gain in both clock states and its closed-loop delay (gdm, fdm) at -40,
+     27 and 85 C;
+   and in a second ngspice run the TIA op-amp's unity-gain frequency into its load
+   (benches/opamp_ugf.sp) at -40, 27 and 85 C. The model interpolates each of the values taken
+   at the three temperatures piecewise-linearly in temperature (korvane_pkg::at_temp).
    They are written as the model's parameters (model_params.txt here; `make model_params`
    copies each corner's file to model/params/).
 2. The model (build/model/korvane_model, built first by `make model`, a no-op when it is newer
@@ -62,6 +66,8 @@ CIN_EXTRA = 0.5e-12
 RATE_NA = channel_post.RATE_NA
 ENDS = trim.ENDS
 TEMPS = (ENDS[0], trim.TRIM_TEMP, ENDS[1])
+# the parameters taken at each of TEMPS (NAME_m40, NAME_27, NAME_85 in the parameter file)
+PARAMS_AT_TEMPS = ("ugf_hz", "gd_p", "gd_n", "fd_hz", "gdm", "fdm_hz")
 TIMEOUT_S = 600
 
 
@@ -97,13 +103,14 @@ def echoed(body, name):
 # ------------------------------------------------------------------------- block simulations
 
 OP_LIST = ("v(vtp) - v(vcmt)", "v(outtl) - v(vcmt)", "v(outdb) - v(vcmd)",
-           "v(outdli) - v(vcmd)", "v(outdlq) - v(vcmd)", "v(outm) - v(vcmm)")
+           "v(outdli) - v(vcmd)", "v(outdlq) - v(vcmd)", "v(outm) - v(vcmm)",
+           "v(outmb) - v(vcmmb)")
 
 
 def op_block(indent):
     """ngspice lines: operating point (Newton, then a transient from rest where a block output
     is off its vcm by more than 50 mV), checked; stops the run when refused twice."""
-    chk = "let dv = vector(6)\n" + "".join(
+    chk = f"let dv = vector({len(OP_LIST)})\n" + "".join(
         f"let dv[{k}] = abs({x})\n" for k, x in enumerate(OP_LIST)) + "let op_dev_v = vecmax(dv)\n"
     lines = ["op", chk,
              "if op_dev_v > 0.05",
@@ -120,10 +127,12 @@ def op_block(indent):
 
 
 def blocks_control():
-    """The .control part of the block deck: at 27 C the TIA at every code, the difference
-    amplifier and the demodulator; then at each temperature end (`option temp`, which the kit's
-    models and the TC restores follow) the TIA at the reset code. Each figure's name carries its
-    temperature's tag (t27, tm40, tp85)."""
+    """The .control part of the block deck: at 27 C the TIA at every code; then at each
+    temperature end (`option temp`, which the kit's models and the TC restores follow) the TIA
+    at the reset code; the difference amplifier and both demodulators at each of the three
+    temperatures, in the analyses of that temperature's first TIA code (blocks_temp). Operating
+    points and AC only (no transient but the operating point's fallback). Each figure's name
+    carries its temperature's tag (t27, tm40, tp85)."""
     out = [".control", "let vddv = @vdd[dc]"]
     out += blocks_temp(trim.TRIM_TEMP, range(16), True)
     for t in ENDS:
@@ -137,68 +146,77 @@ def ttag(t):
     return f"t{'m' if t < 0 else 'p'}{abs(t):02.0f}"
 
 
-def blocks_temp(temp, codes, others):
-    """ngspice lines of one temperature: the TIA at codes; the other blocks where others."""
+def ptag(t):
+    """A temperature's tag in the parameter file's names (m40, 27, 85: ugf_hz_m40, fd_hz_27)."""
+    return f"{'m' if t < 0 else ''}{abs(t):.0f}"
+
+
+def three_points():
+    """ngspice lines after an `ac lin 3`: stop the run unless it gave three frequencies (ngspice
+    gives one for `ac lin 2`, hence three points where two are read)."""
+    return ["let nfq = length(frequency)",
+            "if nfq <> 3",
+            "  echo \"error: ac lin 3 gave $&nfq frequencies\"",
+            "  quit 1",
+            "end"]
+
+
+def echo_c(vec, index, name):
+    """ngspice lines: echo the real and imaginary parts of vec[index] (of vec, a one-point
+    vector, where index is None) as name_re, name_im."""
+    x = vec if index is None else f"{vec}[{index}]"
+    return [f"let gr = real({x})", f"let gi = imag({x})",
+            f"echo \"{name}_re = $&gr\"", f"echo \"{name}_im = $&gi\""]
+
+
+def blocks_temp(temp, codes, first):
+    """ngspice lines of one temperature: the TIA at codes, each at its checked operating point,
+    its Z at 10 Hz and at f0 from one `ac lin 3 10 f0` (its first and last points); with the
+    first code also the other blocks, whose AC sources are on in that code's analyses (the
+    blocks are apart: benches/model_blocks.inc): the difference amplifier's input posd alone in
+    the TIA's analysis (gd_n at f0), then negd alone (gd_p, `ac lin 1 f0 f0`), then both
+    demodulators (clock high xdm, clock low xdmb) at 1 kHz and 100 kHz, the ends of one
+    `ac lin 3 1k 100k`. At -40 C an analysis costs seconds (each operating point is found again
+    by gmin stepping from nodesets made for 27 C): at a temperature end the TIA takes two
+    analyses and the other blocks two more. The sheet resistance where first (the run's first
+    temperature)."""
     tg = ttag(temp)
     out = []
     for code in codes:
         bits = [(code >> b) & 1 for b in (3, 2, 1, 0)]
         out += [f"alter vcf{3 - k} dc = vddv*{b}" for k, b in enumerate(bits)]
         out.append(op_block(""))
-        if code == codes[0] and others:
+        others = code == codes[0]
+        if others and first:
             out.append("let rsqv = v(rsq)")
             out.append("echo \"rsq = $&rsqv\"")
+        out += ["alter iin acmag = 1"] + (["alter vpd acmag = 1"] if others else [])
         out += [
-            "alter iin acmag = 1",
-            f"ac lin 1 10 10",
+            f"ac lin 3 10 {F0:.9g}",
+            *three_points(),
             "let z = v(vtp) - v(vcmt)",
-            "let zr = real(z)",
+            "let zr = real(z[0])",
             f"echo \"z10_re_c{code:02d}_{tg} = $&zr\"",
-            "destroy all",
-            "setplot const",
-            f"ac lin 1 {F0:.9g} {F0:.9g}",
-            "let z = v(vtp) - v(vcmt)",
-            "let zr = real(z)",
-            "let zi = imag(z)",
-            f"echo \"zf0_c{code:02d}_{tg}_re = $&zr\"",
-            f"echo \"zf0_c{code:02d}_{tg}_im = $&zi\"",
-            "destroy all",
-            "setplot const",
-            "alter iin acmag = 0",
+            *echo_c("z", 2, f"zf0_c{code:02d}_{tg}"),
         ]
-    if not others:
-        return out
-    # difference amplifier: each input alone at f0
-    for src, tag in (("vpd", "n"), ("vnd", "p")):
-        out += [
-            f"alter {src} acmag = 1",
-            f"ac lin 1 {F0:.9g} {F0:.9g}",
-            "let g = v(outdb) - v(vcmd)",
-            "let gr = real(g)",
-            "let gi = imag(g)",
-            f"echo \"gd_{tag}_re = $&gr\"",
-            f"echo \"gd_{tag}_im = $&gi\"",
-            "destroy all",
-            "setplot const",
-            f"alter {src} acmag = 0",
-        ]
-    # demodulator: clock high (+1), then low (-1)
-    out.append("alter vinm acmag = 1")
-    for state, level in (("hi", "vddv"), ("lo", "0")):
-        out.append(f"alter vckm dc = {level}")
-        out.append(op_block(""))
-        for f, tag in ((1e3, "1k"), (1e5, "100k")):
-            out += [
-                f"ac lin 1 {f:g} {f:g}",
-                "let g = v(outm) - v(vcmm)",
-                "let gr = real(g)",
-                "let gi = imag(g)",
-                f"echo \"gdm_{state}_{tag}_re = $&gr\"",
-                f"echo \"gdm_{state}_{tag}_im = $&gi\"",
-                "destroy all",
-                "setplot const",
-            ]
-    out.append("alter vinm acmag = 0")
+        if others:
+            # the difference amplifier with posd driven: outd = Gd_n posd
+            out += ["let g = v(outdb) - v(vcmd)", *echo_c("g", 2, f"gd_n_{tg}")]
+        out += ["destroy all", "setplot const", "alter iin acmag = 0"]
+        if not others:
+            continue
+        # negd driven: outd = -Gd_p negd
+        out += ["alter vpd acmag = 0", "alter vnd acmag = 1", f"ac lin 1 {F0:.9g} {F0:.9g}",
+                "let g = v(outdb) - v(vcmd)", *echo_c("g", None, f"gd_p_{tg}"),
+                "destroy all", "setplot const", "alter vnd acmag = 0"]
+        # the demodulators: clock high (+1, xdm) and low (-1, xdmb) in one analysis
+        out += ["alter vinm acmag = 1", "alter vinmb acmag = 1", "ac lin 3 1e3 1e5",
+                *three_points()]
+        for state, outn, vcm in (("hi", "outm", "vcmm"), ("lo", "outmb", "vcmmb")):
+            out.append(f"let g = v({outn}) - v({vcm})")
+            for k, tag in ((0, "1k"), (2, "100k")):
+                out += echo_c("g", k, f"gdm_{state}_{tag}_{tg}")
+        out += ["destroy all", "setplot const", "alter vinm acmag = 0", "alter vinmb acmag = 0"]
     return out
 
 
@@ -276,50 +294,73 @@ def kit_f(tc1, tc2, t):
     return 1.0 + tc1 * (t - 25.0) + tc2 * (t - 25.0) ** 2
 
 
+def diffamp_params(log, t):
+    """The difference amplifier's gains (gd_p, gd_n) and pole (fd, Hz) at temperature t from the
+    block run's log: fd from the mean lag of the two inputs at f0, lag = atan(f0 / fd)."""
+    tg = ttag(t)
+    gd_n = cplx(log, f"gd_n_{tg}")
+    gd_p = -cplx(log, f"gd_p_{tg}")
+    lag_d = -0.5 * (cmath.phase(gd_p) + cmath.phase(gd_n))
+    if not 0.0 < lag_d < 0.1:
+        raise RuntimeError(f"difference amplifier lag at f0 at {t:g} C "
+                           f"{math.degrees(lag_d):.4f} deg")
+    return abs(gd_p), abs(gd_n), F0 / math.tan(lag_d)
+
+
+def demod_params(log, t):
+    """The demodulator's gain magnitude (gdm) and closed-loop pole (fdm, Hz) at temperature t from
+    the block run's log, the means of its two clock states, and each state's delay (s): the
+    delay tau from the phase between 1 kHz and 100 kHz, fdm = 1 / (2 pi tau)."""
+    tg = ttag(t)
+    taus, gains = {}, []
+    for state, sign in (("hi", 1.0), ("lo", -1.0)):
+        g1 = sign * cplx(log, f"gdm_{state}_1k_{tg}")
+        g2 = sign * cplx(log, f"gdm_{state}_100k_{tg}")
+        if not 0.9 < g1.real < 1.1:
+            raise RuntimeError(f"demodulator gain {g1} at {t:g} C with its clock {state}: "
+                               f"not {sign:+g}")
+        gains.append(abs(g1))
+        taus[state] = -(cmath.phase(g2) - cmath.phase(g1)) / (2.0 * math.pi * (1e5 - 1e3))
+    if not all(x > 0.0 for x in taus.values()):
+        raise RuntimeError(f"demodulator delay at {t:g} C not positive: {taus}")
+    return sum(gains) / 2.0, 1.0 / (2.0 * math.pi * sum(taus.values()) / 2.0), taus
+
+
 def block_params():
     """The model's parameters from the block simulations, and the block figures to print."""
     fig = {}
-    b27 = trim.ngspice("blocks", blocks_deck())
+    blk = trim.ngspice("blocks", blocks_deck())
     t27 = ttag(trim.TRIM_TEMP)
-    rsq = echoed(b27, "rsq")
+    rsq = echoed(blk, "rsq")
     tc1, tc2 = -1.47e-3 - 5e-7 * rsq, 2.7e-6
     ugf = opamp_ugfs()
     cin = CPAD + CIN_EXTRA
     rc = f"c{trim.RESET_CODE:02d}"
-    rf27 = -echoed(b27, f"z10_re_{rc}_{t27}")
+    rf27 = -echoed(blk, f"z10_re_{rc}_{t27}")
     if not 0.5e6 < rf27 < 2e6:
         raise RuntimeError(f"TIA transresistance at 10 Hz {rf27:g} ohm: not a 1 Mohm TIA")
     p = {"f0_hz": F0, "rf_p_ohm": rf27, "rf_n_ohm": rf27, "rf_tc1": tc1, "rf_tc2": tc2,
          "cin_f": cin, "code_floor": km.floor_code(CPAD * 1e12)}
     for code in range(16):
-        cf = fit_cf(rf27, cin, ugf[trim.TRIM_TEMP], cplx(b27, f"zf0_c{code:02d}_{t27}"))
+        cf = fit_cf(rf27, cin, ugf[trim.TRIM_TEMP], cplx(blk, f"zf0_c{code:02d}_{t27}"))
         p[f"cf_p_f_{code:02d}"] = p[f"cf_n_f_{code:02d}"] = cf
     for t in ENDS:
-        ratio = -echoed(b27, f"z10_re_{rc}_{ttag(t)}") / rf27
+        ratio = -echoed(blk, f"z10_re_{rc}_{ttag(t)}") / rf27
         tag = f"{'m' if t < 0 else 'p'}{abs(t):.0f}"
         fig[f"rf_ratio_{tag}_block"] = ratio
         fig[f"rf_ratio_{tag}_model"] = kit_f(tc1, tc2, t) / kit_f(tc1, tc2, 27.0)
-    p["ugf_hz_m40"], p["ugf_hz_27"], p["ugf_hz_85"] = ugf[-40.0], ugf[27.0], ugf[85.0]
-    gd_n = cplx(b27, "gd_n")
-    gd_p = -cplx(b27, "gd_p")
-    p["gd_p"], p["gd_n"] = abs(gd_p), abs(gd_n)
-    lag_d = -0.5 * (cmath.phase(gd_p) + cmath.phase(gd_n))
-    if not 0.0 < lag_d < 0.1:
-        raise RuntimeError(f"difference amplifier lag at f0 {math.degrees(lag_d):.4f} deg")
-    p["fd_hz"] = F0 / math.tan(lag_d)
-    taus, gains = [], []
-    for state, sign in (("hi", 1.0), ("lo", -1.0)):
-        g1 = sign * cplx(b27, f"gdm_{state}_1k")
-        g2 = sign * cplx(b27, f"gdm_{state}_100k")
-        if not 0.9 < g1.real < 1.1:
-            raise RuntimeError(f"demodulator gain {g1} with its clock {state}: not {sign:+g}")
-        gains.append(abs(g1))
-        taus.append(-(cmath.phase(g2) - cmath.phase(g1)) / (2.0 * math.pi * (1e5 - 1e3)))
-        fig[f"demod_tau_ns_{state}"] = taus[-1] * 1e9
-    if not all(t > 0.0 for t in taus):
-        raise RuntimeError(f"demodulator delay not positive: {taus}")
-    p["gdm"] = sum(gains) / 2.0
-    p["fdm_hz"] = 1.0 / (2.0 * math.pi * sum(taus) / 2.0)
+    # the values taken at -40, 27 and 85 C (TEMPS), NAME_m40, NAME_27, NAME_85 in the file
+    at = {}
+    for t in TEMPS:
+        gd_p, gd_n, fd = diffamp_params(blk, t)
+        gdm, fdm, taus = demod_params(blk, t)
+        at[t] = {"ugf_hz": ugf[t], "gd_p": gd_p, "gd_n": gd_n, "fd_hz": fd, "gdm": gdm,
+                 "fdm_hz": fdm}
+        for state, tau in taus.items():
+            fig[f"demod_tau_ns_{state}" + ("" if t == trim.TRIM_TEMP else f"_{ptag(t)}")] = tau * 1e9
+    for name in PARAMS_AT_TEMPS:
+        for t in TEMPS:
+            p[f"{name}_{ptag(t)}"] = at[t][name]
     p["vos_dm_v"] = 0.0
     return p, fig
 
@@ -329,9 +370,11 @@ def write_params(p, path):
     lines = [
         f"# Korvane model parameters, corner {corner}: GENERATED by benches/model.py from block",
         "# simulations on the corner's models (the drawn op-amp and TIA from their extracted",
-        "# netlists), 27 C with the card's TC restored; Rf's TC enters the model by the kit's f(T)",
-        "# alone; the op-amp's unity-gain frequency at -40, 27 and 85 C. Do not edit: `make",
-        "# model_params` rewrites the files under model/params/.",
+        "# netlists) with the card's TC restored: Rf and Cf(code) at 27 C (Rf's TC enters the",
+        "# model by the kit's f(T) alone); at -40, 27 and 85 C the op-amp's unity-gain frequency",
+        "# (ugf_hz_*), the difference amplifier's gains and pole (gd_p_*, gd_n_*, fd_hz_*) and",
+        "# the demodulator's gain and pole (gdm_*, fdm_hz_*), which the model interpolates in",
+        "# temperature. Do not edit: `make model_params` rewrites the files under model/params/.",
         f"corner {corner}",
     ]
     for k, v in p.items():
@@ -498,8 +541,7 @@ def main():
         tag = f"{'m' if t < 0 else 'p'}{abs(t):.0f}"
         out[f"lag_model_{tag}"] = lag_m[t]
         out[f"lag_transistors_{tag}"] = lag_t[t]
-    for k in ("rf_p_ohm", "ugf_hz_m40", "ugf_hz_27", "ugf_hz_85", "gd_p", "gd_n", "fd_hz",
-              "gdm", "fdm_hz"):
+    for k in ("rf_p_ohm", *(f"{name}_{ptag(t)}" for name in PARAMS_AT_TEMPS for t in TEMPS)):
         out[f"param_{k}"] = params[k]
     for name, value in out.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")

@@ -3,8 +3,9 @@
 * benches/model.py writes the deck around this file (the corner's models and cells, vdd, .temp,
 * the .control part that measures) and includes cells/korvane_diffamp.spice,
 * cells/korvane_demod.spice, benches/sensor.inc, benches/adc.inc and benches/rrestore.inc.
-* The three blocks share vdd and the code sources only; each has its own vcm source (50 ohm) and
-* its own 10 uA bias sinks, so that an AC source of one block does not reach another.
+* The blocks share vdd, the code sources and the ADC inputs' DC controls only; each has its own
+* vcm source (50 ohm) and its own 10 uA bias sinks, so that an AC source of one block does not
+* reach another: the AC sources of several blocks may be on in one analysis (benches/model.py).
 *
 * Why alone and not in korvane_channel: the model's figures are checked against the whole
 * transistor channel (benches/model.py); a fault in how the top cell wires its blocks must show
@@ -85,12 +86,14 @@ xtcdliz xdli.xop.o1 xdli.xop.nz korvane_rtc w=2.85 l=12.22
 xtcdlq1 xdlq.xop.vcn xdlq.xop.vbn korvane_rtc w=1.41 l=12.9
 xtcdlqz xdlq.xop.o1 xdlq.xop.nz korvane_rtc w=2.85 l=12.22
 
-* Demodulator block: its input driven by a bench source (the difference amplifier's output, a
-* closed-loop op-amp output), its clock static (high: gain +1; low: -1), out and fb joined by
-* outm, loaded by the ADC sampling input (tracking).
+* Demodulator blocks: two copies, one with its clock held high (gain +1: xdm), one with its clock
+* held low (gain -1: xdmb), so that one operating point serves both states; each has its input
+* driven by a bench source (the difference amplifier's output, a closed-loop op-amp output), out
+* and fb joined (outm, outmb), and is loaded by the ADC sampling input (tracking); each has its own
+* vcm source and bias sink.
 * gdm = |v(outm) - v(vcmm)| / |v(inm)| at 1 kHz in each state; its closed-loop delay from the
-* phase at 100 kHz, tau = -(phase - phase(1 kHz)) / (2 pi 100 kHz), the delay that moves the ADC
-* samples' zero of I by w0 tau.
+* phase at 100 kHz, tau = -(phase(100 kHz) - phase(1 kHz)) / (2 pi (100 kHz - 1 kHz)), the delay
+* that moves the ADC samples' zero of I by w0 tau.
 vcmm vcmmx 0 {vcmv}
 rcmm vcmmx vcmm 50
 ibm ibm 0 10u
@@ -108,6 +111,21 @@ xtcmr1 xdm.a xdm.a2 korvane_rtc w=2.85 l=139.7
 xtcmr2 xdm.a2 outm korvane_rtc w=2.85 l=139.7
 xtcmr3 xdm.b xdm.b2 korvane_rtc w=2.85 l=139.7
 xtcmr4 xdm.b2 vcmm korvane_rtc w=2.85 l=139.7
+vcmmb vcmmbx 0 {vcmv}
+rcmmb vcmmbx vcmmb 50
+ibmb ibmb 0 10u
+rbmb ibmb 0 10meg
+cbmb ibmb 0 1p
+vinmb inmb vcmmb dc 0 ac 0
+vckmb ckmb 0 0
+xdmb vdd 0 ibmb vcmmb inmb ckmb outmb outmb korvane_demod
+xadmb vdd 0 vcmmb outmb trkm rstm csmb korvane_adcin
+xtcmb1 xdmb.xop.vcn xdmb.xop.vbn korvane_rtc w=1.41 l=12.9
+xtcmbz xdmb.xop.o1 xdmb.xop.nz korvane_rtc w=2.85 l=12.22
+xtcmbr1 xdmb.a xdmb.a2 korvane_rtc w=2.85 l=139.7
+xtcmbr2 xdmb.a2 outmb korvane_rtc w=2.85 l=139.7
+xtcmbr3 xdmb.b xdmb.b2 korvane_rtc w=2.85 l=139.7
+xtcmbr4 xdmb.b2 vcmmb korvane_rtc w=2.85 l=139.7
 
 * the corner's sheet resistance of res_xhigh_po, read by the deck (the kit's tc1 follows it)
 brs rsq 0 v={sw_sky130_fd_pr__res_xhigh_po_rs}
@@ -119,7 +137,8 @@ rrs rsq 0 1meg
 .nodeset v(inp)=0.35 v(vtp)=0.35 v(outtl)=0.35 v(xtl.nm)=0.35 v(xtl.np)=0.35
 .nodeset v(outdb)=0.35 v(xdb.nm)=0.35 v(xdb.np)=0.35 v(outdli)=0.35 v(outdlq)=0.35 v(outm)=0.35
 .nodeset v(xdli.a2)=0.35 v(xdli.b2)=0.35 v(xdlq.a2)=0.35 v(xdlq.b2)=0.35 v(xdm.a2)=0.35 v(xdm.b2)=0.35
-.nodeset v(ibt)=0.85 v(ibtl)=0.85 v(ibd)=0.85 v(ibdi)=0.85 v(ibdq)=0.85 v(ibm)=0.85
+.nodeset v(outmb)=0.35 v(xdmb.a2)=0.35 v(xdmb.b2)=0.35
+.nodeset v(ibt)=0.85 v(ibtl)=0.85 v(ibd)=0.85 v(ibdi)=0.85 v(ibdq)=0.85 v(ibm)=0.85 v(ibmb)=0.85
 .nodeset v(xtp.xop_a1)=1.63 v(xtp.xop_a2)=1.63 v(xtp.xop_tail)=1.18 v(xtp.xop_f1)=0.33 v(xtp.xop_f2)=0.33 v(xtp.xop_nx)=0.75 v(xtp.xop_vbn)=0.81 v(xtp.xop_vcn)=1.0 v(xtp.xop_o1)=0.66 v(xtp.xop_nz)=0.66
 .nodeset v(xtp.xop.a1)=1.63 v(xtp.xop.a2)=1.63 v(xtp.xop.tail)=1.18 v(xtp.xop.f1)=0.33 v(xtp.xop.f2)=0.33 v(xtp.xop.nx)=0.75 v(xtp.xop.vbn)=0.81 v(xtp.xop.vcn)=1.0 v(xtp.xop.o1)=0.66 v(xtp.xop.nz)=0.66
 .nodeset v(xtl.xop.a1)=1.63 v(xtl.xop.a2)=1.63 v(xtl.xop.tail)=1.18 v(xtl.xop.f1)=0.33 v(xtl.xop.f2)=0.33 v(xtl.xop.nx)=0.75 v(xtl.xop.vbn)=0.81 v(xtl.xop.vcn)=1.0 v(xtl.xop.o1)=0.66 v(xtl.xop.nz)=0.66
@@ -127,3 +146,4 @@ rrs rsq 0 1meg
 .nodeset v(xdli.xop.a1)=1.63 v(xdli.xop.a2)=1.63 v(xdli.xop.tail)=1.18 v(xdli.xop.f1)=0.33 v(xdli.xop.f2)=0.33 v(xdli.xop.nx)=0.75 v(xdli.xop.vbn)=0.81 v(xdli.xop.vcn)=1.0 v(xdli.xop.o1)=0.66 v(xdli.xop.nz)=0.66
 .nodeset v(xdlq.xop.a1)=1.63 v(xdlq.xop.a2)=1.63 v(xdlq.xop.tail)=1.18 v(xdlq.xop.f1)=0.33 v(xdlq.xop.f2)=0.33 v(xdlq.xop.nx)=0.75 v(xdlq.xop.vbn)=0.81 v(xdlq.xop.vcn)=1.0 v(xdlq.xop.o1)=0.66 v(xdlq.xop.nz)=0.66
 .nodeset v(xdm.xop.a1)=1.63 v(xdm.xop.a2)=1.63 v(xdm.xop.tail)=1.18 v(xdm.xop.f1)=0.33 v(xdm.xop.f2)=0.33 v(xdm.xop.nx)=0.75 v(xdm.xop.vbn)=0.81 v(xdm.xop.vcn)=1.0 v(xdm.xop.o1)=0.66 v(xdm.xop.nz)=0.66
+.nodeset v(xdmb.xop.a1)=1.63 v(xdmb.xop.a2)=1.63 v(xdmb.xop.tail)=1.18 v(xdmb.xop.f1)=0.33 v(xdmb.xop.f2)=0.33 v(xdmb.xop.nx)=0.75 v(xdmb.xop.vbn)=0.81 v(xdmb.xop.vcn)=1.0 v(xdmb.xop.o1)=0.66 v(xdmb.xop.nz)=0.66

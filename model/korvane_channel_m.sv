@@ -57,10 +57,15 @@ module korvane_channel_m
     .i_in(i_inn), .v_out(vtn), .rf_ohm(rf_n_ohm)
   );
 
+  // the part's gain deviations scale the corner's gains at every temperature alike
   korvane_diffamp_m u_diffamp (
-    .f0_hz(corner.f0_hz),
-    .gd_p(corner.gd_p * (1.0 + part.gd_p)), .gd_n(corner.gd_n * (1.0 + part.gd_n)),
-    .fd_hz(corner.fd_hz), .vtp, .vtn, .outd
+    .f0_hz(corner.f0_hz), .temp_c,
+    .gd_p_m40(corner.gd_p_m40 * (1.0 + part.gd_p)), .gd_p_27(corner.gd_p_27 * (1.0 + part.gd_p)),
+    .gd_p_85(corner.gd_p_85 * (1.0 + part.gd_p)),
+    .gd_n_m40(corner.gd_n_m40 * (1.0 + part.gd_n)), .gd_n_27(corner.gd_n_27 * (1.0 + part.gd_n)),
+    .gd_n_85(corner.gd_n_85 * (1.0 + part.gd_n)),
+    .fd_hz_m40(corner.fd_hz_m40), .fd_hz_27(corner.fd_hz_27), .fd_hz_85(corner.fd_hz_85),
+    .vtp, .vtn, .outd
   );
 
   korvane_clocks_m #(.STEPS(STEPS)) u_clocks (
@@ -68,12 +73,16 @@ module korvane_channel_m
   );
 
   korvane_demod_m #(.STEPS(STEPS)) u_demod_i (
-    .f0_hz(corner.f0_hz), .gdm(corner.gdm), .fdm_hz(corner.fdm_hz),
+    .f0_hz(corner.f0_hz), .temp_c,
+    .gdm_m40(corner.gdm_m40), .gdm_27(corner.gdm_27), .gdm_85(corner.gdm_85),
+    .fdm_hz_m40(corner.fdm_hz_m40), .fdm_hz_27(corner.fdm_hz_27), .fdm_hz_85(corner.fdm_hz_85),
     .vos_v(corner.vos_dm_v + part.vos_i_v)
   );
 
   korvane_demod_m #(.STEPS(STEPS)) u_demod_q (
-    .f0_hz(corner.f0_hz), .gdm(corner.gdm), .fdm_hz(corner.fdm_hz),
+    .f0_hz(corner.f0_hz), .temp_c,
+    .gdm_m40(corner.gdm_m40), .gdm_27(corner.gdm_27), .gdm_85(corner.gdm_85),
+    .fdm_hz_m40(corner.fdm_hz_m40), .fdm_hz_27(corner.fdm_hz_27), .fdm_hz_85(corner.fdm_hz_85),
     .vos_v(corner.vos_dm_v + part.vos_q_v)
   );
 

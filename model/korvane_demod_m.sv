@@ -4,6 +4,9 @@
 // the op-amp loop that follows it is one pole at fdm, so its jumps at the clock edges go through
 // the pole; the op-amp's offset adds vos at the output, unmodulated (chopping removes it):
 //   tau dy/dt = u - y,  tau = 1 / (2 pi fdm),   v(out) - vcm = y + vos
+// gdm and fdm are each taken at -40, 27 and 85 C (the model bench's block simulations) and
+// interpolated piecewise-linearly at temp_c, flat outside them (korvane_pkg::at_temp), as the
+// TIA's op-amp bandwidth is.
 // Exact discretisation over a step of h = T0 / STEPS (tau, 50 to 100 ns, is shorter than h):
 // u held first-order across the step (the clock, constant within it, changes only on a step
 // boundary), e = exp(-h / tau), k = (tau / h)(1 - e):
@@ -20,12 +23,19 @@ module korvane_demod_m
   parameter int STEPS = 1920              // time steps a cycle of f0
 ) (
   input real f0_hz,
-  input real gdm,                         // gain magnitude of the commutator and amplifier
-  input real fdm_hz,                      // closed-loop pole
+  input real temp_c,
+  input real gdm_m40,                     // gain magnitude of the commutator and amplifier
+  input real gdm_27,                      //   at -40, 27, 85 C
+  input real gdm_85,
+  input real fdm_hz_m40,                  // closed-loop pole at -40, 27, 85 C
+  input real fdm_hz_27,
+  input real fdm_hz_85,
   input real vos_v                        // output offset
 );
-  real h, tau, e, k;
+  real gdm, fdm_hz, h, tau, e, k;
   always_comb begin
+    gdm = at_temp(temp_c, gdm_m40, gdm_27, gdm_85);
+    fdm_hz = at_temp(temp_c, fdm_hz_m40, fdm_hz_27, fdm_hz_85);
     h = 1.0 / (f0_hz * STEPS);
     tau = 1.0 / (2.0 * PI * fdm_hz);
     e = $exp(-h / tau);

@@ -76,14 +76,26 @@ package korvane_pkg;
     real cf_p_f[CODE_MAX + 1];    // Cf(code) of each TIA at 27 C, wiring included
     real cf_n_f[CODE_MAX + 1];
     real cin_f;                   // capacitance on each TIA input: pad and op-amp input
-    real ugf_hz_m40;              // TIA op-amp unity-gain frequency into its load at -40, 27, 85 C
+    // Each value below is taken at -40, 27 and 85 C (NAME_m40, NAME_27, NAME_85) and
+    // interpolated in temperature by at_temp.
+    real ugf_hz_m40;              // TIA op-amp unity-gain frequency into its load
     real ugf_hz_27;
     real ugf_hz_85;
-    real gd_p;                    // difference amplifier: outd = Gd_n vtn - Gd_p vtp, pole fd
-    real gd_n;
-    real fd_hz;
-    real gdm;                     // demodulator gain magnitude and closed-loop pole
-    real fdm_hz;
+    real gd_p_m40;                // difference amplifier: outd = Gd_n vtn - Gd_p vtp, pole fd
+    real gd_p_27;
+    real gd_p_85;
+    real gd_n_m40;
+    real gd_n_27;
+    real gd_n_85;
+    real fd_hz_m40;
+    real fd_hz_27;
+    real fd_hz_85;
+    real gdm_m40;                 // demodulator gain magnitude and closed-loop pole
+    real gdm_27;
+    real gdm_85;
+    real fdm_hz_m40;
+    real fdm_hz_27;
+    real fdm_hz_85;
     real vos_dm_v;                // demodulator output offset of the nominal part
     int code_floor;               // least Cf code for the pad
   } corner_t;
@@ -206,6 +218,20 @@ package korvane_pkg;
     return $sformatf("%02d", k);
   endfunction
 
+  // The values taken at -40, 27 and 85 C: NAME_m40, NAME_27, NAME_85 in the parameter file.
+  localparam string TEMP_NAMES[6] = '{"ugf_hz", "gd_p", "gd_n", "fd_hz", "gdm", "fdm_hz"};
+  localparam string TEMP_TAGS[3] = '{"m40", "27", "85"};
+
+  // A value taken at -40, 27 and 85 C, at temp_c: piecewise-linear between them, flat outside.
+  // Every such value of the model goes through here (the op-amp's bandwidth, the difference
+  // amplifier's gains and pole, the demodulator's gain and pole).
+  function automatic real at_temp(real temp_c, real v_m40, real v_27, real v_85);
+    if (temp_c <= -40.0) return v_m40;
+    if (temp_c <= 27.0) return v_m40 + (v_27 - v_m40) * (temp_c + 40.0) / 67.0;
+    if (temp_c <= 85.0) return v_27 + (v_85 - v_27) * (temp_c - 27.0) / 58.0;
+    return v_85;
+  endfunction
+
   // The names of a parameter file, in its order.
   function automatic void param_names(output string names[$]);
     /* verilator no_inline_task */
@@ -219,14 +245,8 @@ package korvane_pkg;
     for (int k = 0; k <= CODE_MAX; k++) names.push_back({"cf_p_f_", two_digits(k)});
     for (int k = 0; k <= CODE_MAX; k++) names.push_back({"cf_n_f_", two_digits(k)});
     names.push_back("cin_f");
-    names.push_back("ugf_hz_m40");
-    names.push_back("ugf_hz_27");
-    names.push_back("ugf_hz_85");
-    names.push_back("gd_p");
-    names.push_back("gd_n");
-    names.push_back("fd_hz");
-    names.push_back("gdm");
-    names.push_back("fdm_hz");
+    foreach (TEMP_NAMES[n])
+      foreach (TEMP_TAGS[t]) names.push_back({TEMP_NAMES[n], "_", TEMP_TAGS[t]});
     names.push_back("vos_dm_v");
     names.push_back("code_floor");
   endfunction
@@ -316,11 +336,21 @@ package korvane_pkg;
     c.ugf_hz_m40 = v["ugf_hz_m40"];
     c.ugf_hz_27 = v["ugf_hz_27"];
     c.ugf_hz_85 = v["ugf_hz_85"];
-    c.gd_p = v["gd_p"];
-    c.gd_n = v["gd_n"];
-    c.fd_hz = v["fd_hz"];
-    c.gdm = v["gdm"];
-    c.fdm_hz = v["fdm_hz"];
+    c.gd_p_m40 = v["gd_p_m40"];
+    c.gd_p_27 = v["gd_p_27"];
+    c.gd_p_85 = v["gd_p_85"];
+    c.gd_n_m40 = v["gd_n_m40"];
+    c.gd_n_27 = v["gd_n_27"];
+    c.gd_n_85 = v["gd_n_85"];
+    c.fd_hz_m40 = v["fd_hz_m40"];
+    c.fd_hz_27 = v["fd_hz_27"];
+    c.fd_hz_85 = v["fd_hz_85"];
+    c.gdm_m40 = v["gdm_m40"];
+    c.gdm_27 = v["gdm_27"];
+    c.gdm_85 = v["gdm_85"];
+    c.fdm_hz_m40 = v["fdm_hz_m40"];
+    c.fdm_hz_27 = v["fdm_hz_27"];
+    c.fdm_hz_85 = v["fdm_hz_85"];
     c.vos_dm_v = v["vos_dm_v"];
     if (!parse_int(text["code_floor"], c.code_floor) || c.code_floor > CODE_MAX) begin
       err = $sformatf("%s:%0d: code_floor: '%s' is not a code 0..%0d", path,

@@ -6,7 +6,8 @@
 //   Cin                             the capacitance on the summing node: pad and op-amp input
 //   Rf(T) = Rf27 f(T) / f(27), f(T) = 1 + tc1 (T - 25) + tc2 (T - 25)^2   (the kit's TC, tnom 25 C)
 // This is the only place where a resistor's temperature coefficient enters the model. w_u(T) is
-// interpolated piecewise-linearly from its values at -40, 27 and 85 C, flat outside them.
+// interpolated piecewise-linearly from its values at -40, 27 and 85 C, flat outside them
+// (korvane_pkg::at_temp).
 // The circuit settles in microseconds and a measurement lasts milliseconds: a code or
 // temperature change takes effect at once.
 module korvane_tia_m
@@ -26,14 +27,6 @@ module korvane_tia_m
   output cplx_t v_out,         // v(out) - vcm
   output real   rf_ohm         // Rf at temp_c
 );
-  // the op-amp's unity-gain frequency at temp_c
-  function automatic real ugf_at(real t, real u_m40, real u_27, real u_85);
-    if (t <= -40.0) return u_m40;
-    if (t <= 27.0) return u_m40 + (u_27 - u_m40) * (t + 40.0) / 67.0;
-    if (t <= 85.0) return u_27 + (u_85 - u_27) * (t - 27.0) / 58.0;
-    return u_85;
-  endfunction
-
   cplx_t s, one, z, a, h;
   real rf;
 
@@ -42,7 +35,7 @@ module korvane_tia_m
     s = cx(0.0, 2.0 * PI * f0_hz);
     one = cx(1.0, 0.0);
     z = c_div(cx(rf, 0.0), c_add(one, c_scale(rf * cf_f, s)));
-    a = c_div(cx(2.0 * PI * ugf_at(temp_c, ugf_hz_m40, ugf_hz_27, ugf_hz_85), 0.0), s);
+    a = c_div(cx(2.0 * PI * at_temp(temp_c, ugf_hz_m40, ugf_hz_27, ugf_hz_85), 0.0), s);
     h = c_scale(-1.0, c_div(z, c_add(one, c_div(c_add(one, c_scale(cin_f, c_mul(z, s))), a))));
   end
 

@@ -3,7 +3,8 @@
 The binary is built through make (model/model.mk); a missing verilator fails the build and so
 every test. Parameter files are the typed stand-in tests/cases/model_params_typical.txt, or
 copies of it with some values changed (an ideal TIA: huge op-amp, difference-amplifier and
-demodulator bandwidths). Conventions: doc/conventions.md.
+demodulator bandwidths). The op-amp's bandwidth, the difference amplifier's gains and pole and
+the demodulator's gain and pole are each given at -40, 27 and 85 C (NAME_m40, NAME_27, NAME_85). Conventions: doc/conventions.md.
 """
 
 import math
@@ -61,9 +62,20 @@ def cf_table(value_at_8, step):
             for s in "pn" for c in range(16)}
 
 
+TEMP_TAGS = ("m40", "27", "85")      # the values taken at -40, 27 and 85 C: NAME_m40 ...
+
+
+def at_temps(name, *values):
+    """NAME_m40, NAME_27, NAME_85 set to values (one value: the same at all three)."""
+    values = values * 3 if len(values) == 1 else values
+    assert len(values) == 3
+    return {f"{name}_{t}": str(v) for t, v in zip(TEMP_TAGS, values)}
+
+
 def ideal(tmp_path, name="ideal.txt", **changes):
-    """Op-amp, difference amplifier and demodulator bandwidths huge, no offset."""
-    base = dict(ugf_hz_m40=HUGE, ugf_hz_27=HUGE, ugf_hz_85=HUGE, fd_hz=HUGE, fdm_hz=HUGE,
+    """Op-amp, difference amplifier and demodulator bandwidths huge at every temperature, no
+    offset."""
+    base = dict(**at_temps("ugf_hz", HUGE), **at_temps("fd_hz", HUGE), **at_temps("fdm_hz", HUGE),
                 vos_dm_v="0")
     base.update(changes)
     return params(tmp_path, name, **base)
@@ -139,8 +151,9 @@ def test_known_answer_catches_factor_of_two_and_sign(tmp_path):
     # the same check fails on a chain of twice the gain, of half the demodulator gain, and on a
     # reversed sensor current (a sign, or a clock's edges swapped)
     cf = cf_table(cf_for_lag(1.5), 1e-18)
-    assert rate_known_answer(ideal(tmp_path, "x2.txt", gd_p="2.0", gd_n="2.0", **cf))
-    assert rate_known_answer(ideal(tmp_path, "half.txt", gdm="0.5", **cf))
+    assert rate_known_answer(ideal(tmp_path, "x2.txt", **at_temps("gd_p", "2.0"),
+                                   **at_temps("gd_n", "2.0"), **cf))
+    assert rate_known_answer(ideal(tmp_path, "half.txt", **at_temps("gdm", "0.5"), **cf))
     figs = measure(ideal(tmp_path, "sign.txt", **cf), 8, 27, -20.0, 0.0)
     assert figs["i_mv"] < 0 and figs["i_adc_mv"] < 0
 
@@ -158,8 +171,8 @@ def test_phase_error_is_lag_less_clock_lag(tmp_path):
 def test_demodulator_pole_moves_the_adc_zero_only(tmp_path):
     """A pole at fdm after the commutator delays outd by 1/(2 pi fdm): the ADC samples' zero
     of I moves by w0 / (2 pi fdm) rad (0.084 deg at 2 MHz); the continuous mean's stays."""
-    fast = params(tmp_path, "fast.txt", fdm_hz=HUGE)
-    slow = params(tmp_path, "slow.txt", fdm_hz="2e6")
+    fast = params(tmp_path, "fast.txt", **at_temps("fdm_hz", HUGE))
+    slow = params(tmp_path, "slow.txt", **at_temps("fdm_hz", "2e6"))
     expected = math.degrees(F0 / 2e6)
     shifts_adc, shifts_cont = [], []
     for code in (6, 8, 10):
@@ -173,6 +186,68 @@ def test_demodulator_pole_moves_the_adc_zero_only(tmp_path):
         assert s == pytest.approx(expected, rel=0.05)
     for s in shifts_cont:
         assert abs(s) < 0.05 * expected
+
+
+def interp(t, v_m40, v_27, v_85):
+    """The value at t of one taken at -40, 27 and 85 C: piecewise-linear, flat outside."""
+    if t <= -40:
+        return v_m40
+    if t <= 27:
+        return v_m40 + (v_27 - v_m40) * (t + 40) / 67
+    if t <= 85:
+        return v_27 + (v_85 - v_27) * (t - 27) / 58
+    return v_85
+
+
+TEMPS_CHECKED = (-55, -40, -10, 27, 50, 85, 100)
+
+
+def test_difference_amplifier_pole_follows_temperature(tmp_path):
+    """fd taken at -40, 27 and 85 C: the chain's lag at each temperature is the ideal chain's
+    plus atan(f0 / fd(T)), fd(T) interpolated between the three, flat outside (as the op-amp's
+    bandwidth). Rf's TC off and the op-amp ideal, so the TIA's lag does not move."""
+    fd = (1.0e6, 2.0e6, 4.0e6)
+    flat = dict(rf_tc1="0", rf_tc2="0", **cf_table(cf_for_lag(1.5), 1e-18))
+    ref = ideal(tmp_path, "ref.txt", **flat)
+    pole = ideal(tmp_path, "fd.txt", **at_temps("fd_hz", *fd), **flat)
+    for t in TEMPS_CHECKED:
+        extra = measure(pole, 8, t, 0.0, 30.0)["lag_deg"] - measure(ref, 8, t, 0.0, 30.0)["lag_deg"]
+        assert extra == pytest.approx(math.degrees(math.atan(F0 / interp(t, *fd))), rel=1e-6), t
+    # the value at 27 C alone would miss the ends by the pole's own change
+    assert math.degrees(F0 / fd[0] - F0 / fd[1]) > 0.08
+
+
+def test_demodulator_pole_follows_temperature(tmp_path):
+    """fdm taken at -40, 27 and 85 C: the ADC samples' zero of I moves by w0 / (2 pi fdm(T)) rad
+    at each temperature, fdm(T) interpolated as the op-amp's bandwidth is."""
+    fdm = (1.0e6, 2.0e6, 4.0e6)
+    fast = params(tmp_path, "fast.txt", **at_temps("fdm_hz", HUGE))
+    slow = params(tmp_path, "slow.txt", **at_temps("fdm_hz", *fdm))
+    adc = lambda f: -math.degrees(math.atan2(f["i_adc_mv"], f["q_adc_mv"]))
+    for t in TEMPS_CHECKED:
+        shift = adc(measure(slow, 8, t, 0.0, 30.0)) - adc(measure(fast, 8, t, 0.0, 30.0))
+        assert shift == pytest.approx(math.degrees(F0 / interp(t, *fdm)), rel=0.05), t
+
+
+def test_gains_follow_temperature(tmp_path):
+    """Gd_p, Gd_n and gdm taken at -40, 27 and 85 C: through an ideal chain with Rf's TC off, I
+    at each temperature is I at 27 C with unit gains times Gd(T) gdm(T) (Gd_p = Gd_n here)."""
+    gd, gdm = (0.98, 1.0, 1.03), (1.01, 1.0, 0.97)
+    flat = dict(rf_tc1="0", rf_tc2="0", **cf_table(cf_for_lag(1.5), 1e-18))
+    unit = ideal(tmp_path, "unit.txt", **flat)
+    moved = ideal(tmp_path, "gains.txt", **at_temps("gd_p", *gd), **at_temps("gd_n", *gd),
+                  **at_temps("gdm", *gdm), **flat)
+    base = measure(unit, 8, 27, 20.0)["i_mv"]
+    for t in TEMPS_CHECKED:
+        i = measure(moved, 8, t, 20.0)["i_mv"]
+        assert i / base == pytest.approx(interp(t, *gd) * interp(t, *gdm), rel=1e-6), t
+
+
+def test_committed_parameter_files_are_read():
+    # model/params/ (make model_params) against the model's names: every corner's file runs
+    for corner in ("tt", "slow", "fast"):
+        figs = measure(os.path.join(ROOT, "model", "params", f"{corner}.txt"), 8, 27, 0.0, 30.0)
+        assert abs(figs["phase_err_deg"]) < 5.0
 
 
 def test_rf_temperature_coefficient_applied_once(tmp_path):
@@ -328,15 +403,24 @@ def test_garbled_parameter_fails(tmp_path):
 
 
 def test_duplicated_and_unknown_parameter_fails(tmp_path):
-    path = edited(tmp_path, "dup.txt", lambda ls: ls + ["fdm_hz 2e6"])
+    path = edited(tmp_path, "dup.txt", lambda ls: ls + ["fdm_hz_27 2e6"])
     assert "twice" in failing(path, "+task=measure")
     path = edited(tmp_path, "unknown.txt", lambda ls: ls + ["fdm 2e6"])
     assert "unknown" in failing(path, "+task=measure")
+    # a file of the old form (one difference-amplifier and demodulator value, taken at 27 C)
+    # is refused, never read as the value at every temperature
+    for name in ("fd_hz", "fdm_hz", "gd_p", "gd_n", "gdm"):
+        path = edited(tmp_path, f"old_{name}.txt", lambda ls, n=name: [
+            l for l in ls if not l.startswith(n + "_")] + [f"{n} 1.0"])
+        err = failing(path, "+task=measure")
+        assert "unknown" in err or "missing" in err
 
 
 def test_bad_values(tmp_path):
-    failing(params(tmp_path, "neg.txt", gd_p="-1.0"), "+task=measure")
-    failing(params(tmp_path, "zero.txt", fdm_hz="0"), "+task=measure")
+    failing(params(tmp_path, "neg.txt", gd_p_85="-1.0"), "+task=measure")
+    for name in ("fd_hz", "fdm_hz", "gdm", "gd_n"):
+        for tag in TEMP_TAGS:
+            failing(params(tmp_path, "zero.txt", **{f"{name}_{tag}": "0"}), "+task=measure")
     failing(params(tmp_path, "floor.txt", code_floor="16"), "+task=measure")
     failing(params(tmp_path, "cf.txt", cf_p_f_03="2e-12"), "+task=measure")    # not rising
 

@@ -73,6 +73,91 @@ def test_include_abs_makes_relative_includes_absolute():
     assert "* .include benches/no" in out
 
 
+def echo_lines(values):
+    """An ngspice log of `name = value` lines (complex values as NAME_re and NAME_im)."""
+    out = []
+    for name, v in values.items():
+        out += [f"{name}_re = {v.real:.12e}", f"{name}_im = {v.imag:.12e}"]
+    return "\n".join(out) + "\n"
+
+
+def test_diffamp_and_demod_params_at_each_temperature():
+    # a difference amplifier of gains 1.01 (inverting) and 0.99 with one pole, and a
+    # demodulator of gain 0.998 and pure delays, different at each temperature: each
+    # temperature's figures give its own values back
+    f0 = model.F0
+    want = {-40.0: (1.01, 0.99, 2.0e6, 0.998, 80e-9, 76e-9),
+            27.0: (1.0, 0.995, 1.8e6, 0.997, 88e-9, 86e-9),
+            85.0: (0.99, 1.0, 1.7e6, 0.996, 92e-9, 90e-9)}
+    vals = {}
+    for t, (gp, gn, fd, gdm, tau_hi, tau_lo) in want.items():
+        tg = model.ttag(t)
+        pole = 1.0 / (1.0 + 1j * f0 / fd)
+        vals[f"gd_n_{tg}"] = gn * pole
+        vals[f"gd_p_{tg}"] = -gp * pole
+        for state, sign, tau in (("hi", 1.0, tau_hi), ("lo", -1.0, tau_lo)):
+            for f, tag in ((1e3, "1k"), (1e5, "100k")):
+                vals[f"gdm_{state}_{tag}_{tg}"] = sign * gdm * np.exp(-2j * math.pi * f * tau)
+    log = echo_lines(vals)
+    for t, (gp, gn, fd, gdm, tau_hi, tau_lo) in want.items():
+        got_p, got_n, got_fd = model.diffamp_params(log, t)
+        mag = abs(1.0 / (1.0 + 1j * f0 / fd))     # the bench's gains are |G| at f0
+        assert (got_p, got_n) == (pytest.approx(gp * mag, rel=1e-9),
+                                  pytest.approx(gn * mag, rel=1e-9))
+        assert got_fd == pytest.approx(fd, rel=1e-6)
+        got_gdm, got_fdm, taus = model.demod_params(log, t)
+        assert got_gdm == pytest.approx(gdm, rel=1e-9)
+        assert taus["hi"] == pytest.approx(tau_hi, rel=1e-6)
+        assert taus["lo"] == pytest.approx(tau_lo, rel=1e-6)
+        assert got_fdm == pytest.approx(1.0 / (math.pi * (tau_hi + tau_lo)), rel=1e-6)
+    # a temperature that the log lacks fails, never reads another's
+    with pytest.raises(RuntimeError):
+        model.diffamp_params(log, 0.0)
+    with pytest.raises(RuntimeError):
+        model.demod_params(log.replace("_tp85_", "_tp27_"), 85.0)
+
+
+def test_blocks_deck_measures_every_block_at_each_temperature_without_transients():
+    ctl = model.blocks_control()
+    for t in model.TEMPS:
+        tg = model.ttag(t)
+        for name in (f"gd_n_{tg}_re", f"gd_p_{tg}_im", f"gdm_hi_1k_{tg}_re",
+                     f"gdm_lo_100k_{tg}_im", f"z10_re_c{trim.RESET_CODE:02d}_{tg}",
+                     f"zf0_c{trim.RESET_CODE:02d}_{tg}_im"):
+            assert ctl.count(f'echo "{name} = ') == 1, name
+    assert ctl.count('echo "rsq = ') == 1
+    assert [ln.strip() for ln in ctl.splitlines() if ln.strip().startswith("option temp")] == [
+        f"option temp = {t:g}" for t in model.ENDS]
+    # operating points and AC only: no transient but the operating point's refused-point
+    # fallback (optran)
+    lines = [ln.split() for ln in ctl.splitlines() if ln.strip()]
+    assert "tran" not in {ln[0] for ln in lines}
+    # CI's time: at -40 C every analysis finds its operating point again by gmin stepping
+    # (seconds each), so a temperature end holds one checked operating point and three AC
+    # analyses (the TIA's alone were one and two before the other blocks were taken there)
+    ends = ctl.split("option temp = ")[1:]
+    assert len(ends) == 2
+    for part in ends:
+        words = [ln.split() for ln in part.splitlines() if ln.strip()]
+        assert sum(w[0] == "ac" for w in words) == 3
+        assert sum(w == ["op"] for w in words) == 2          # the op and its fallback's
+    # every `ac lin 3` is checked for its three points (ngspice gives one point for lin 2)
+    acs = [ln for ln in lines if ln[0] == "ac"]
+    assert all(a[1] == "lin" and a[2] in ("1", "3") for a in acs)
+    assert ctl.count("if nfq <> 3") == sum(a[2] == "3" for a in acs)
+
+
+def test_bench_parameter_names_are_the_models():
+    # the names the bench writes for its values at -40, 27 and 85 C are those of the model's
+    # file (the typed stand-in, which the model reads: tests/test_model.py)
+    typed = (ROOT / "tests" / "cases" / "model_params_typical.txt").read_text()
+    names = {ln.split()[0] for ln in typed.splitlines() if ln.split() and ln[0] != "#"}
+    at_temps = {f"{n}_{model.ptag(t)}" for n in model.PARAMS_AT_TEMPS for t in model.TEMPS}
+    assert at_temps <= names
+    assert {n for n in names if n.endswith(("_m40", "_27", "_85"))} == at_temps
+    assert [model.ptag(t) for t in model.TEMPS] == ["m40", "27", "85"]
+
+
 # ------------------------------------------------------------------------- ADC codes
 
 def test_adc_codes_known_and_saturated():
