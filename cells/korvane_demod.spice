@@ -18,6 +18,7 @@ xop vdd vss ib ib b2 a2 out korvane_opamp ; the shared op-amp
 * the four matched 100 kohm resistors (w = 2.85, a kit width: 0.23% mismatch sigma each)
 xr1 a a2 vss sky130_fd_pr__res_xhigh_po w=2.85 l=139.7 ; 100 kohm (w 2.85, a kit width; l 139.7): 0.23% mismatch sigma each, 0.33% on a ratio
 xr2 a2 fb vss sky130_fd_pr__res_xhigh_po w=2.85 l=139.7 ; 100 kohm (w 2.85, a kit width; l 139.7): 0.23% mismatch sigma each, 0.33% on a ratio
+xcl a2 fb sky130_fd_pr__cap_mim_m3_1 w=17.3 l=17.3 ; lead across xr2 (0.6 pF): cancels the pole of the op-amp's input capacitance with the 50 kohm of xr1 || xr2, which sat below the loop's crossing
 xr3 b b2 vss sky130_fd_pr__res_xhigh_po w=2.85 l=139.7 ; 100 kohm (w 2.85, a kit width; l 139.7): 0.23% mismatch sigma each, 0.33% on a ratio
 xr4 b2 vcm vss sky130_fd_pr__res_xhigh_po w=2.85 l=139.7 ; 100 kohm (w 2.85, a kit width; l 139.7): 0.23% mismatch sigma each, 0.33% on a ratio
 

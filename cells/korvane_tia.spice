@@ -8,22 +8,22 @@
 *        a loop bench opens the loop between them (Tian's probe).
 *   cf3..cf0  Cf code, CMOS levels, shared by both TIAs; reset code 8.
 *
-* Transfer: v(out) - vcm = -i(in) Rf / (1 + j w Rf Cf), Cf = (12 + code) Cu.
+* Transfer: v(out) - vcm = -i(in) Rf / (1 + j w Rf Cf), Cf = (6 + code) Cu.
 * Rf = 1.000 Mohm at tt (two res_xhigh_po halves, so the layout can interleave them).
-* Cu = 66.6 fF at tt (5.62 x 5.62 um), one MIM cell for every unit (so the edge term tracks);
-* C0 = 1.226 pF is the 1.30 deg point at 1 Mohm. 12 fixed units are 0.65 C0 of MIM before wiring,
-* and 1+2+4+8 switched ones give Cf from 0.65 to 1.47 x C0 of MIM. The drawn array adds capacitance
-* beside the MIMs (extracted, tt: signoff extract signoff/korvane_tia.toml korvane_tia): 6 to 8.5%
-* on each bit and 68 fF, about one unit, on the fixed part; the unit is sized so that one code's
-* step, that included, stays under 0.1 deg at slow with a code spare at each end of the range.
+* Cu = 50 fF at tt (4.87 x 4.87 um), one MIM cell for every unit (so the edge term tracks).
+* The Rf Cf lag carries about half of the chain's 1.5 deg at 27 C; the difference amplifier's
+* lag, which rises with temperature, the rest (doc/lag_split.md). 6 fixed units and 1+2+4+8
+* switched ones span the Cf that the trim needs at 27 C over process, the MIM's spread (which
+* also moves the difference amplifier's lag) and mismatch, with a code spare at each end; the
+* drawn array adds about one unit of wiring beside the fixed part. One code's step is under
+* 0.1 deg at slow (doc/cf_array.md gives the needed-code and floor tables).
 * Each bit's units share a plate node s<k>; an NMOS switch joins it to the virtual ground when the
 * bit is 1, another ties it to vcm when the bit is 0 (an off unit never floats). The switches sit
 * at the virtual-ground side, where both of their terminals stay at vcm, so they carry no signal
 * swing and leak nothing. The MIM bottom plate (c1) goes to fb, the low-impedance op-amp side, so
 * its parasitic to substrate loads the output and not the summing node.
-* Values of the bare kit devices at each corner's own temperature, the card's TC restored
-* (make passives CORNER=tt|slow|fast, schematic): Rf 0.995 / 1.359 / 0.740 Mohm, Cu 66.6 / 76.7 /
-* 57.3 fF at tt / slow / fast (Rf is 1.000 Mohm at the card's 25 C).
+* Values of the bare kit devices at each corner's own temperature, the card's TC restored:
+* make passives CORNER=tt|slow|fast (schematic).
 
 .subckt korvane_tia vdd vss ib vcm in out fb cf3 cf2 cf1 cf0
 
@@ -34,42 +34,36 @@ xop vdd vss ib ib vcm in out korvane_opamp ; the shared op-amp; + input on vcm, 
 xrf1 in rfm vss sky130_fd_pr__res_xhigh_po w=0.35 l=67.83 ; Rf half 1: w 0.35 is the narrowest, so 1 Mohm takes 136 um in all; 0.95% mismatch sigma per half
 xrf2 rfm fb vss sky130_fd_pr__res_xhigh_po w=0.35 l=67.83 ; Rf half 2: equal to half 1, so the layout can interleave them
 
-* fixed part: 12 units, always in (12 x Cu = 0.65 C0 of MIM, below the fastest corner's need of 0.75 C0)
-xcf00 in fb sky130_fd_pr__cap_mim_m3_1 w=5.62 l=5.62 ; fixed unit: 5.62 x 5.62 um, 66.6 fF at tt (make passives); the same cell as every switched unit
-xcf01 in fb sky130_fd_pr__cap_mim_m3_1 w=5.62 l=5.62 ; fixed unit: 5.62 x 5.62 um, 66.6 fF at tt (make passives); the same cell as every switched unit
-xcf02 in fb sky130_fd_pr__cap_mim_m3_1 w=5.62 l=5.62 ; fixed unit: 5.62 x 5.62 um, 66.6 fF at tt (make passives); the same cell as every switched unit
-xcf03 in fb sky130_fd_pr__cap_mim_m3_1 w=5.62 l=5.62 ; fixed unit: 5.62 x 5.62 um, 66.6 fF at tt (make passives); the same cell as every switched unit
-xcf04 in fb sky130_fd_pr__cap_mim_m3_1 w=5.62 l=5.62 ; fixed unit: 5.62 x 5.62 um, 66.6 fF at tt (make passives); the same cell as every switched unit
-xcf05 in fb sky130_fd_pr__cap_mim_m3_1 w=5.62 l=5.62 ; fixed unit: 5.62 x 5.62 um, 66.6 fF at tt (make passives); the same cell as every switched unit
-xcf06 in fb sky130_fd_pr__cap_mim_m3_1 w=5.62 l=5.62 ; fixed unit: 5.62 x 5.62 um, 66.6 fF at tt (make passives); the same cell as every switched unit
-xcf07 in fb sky130_fd_pr__cap_mim_m3_1 w=5.62 l=5.62 ; fixed unit: 5.62 x 5.62 um, 66.6 fF at tt (make passives); the same cell as every switched unit
-xcf08 in fb sky130_fd_pr__cap_mim_m3_1 w=5.62 l=5.62 ; fixed unit: 5.62 x 5.62 um, 66.6 fF at tt (make passives); the same cell as every switched unit
-xcf09 in fb sky130_fd_pr__cap_mim_m3_1 w=5.62 l=5.62 ; fixed unit: 5.62 x 5.62 um, 66.6 fF at tt (make passives); the same cell as every switched unit
-xcf10 in fb sky130_fd_pr__cap_mim_m3_1 w=5.62 l=5.62 ; fixed unit: 5.62 x 5.62 um, 66.6 fF at tt (make passives); the same cell as every switched unit
-xcf11 in fb sky130_fd_pr__cap_mim_m3_1 w=5.62 l=5.62 ; fixed unit: 5.62 x 5.62 um, 66.6 fF at tt (make passives); the same cell as every switched unit
+* fixed part: 6 units, always in
+xcf00 in fb sky130_fd_pr__cap_mim_m3_1 w=4.87 l=4.87 ; fixed unit: 4.87 x 4.87 um, 50 fF at tt; the same cell as every switched unit
+xcf01 in fb sky130_fd_pr__cap_mim_m3_1 w=4.87 l=4.87 ; fixed unit: 4.87 x 4.87 um, 50 fF at tt; the same cell as every switched unit
+xcf02 in fb sky130_fd_pr__cap_mim_m3_1 w=4.87 l=4.87 ; fixed unit: 4.87 x 4.87 um, 50 fF at tt; the same cell as every switched unit
+xcf03 in fb sky130_fd_pr__cap_mim_m3_1 w=4.87 l=4.87 ; fixed unit: 4.87 x 4.87 um, 50 fF at tt; the same cell as every switched unit
+xcf04 in fb sky130_fd_pr__cap_mim_m3_1 w=4.87 l=4.87 ; fixed unit: 4.87 x 4.87 um, 50 fF at tt; the same cell as every switched unit
+xcf05 in fb sky130_fd_pr__cap_mim_m3_1 w=4.87 l=4.87 ; fixed unit: 4.87 x 4.87 um, 50 fF at tt; the same cell as every switched unit
 
 * bit 0: 1 unit on plate s0
-xcb0u0 s0 fb sky130_fd_pr__cap_mim_m3_1 w=5.62 l=5.62 ; switched unit of its bit: the same 66.6 fF cell, a separate instance (own mismatch)
+xcb0u0 s0 fb sky130_fd_pr__cap_mim_m3_1 w=4.87 l=4.87 ; switched unit of its bit: the same 50 fF cell, a separate instance (own mismatch)
 * bit 1: 2 units on plate s1
-xcb1u0 s1 fb sky130_fd_pr__cap_mim_m3_1 w=5.62 l=5.62 ; switched unit of its bit: the same 66.6 fF cell, a separate instance (own mismatch)
-xcb1u1 s1 fb sky130_fd_pr__cap_mim_m3_1 w=5.62 l=5.62 ; switched unit of its bit: the same 66.6 fF cell, a separate instance (own mismatch)
+xcb1u0 s1 fb sky130_fd_pr__cap_mim_m3_1 w=4.87 l=4.87 ; switched unit of its bit: the same 50 fF cell, a separate instance (own mismatch)
+xcb1u1 s1 fb sky130_fd_pr__cap_mim_m3_1 w=4.87 l=4.87 ; switched unit of its bit: the same 50 fF cell, a separate instance (own mismatch)
 * bit 2: 4 units on plate s2
-xcb2u0 s2 fb sky130_fd_pr__cap_mim_m3_1 w=5.62 l=5.62 ; switched unit of its bit: the same 66.6 fF cell, a separate instance (own mismatch)
-xcb2u1 s2 fb sky130_fd_pr__cap_mim_m3_1 w=5.62 l=5.62 ; switched unit of its bit: the same 66.6 fF cell, a separate instance (own mismatch)
-xcb2u2 s2 fb sky130_fd_pr__cap_mim_m3_1 w=5.62 l=5.62 ; switched unit of its bit: the same 66.6 fF cell, a separate instance (own mismatch)
-xcb2u3 s2 fb sky130_fd_pr__cap_mim_m3_1 w=5.62 l=5.62 ; switched unit of its bit: the same 66.6 fF cell, a separate instance (own mismatch)
+xcb2u0 s2 fb sky130_fd_pr__cap_mim_m3_1 w=4.87 l=4.87 ; switched unit of its bit: the same 50 fF cell, a separate instance (own mismatch)
+xcb2u1 s2 fb sky130_fd_pr__cap_mim_m3_1 w=4.87 l=4.87 ; switched unit of its bit: the same 50 fF cell, a separate instance (own mismatch)
+xcb2u2 s2 fb sky130_fd_pr__cap_mim_m3_1 w=4.87 l=4.87 ; switched unit of its bit: the same 50 fF cell, a separate instance (own mismatch)
+xcb2u3 s2 fb sky130_fd_pr__cap_mim_m3_1 w=4.87 l=4.87 ; switched unit of its bit: the same 50 fF cell, a separate instance (own mismatch)
 * bit 3: 8 units on plate s3
-xcb3u0 s3 fb sky130_fd_pr__cap_mim_m3_1 w=5.62 l=5.62 ; switched unit of its bit: the same 66.6 fF cell, a separate instance (own mismatch)
-xcb3u1 s3 fb sky130_fd_pr__cap_mim_m3_1 w=5.62 l=5.62 ; switched unit of its bit: the same 66.6 fF cell, a separate instance (own mismatch)
-xcb3u2 s3 fb sky130_fd_pr__cap_mim_m3_1 w=5.62 l=5.62 ; switched unit of its bit: the same 66.6 fF cell, a separate instance (own mismatch)
-xcb3u3 s3 fb sky130_fd_pr__cap_mim_m3_1 w=5.62 l=5.62 ; switched unit of its bit: the same 66.6 fF cell, a separate instance (own mismatch)
-xcb3u4 s3 fb sky130_fd_pr__cap_mim_m3_1 w=5.62 l=5.62 ; switched unit of its bit: the same 66.6 fF cell, a separate instance (own mismatch)
-xcb3u5 s3 fb sky130_fd_pr__cap_mim_m3_1 w=5.62 l=5.62 ; switched unit of its bit: the same 66.6 fF cell, a separate instance (own mismatch)
-xcb3u6 s3 fb sky130_fd_pr__cap_mim_m3_1 w=5.62 l=5.62 ; switched unit of its bit: the same 66.6 fF cell, a separate instance (own mismatch)
-xcb3u7 s3 fb sky130_fd_pr__cap_mim_m3_1 w=5.62 l=5.62 ; switched unit of its bit: the same 66.6 fF cell, a separate instance (own mismatch)
+xcb3u0 s3 fb sky130_fd_pr__cap_mim_m3_1 w=4.87 l=4.87 ; switched unit of its bit: the same 50 fF cell, a separate instance (own mismatch)
+xcb3u1 s3 fb sky130_fd_pr__cap_mim_m3_1 w=4.87 l=4.87 ; switched unit of its bit: the same 50 fF cell, a separate instance (own mismatch)
+xcb3u2 s3 fb sky130_fd_pr__cap_mim_m3_1 w=4.87 l=4.87 ; switched unit of its bit: the same 50 fF cell, a separate instance (own mismatch)
+xcb3u3 s3 fb sky130_fd_pr__cap_mim_m3_1 w=4.87 l=4.87 ; switched unit of its bit: the same 50 fF cell, a separate instance (own mismatch)
+xcb3u4 s3 fb sky130_fd_pr__cap_mim_m3_1 w=4.87 l=4.87 ; switched unit of its bit: the same 50 fF cell, a separate instance (own mismatch)
+xcb3u5 s3 fb sky130_fd_pr__cap_mim_m3_1 w=4.87 l=4.87 ; switched unit of its bit: the same 50 fF cell, a separate instance (own mismatch)
+xcb3u6 s3 fb sky130_fd_pr__cap_mim_m3_1 w=4.87 l=4.87 ; switched unit of its bit: the same 50 fF cell, a separate instance (own mismatch)
+xcb3u7 s3 fb sky130_fd_pr__cap_mim_m3_1 w=4.87 l=4.87 ; switched unit of its bit: the same 50 fF cell, a separate instance (own mismatch)
 
 * switches to the summing node: Vgs = vdd - 0.35 V >= 1.35 V, Ron about 3 kohm at w=1 l=0.5, so
-* Ron x 8 Cu adds 0.0003 deg at f0; l = 0.5 (not 0.15) for low off-leakage at the summing node.
+* Ron x 8 Cu adds 0.0002 deg at f0; l = 0.5 (not 0.15) for low off-leakage at the summing node.
 xsw0 s0 cf0 in vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; bit switch to the summing node: Vgs >= 1.35 V, about 3 kohm; l 0.5 for low leakage
 xsw1 s1 cf1 in vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; bit switch to the summing node: Vgs >= 1.35 V, about 3 kohm; l 0.5 for low leakage
 xsw2 s2 cf2 in vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; bit switch to the summing node: Vgs >= 1.35 V, about 3 kohm; l 0.5 for low leakage

@@ -8,8 +8,8 @@ package korvane_pkg;
 
   localparam real PI = 3.14159265358979323846;
   localparam int CODE_MAX = 15;        // 4-bit Cf code
-  localparam int CF_FIXED = 12;        // Cf = (12 + code) x Cu: 12 units always on
-  localparam int CF_UNITS = 27;        // 12 fixed + 1 + 2 + 4 + 8 switched units
+  localparam int CF_FIXED = 6;         // Cf = (6 + code) x Cu: 6 units always on
+  localparam int CF_UNITS = 21;        // 6 fixed + 1 + 2 + 4 + 8 switched units
   localparam real ADC_LSB_V = 20e-6;   // the ADC's step on outi - vcm (doc/trim_logic.md)
 
   // ---------------------------------------------------------------- mismatch sigmas (1 sigma)
@@ -17,8 +17,8 @@ package korvane_pkg;
   // cap_mim_m3_1 0.47 %/sqrt(area / um^2).
   localparam real SIGMA_RF = 0.0067;   // each TIA's Rf: two 0.35 x 67.83 um halves (23.7 um^2,
                                        // 0.95 % each), in series: 0.95 % / sqrt(2)
-  localparam real SIGMA_CU = 0.00084;  // each Cf unit of each TIA: a 5.62 x 5.62 um MIM,
-                                       // 0.47 % / 5.62
+  localparam real SIGMA_CU = 0.00097;  // each Cf unit of each TIA: a 4.87 x 4.87 um MIM,
+                                       // 0.47 % / 4.87
   localparam real SIGMA_GD = 0.0023;   // Gd_p and Gd_n each, drawn apart: one of the difference
                                        // amplifier's 2.85 x 139.7 um resistors, 4.64 % /
                                        // sqrt(398 um^2) (its four resistors drawn one by one
