@@ -22,7 +22,7 @@ load korvane_opamp
 select top cell
 set ob [box values]
 set xr [expr {[lindex $ob 2] * 0.005}]
-foreach n {vdd vss ib inp inn out} {
+foreach n {vdd vss ib ibo inp inn out} {
     findlabel $n
     set b [box values]
     set OY($n) [expr {([lindex $b 1] + [lindex $b 3]) * 0.0025}]
@@ -226,6 +226,10 @@ foreach {onet net} {inn in inp vcm vss vss vdd vdd} {
     set xf [expr {$xf + 1.2}]
 }
 foreach {onet} {ib out} { hw m2 $OY($onet) [expr {$xr - 0.5}] [expr {$xr + 0.5}] }
+# the op-amp's second bias input ibo tied to ib: both buses on to a metal3 jumper at xr + 0.7
+set xj [expr {$xr + 0.7}]
+foreach {onet} {ib ibo} { hw m2 $OY($onet) [expr {$xr - 0.5}] [expr {$xj + 0.2}]; v2 $xj $OY($onet) }
+vw m3 $xj $OY(ib) $OY(ibo)
 # channel lines
 hw m2 $YC(fb) $xfb [rsx 2]
 hw m2 $YC(in) $XF(in) [rsx 0]
