@@ -9,7 +9,7 @@ import sys
 
 import klayout.lay as lay
 
-WIDTH, HEIGHT = 1400, 560  # pixels; the cell is about 2.5 times wider than tall
+WIDTH, HEIGHT = 880, 1120  # pixels; the cell is about 0.8 times as wide as it is tall
 
 
 def main(gds, png):
