@@ -22,12 +22,14 @@
 #   make plots            the datasheet's curves (doc/plot_*.png) from runs on the extracted cells
 #   make trim_adc_check   the trim bench with the ADC input held in track and switching (outside
 #                         CI): doc/trim_adc.md
+#   make lag_candidates   the difference amplifier's lag over process and temperature for candidate
+#                         sizings of its op-amp, schematic (outside CI): doc/lag_split.md
 CORNER ?= tt
 CONFIG := signoff/korvane.toml
 BENCHES := channel trim tia_loop opamp_ugf diffamp_loop demod_loop noise startup passives step_check code_needed opamp_offset
 PYTHON ?= python3
 
-.PHONY: all setup check test signoff pending floor clocks crossings mc layout layout_png schematic cf_table model_params model_record plots trim_adc_check slips $(BENCHES)
+.PHONY: all setup check test signoff pending floor clocks crossings mc layout layout_png schematic cf_table model_params model_record plots trim_adc_check slips lag_candidates $(BENCHES)
 
 all: check
 
@@ -129,6 +131,14 @@ trim_adc_check: layout logic_replay
 	rm -rf build/signoff/trim_adc
 	-signoff sim $(CONFIG) trim trim_switched --corner tt,slow,fast --samples 0 -j 6 --out build/signoff/trim_adc
 	$(PYTHON) scripts/tabulate.py trim_adc build/signoff/trim_adc doc/trim_adc.md
+
+# The difference amplifier alone (benches/diffamp_lag.inc), loaded by both demodulators, for each
+# candidate sizing of korvane_opamp_lag in benches/lag_candidates.py (outside CI, schematic, no
+# layout needed): its lag at f0 at ss, tt and ff at -40, 27 and 85 C, at 1.7 and 1.9 V at tt, the
+# drive margin and headroom at ss -40 C 1.7 V and ff 85 C 1.9 V, the noise at tt; one ngspice run
+# a candidate and process, 3 at a time; rewrites doc/lag_split.md and fails if a figure is missing.
+lag_candidates:
+	$(PYTHON) benches/lag_candidates.py doc/lag_split.md -j 3
 
 # The same benches as the whole run, on the schematic of every cell (outside CI; the README's
 # schematic column): scripts/results.py reads build/signoff/schematic.
