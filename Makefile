@@ -26,7 +26,7 @@
 #                         sizings of its op-amp, schematic (outside CI): doc/lag_split.md
 CORNER ?= tt
 CONFIG := signoff/korvane.toml
-BENCHES := channel trim tia_loop opamp_ugf diffamp_loop demod_loop noise startup passives step_check code_needed opamp_offset
+BENCHES := channel channel_fs trim tia_loop opamp_ugf opamp_sat diffamp_loop demod_loop noise startup passives step_check code_needed opamp_offset
 PYTHON ?= python3
 
 .PHONY: all setup check test signoff pending floor clocks crossings mc layout layout_png schematic cf_table model_params model_record plots trim_adc_check slips lag_candidates $(BENCHES)

@@ -35,6 +35,10 @@ import numpy as np
 CLOCK_LAG_DEG = 1.5
 #: Lag of the ADC sample grid behind the drive reference (deg), modulo 360/ADC_PER_CYCLE.
 ADC_LAG_DEG = 12.75
+#: And a fixed delay after each of those instants (s): the demodulators' nominal closed-loop
+#: delay (tt, 27 C), so that the samples' zero of I is the continuous one (doc/interface.md).
+#: The same figure is benches/gen_clocks.py's ADC_DELAY_NS and the model's ADC_DELAY_S.
+ADC_DELAY_S = 70e-9
 #: ADC samples per cycle of f0.
 ADC_PER_CYCLE = 16
 #: Cycles of each clock polarity in one chopped measurement.
@@ -439,11 +443,13 @@ def check_near(name, y, centre, span):
 
 # --------------------------------------------------------------------------- ADC samples
 
-def adc_sample_times(f0, t_ref0, t_start, ncyc, lag_deg=ADC_LAG_DEG, per_cycle=ADC_PER_CYCLE):
+def adc_sample_times(f0, t_ref0, t_start, ncyc, lag_deg=ADC_LAG_DEG, per_cycle=ADC_PER_CYCLE,
+                     delay_s=ADC_DELAY_S):
     """Instants of the ADC samples: ncyc * per_cycle of them from the first at or after t_start.
 
-    The grid is ``t_ref0 + (lag_deg / 360 + k / per_cycle) / f0`` for integer k: it lags the
-    drive reference (phase 0 at t_ref0) by lag_deg + k x 360/per_cycle deg.
+    The grid is ``t_ref0 + (lag_deg / 360 + k / per_cycle) / f0 + delay_s`` for integer k: it
+    lags the drive reference (phase 0 at t_ref0) by lag_deg + k x 360/per_cycle deg, then the
+    fixed delay delay_s.
     """
     f0 = _positive("f0", f0)
     t_ref0 = _scalar("t_ref0", t_ref0)
@@ -451,8 +457,9 @@ def adc_sample_times(f0, t_ref0, t_start, ncyc, lag_deg=ADC_LAG_DEG, per_cycle=A
     ncyc = _count("ncyc", ncyc)
     lag_deg = _scalar("lag_deg", lag_deg)
     per_cycle = _count("per_cycle", per_cycle, least=2)
+    delay_s = _scalar("delay_s", delay_s)
     step = 1.0 / (f0 * per_cycle)
-    grid0 = t_ref0 + lag_deg / 360.0 / f0
+    grid0 = t_ref0 + lag_deg / 360.0 / f0 + delay_s
     k0 = math.ceil((t_start - grid0) / step - _EDGE_TOL)
     return grid0 + (k0 + np.arange(ncyc * per_cycle)) * step
 
@@ -472,7 +479,7 @@ def adc_sample_mean(t, y, times):
 
 
 def chopped_adc_mean(t, y, f0, t_ref0, t_a, t_b, ncyc,
-                     lag_deg=ADC_LAG_DEG, per_cycle=ADC_PER_CYCLE):
+                     lag_deg=ADC_LAG_DEG, per_cycle=ADC_PER_CYCLE, delay_s=ADC_DELAY_S):
     """Chopped mean of a demodulator output from the ADC samples.
 
     Polarity A is sampled from the first grid instant at or after t_a, polarity B from the
@@ -482,7 +489,7 @@ def chopped_adc_mean(t, y, f0, t_ref0, t_a, t_b, ncyc,
     change made at a multiple of 90 deg of the reference).
     Returns ``(mean_a, mean_b, (mean_a - mean_b) / 2)``.
     """
-    s_a, s_b = chopped_adc_samples(t, y, f0, t_ref0, t_a, t_b, ncyc, lag_deg, per_cycle)
+    s_a, s_b = chopped_adc_samples(t, y, f0, t_ref0, t_a, t_b, ncyc, lag_deg, per_cycle, delay_s)
     mean_a, mean_b = float(np.mean(s_a)), float(np.mean(s_b))
     return mean_a, mean_b, (mean_a - mean_b) / 2.0
 
@@ -503,13 +510,13 @@ def adc_codes(values, vcm=0.35, lsb=ADC_LSB_V):
 
 
 def chopped_adc_samples(t, y, f0, t_ref0, t_a, t_b, ncyc,
-                        lag_deg=ADC_LAG_DEG, per_cycle=ADC_PER_CYCLE):
+                        lag_deg=ADC_LAG_DEG, per_cycle=ADC_PER_CYCLE, delay_s=ADC_DELAY_S):
     """The ADC samples themselves of the two polarities (as chopped_adc_mean takes them).
 
     Returns ``(samples_a, samples_b)``, each ncyc * per_cycle values in time order.
     """
-    times_a = adc_sample_times(f0, t_ref0, t_a, ncyc, lag_deg, per_cycle)
-    times_b = adc_sample_times(f0, t_ref0, t_b, ncyc, lag_deg, per_cycle)
+    times_a = adc_sample_times(f0, t_ref0, t_a, ncyc, lag_deg, per_cycle, delay_s)
+    times_b = adc_sample_times(f0, t_ref0, t_b, ncyc, lag_deg, per_cycle, delay_s)
     step = 1.0 / (_positive("f0", f0) * per_cycle)
     _no_overlap(times_a[0], times_a[-1] + step, times_b[0], times_b[-1] + step)
     t, y = _waveform(t, y)

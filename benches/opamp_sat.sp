@@ -1,9 +1,13 @@
 korvane opamp_sat: saturation margin VDS - VDSAT of every MOSFET of the five op-amps
 * The channel's operating point (benches/channel_open.inc, every loop closed, reset code 8, both
 * demodulators' clocks high, then low), every res_xhigh_po with the card's TC restored
-* (benches/loop_env.inc); `show` lists each MOSFET's vds and vdsat, benches/opamp_sat_post.py
-* keeps the op-amps' devices (names under xop) and prints the least margin (sat_min_mv) and the
-* device that holds it. A PMOS's vds and vdsat are both negative; the margin is |vds| - |vdsat|.
+* (benches/loop_env.inc); `show` lists each MOSFET's vds and vdsat (ngspice prints both with the
+* device type's sign removed), benches/opamp_sat_post.py keeps the op-amps' devices (names under
+* xop: both demodulators' korvane_opamp, the difference amplifier's korvane_opamp_lag, and the
+* TIAs' op-amps where the TIA is simulated from its schematic; the extracted TIA is flattened and
+* its devices lose that name, but its op-amp is the demodulators' cell at the same DC point:
+* inputs and output at vcm) and prints the least margin (sat_min_mv), the device that holds it
+* and each device's least margin over the op-amps.
 .param lx=730000 cx=4f cpad=10p vcmv=0.35
 .include benches/sensor.inc
 .include benches/adc.inc

@@ -3,7 +3,9 @@ state): every MOSFET whose name holds '.xop.' or '.xop_' (the op-amp instance in
 the schematic and in the extracted TIA), margin = vds - vdsat (ngspice prints both with the
 device type's sign removed). Prints sat_min_mv (the least over both states and every op-amp
 device), the device and state that hold it, and sat_<block>_<device>_mv for each op-amp device
-of the least state (the least over the op-amps). Exits non-zero when a table is missing, garbled or holds no op-amp device."""
+of the least state (the least over the op-amps). Reads the run folder $SIGNOFF_DIR (or its
+argument). Exits non-zero when a table is missing, garbled or holds no op-amp device."""
+import os
 import re
 import sys
 from pathlib import Path
@@ -65,7 +67,7 @@ def main(folder):
             worst = (state, n, m[n])
     state, name, v = worst
     print(f"sat_min_mv = {1e3 * v:.1f}")
-    print(f"sat_min_at = {name} (clocks {state})")
+    print(f"sat_min_at: {name} (clocks {state})")
     least = {}
     for n, v in per_state[state].items():
         m = re.search(r"xop[._](xm[a-z0-9]+)", n.lower())
@@ -77,4 +79,4 @@ def main(folder):
 
 
 if __name__ == "__main__":
-    sys.exit(main(sys.argv[1] if len(sys.argv) > 1 else "."))
+    sys.exit(main(sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")))

@@ -24,7 +24,10 @@ benches/clocks_quad.inc instead.
    and temperature (op_guess). benches/korvane_meas.py's trim_local is the same walk in Python,
    a test oracle (tests/test_logic.py), not used here.
 4. The chosen code at the corner's temperature, at -40 C and at 85 C: phase error
-   -atan2(I, Q) from the continuous chopped means; drift = the larger change from 27 C.
+   -atan2(I, Q) from the continuous chopped means; drift = the larger change from 27 C. At 27 C
+   the trim's own transient gives it; at each temperature end a short transient, one cycle a
+   polarity (benches/clocks_quad_track_short.inc), which needs no 64-sample groups and takes
+   about a third of the time (its difference from the four-cycle run: doc/results.md).
 Prints phase_pre_deg (the AC chain lag at the reset code, 27 C, less 1.5 deg), floor, code,
 code_ac, phase_err_deg, phase_err_abs_deg, drift_abs_deg, the I of each measured code, the count
 of transients and the wall time of the longest (tran_s_max, s).
@@ -50,12 +53,10 @@ RESET_CODE = 8
 TRIM_TEMP = 27.0
 ENDS = (-40.0, 85.0)
 SETTLE = 0.25            # cycles before polarity A (benches/gen_clocks.py)
-# The ADC samples' zero of I lies below the AC zero of the chain lag by the demodulator's
-# closed-loop delay: in the whole schematic run the code chosen on the ADC samples sat 0.05 to
-# 0.1 deg of lag below the code whose AC lag is 1.5 deg (doc/results.md, 'Code needed'). The
-# search starts at the code whose lag is nearest 1.5 - ADC_SHIFT_DEG; the search itself is
-# unchanged, only fewer transients are wasted when the prediction holds.
-ADC_SHIFT_DEG = 0.08
+# The ADC's grid lies the demodulators' nominal delay after its phases (doc/interface.md), so the
+# samples' zero of I is the continuous one: the search starts at the code whose AC lag is nearest
+# 1.5 - ADC_SHIFT_DEG deg, with no shift left (0 deg); the search itself does not depend on it.
+ADC_SHIFT_DEG = 0.0
 # Maximum time step of the transients (s): 0.3 us. The sensor's own error over cycles 2 to 5 is
 # 0.0004 / 0.0016 deg at 0.1 / 0.2 us (tests/test_sensor.py checks 0.1, 0.2 and 0.3 us within
 # 0.005 deg) and grows as the step squared (0.0063 deg at 0.4 us, over that bound). On the whole
@@ -82,9 +83,13 @@ REPLAY_SRC = ("rtl/korvane_trim.sv", "rtl/tb/korvane_trim_replay.sv")
 # the clock sources of the decks: demodulator clocks with quadrature alone, ADC input held in
 # track (main() takes benches/clocks_quad.inc, the switching input, with --adc-switching)
 CLOCKS = "benches/clocks_quad_track.inc"
+# the runs at the temperature ends need only the continuous chopped means of I and Q (the phase),
+# not the trim logic's 64-sample groups: one cycle a polarity (benches/gen_clocks.py)
+CLOCKS_SHORT = "benches/clocks_quad_track_short.inc"
+NCYC_SHORT = 1
 
 
-def netlist(code, temp, control, acm=0.0, guess=None):
+def netlist(code, temp, control, acm=0.0, guess=None, clocks=None):
     """The trim deck: the same netlist for every code and temperature (acm, the AC magnitude of
     the motional current, changes a value only; guess, a file of .nodeset lines, only the
     operating point's start)."""
@@ -99,7 +104,7 @@ def netlist(code, temp, control, acm=0.0, guess=None):
         inc("benches/sensor.inc"),
         inc("benches/adc.inc"),
         inc("benches/rrestore.inc"),
-        inc(CLOCKS),
+        inc(clocks or CLOCKS),
         ".param lx=730000 cx=4f",
         ".param T0={6.283185307179586*sqrt(lx*cx)}",
         f".param isig={QUAD_NA}n acm={acm:g} cpad={CPAD_PF}p vcmv=0.35 code={code}",
@@ -276,10 +281,11 @@ class Transients:
             self.guesses[(code, temp)] = op_guess(code, temp)
         return self.guesses[(code, temp)]
 
-    def run(self, code, temp):
-        key = (code, temp)
+    def run(self, code, temp, short=False):
+        """short: one cycle a polarity (CLOCKS_SHORT), the phase alone (no ADC samples)."""
+        key = (code, temp, short)
         if key not in self.done:
-            name = f"tran_c{code:02d}_t{temp:+04.0f}".replace("+", "p").replace("-", "m")
+            name = f"tran_c{code:02d}_t{temp:+04.0f}{'_s' if short else ''}".replace("+", "p").replace("-", "m")
             control = "\n".join([
                 f".tran {self.step:g} {{tstop}} 0 {self.step:g}",
                 ".control",
@@ -291,22 +297,25 @@ class Transients:
                 ".endc",
             ])
             start = time.monotonic()
-            ngspice(name, netlist(code, temp, control, guess=self.guess(code, temp)))
+            ngspice(name, netlist(code, temp, control, guess=self.guess(code, temp),
+                                  clocks=CLOCKS_SHORT if short else None))
             self.seconds.append(time.monotonic() - start)
             t, v = km.read_wrdata(Path(os.environ["SIGNOFF_DIR"]) / f"{name}.dat", NAMES)
             for node in ("v(outi)", "v(outq)"):
                 km.check_near(node, v[node], 0.35, 0.3)   # full scale about +-0.1 V
-            f0, t_a, t_b, n = km.chop_windows(float(v["v(t0)"][0]), SETTLE)
-            period = 1.0 / f0
-            # quadrature alone: the drive reference leads the current by 90 deg
-            t_ref0 = -period / 4.0
-            s_a, s_b = km.chopped_adc_samples(t, v["v(outi)"], f0, t_ref0, t_a, t_b, n)
-            i_adc = (float(np.mean(s_a)) - float(np.mean(s_b))) / 2.0
+            f0, t_a, t_b, n = km.chop_windows(float(v["v(t0)"][0]), SETTLE,
+                                              NCYC_SHORT if short else km.CHOP_CYCLES)
             _, _, i_c = km.chopped_mean(t, v["v(outi)"], f0, t_a, t_b, n)
             _, _, q_c = km.chopped_mean(t, v["v(outq)"], f0, t_a, t_b, n)
-            self.done[key] = {"i_adc": i_adc, "i": i_c, "q": q_c,
-                              "codes_a": km.adc_codes(s_a), "codes_b": km.adc_codes(s_b),
-                              "phase": km.phase_error_deg(i_c, q_c)}
+            self.done[key] = {"i": i_c, "q": q_c, "phase": km.phase_error_deg(i_c, q_c)}
+            if not short:
+                period = 1.0 / f0
+                # quadrature alone: the drive reference leads the current by 90 deg
+                t_ref0 = -period / 4.0
+                s_a, s_b = km.chopped_adc_samples(t, v["v(outi)"], f0, t_ref0, t_a, t_b, n)
+                self.done[key].update({
+                    "i_adc": (float(np.mean(s_a)) - float(np.mean(s_b))) / 2.0,
+                    "codes_a": km.adc_codes(s_a), "codes_b": km.adc_codes(s_b)})
         return self.done[key]
 
 
@@ -377,9 +386,11 @@ def main():
 
     code, values = logic_trim(tr, start, floor)
 
-    at_corner = tr.run(code, corner_temp)["phase"]
+    # the chosen code at 27 C from the trim's own run; at each temperature end (the slow and fast
+    # corners' own temperatures among them) from a short run
     at_trim = tr.run(code, TRIM_TEMP)["phase"]
-    drift = max(abs(tr.run(code, t)["phase"] - at_trim) for t in ENDS)
+    at_corner = at_trim if corner_temp == TRIM_TEMP else tr.run(code, corner_temp, short=True)["phase"]
+    drift = max(abs(tr.run(code, t, short=True)["phase"] - at_trim) for t in ENDS)
 
     out = {
         "phase_pre_deg": phase_pre,
@@ -396,8 +407,8 @@ def main():
     }
     for c in sorted(values):
         out[f"i_adc_mv_c{c:02d}"] = values[c] * 1e3
-    for (c, t), r in sorted(tr.done.items()):
-        tag = f"c{c:02d}_{'m' if t < 0 else 'p'}{abs(t):.0f}"
+    for (c, t, short), r in sorted(tr.done.items()):
+        tag = f"c{c:02d}_{'m' if t < 0 else 'p'}{abs(t):.0f}{'_s' if short else ''}"
         out[f"phase_deg_{tag}"] = r["phase"]
     for name, value in out.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")

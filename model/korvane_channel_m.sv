@@ -24,6 +24,7 @@ module korvane_channel_m
   input  real     rate_a,                 // sensor current amplitudes
   input  real     quad_a,
   input  bit      swap_iq,                // planted fault (tests only), korvane_clocks_m
+  input  real     adc_delay_s,            // the ADC instants' delay after the grid (korvane_adc_m)
   output cplx_t   i_inp,                  // the inp current (phasor)
   output cplx_t   outd,                   // outd - vcm (phasor)
   output real     rf_p_ohm                // Rf of the inp TIA at temp_c
@@ -88,13 +89,24 @@ module korvane_channel_m
 
   korvane_adc_m u_adc ();
 
+  bit adc_held = 0;    // the ADC holds a strobed step's outputs
+  real adc_frac;       // the ADC's delay as a fraction of one time step
+
   function automatic void restart();
     u_clocks.restart();
     u_demod_i.restart();
     u_demod_q.restart();
+    adc_held = 0;
+    adc_frac = adc_delay_s * corner.f0_hz * STEPS;
+    if (adc_frac < 0.0 || adc_frac >= 1.0) begin
+      $fdisplay(32'h8000_0002, "korvane_channel_m: the ADC delay is %f time steps, not under one",
+                adc_frac);
+      quit(2);
+    end
   endfunction
 
   // One time step, from t_n to t_n+1.
+
   function automatic step_t advance();
     step_t st;
     // outd - vcm at the step's two ends
@@ -107,8 +119,12 @@ module korvane_channel_m
     st.area_i_vs = u_demod_i.area_vs;
     st.area_q_vs = u_demod_q.area_vs;
     u_clocks.step();
-    st.adc_strobe = u_clocks.adc_strobe;
-    if (st.adc_strobe) u_adc.sample(u_demod_i.out_v, u_demod_q.out_v);
+    // a strobe at this step: the outputs held now, the sample taken one step later, ADC_DELAY_S
+    // after the strobed instant (korvane_adc_m)
+    st.adc_strobe = adc_held;
+    if (adc_held) u_adc.sample(u_demod_i.out_v, u_demod_q.out_v, adc_frac);
+    adc_held = u_clocks.adc_strobe;
+    if (adc_held) u_adc.hold(u_demod_i.out_v, u_demod_q.out_v);
     st.adc_i_v = u_adc.s_i_v;
     st.adc_q_v = u_adc.s_q_v;
     st.adc_code_i = u_adc.code_i;

@@ -48,11 +48,13 @@ module korvane_model;
   real rate_a = 0.0;
   real quad_a = 0.0;
   bit swap_iq = 0;
+  real adc_delay_s = ADC_DELAY_S;    // +adc_delay_ns: 0 for an ideal chain (tests)
   cplx_t i_inp, outd;
   real rf_p_ohm;
 
   korvane_channel_m #(.STEPS(STEPS)) u_ch (
-    .corner, .part, .code, .temp_c, .rate_a, .quad_a, .swap_iq, .i_inp, .outd, .rf_p_ohm
+    .corner, .part, .code, .temp_c, .rate_a, .quad_a, .swap_iq, .adc_delay_s, .i_inp, .outd,
+    .rf_p_ohm
   );
 
   typedef struct {
@@ -417,6 +419,7 @@ module korvane_model;
     if (path == "") fail("+params=FILE is missing");
     if (!read_params(path, corner, err)) fail(err);
     part = nominal_part();
+    adc_delay_s = 1e-9 * arg_real("adc_delay_ns", ADC_DELAY_S * 1e9, 0.0, 1000.0);
     if (fault == "clk_swap") swap_iq = 1;
     else if (fault != "") fail({"+fault=", fault, ": unknown (clk_swap)"});
     if (plus("seed") != "") begin

@@ -11,6 +11,8 @@ package korvane_pkg;
   localparam int CF_FIXED = 6;         // Cf = (6 + code) x Cu: 6 units always on
   localparam int CF_UNITS = 21;        // 6 fixed + 1 + 2 + 4 + 8 switched units
   localparam real ADC_LSB_V = 20e-6;   // the ADC's step on outi - vcm (doc/trim_logic.md)
+  localparam real ADC_DELAY_S = 70e-9; // each ADC instant this long after its grid phase: the
+                                       // demodulators' nominal delay (doc/interface.md)
 
   // ---------------------------------------------------------------- mismatch sigmas (1 sigma)
   // The kit's mismatch: res_xhigh_po 4.64 %/sqrt(w l / um^2),

@@ -8,8 +8,11 @@ polarity A for four cycles after a quarter-cycle settle, then polarity B (clocks
 """
 
 import math
+import re
 import os
 import sys
+
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -69,10 +72,14 @@ def _demod(t, lag_deg, amp=AMP, offset=0.0, rate=0.0, chop=True, t_b=T_B):
     return pol * clk_i * x + offset, pol * clk_q * x + offset
 
 
-def _adc_iq(lag_deg, grid_lag=km.ADC_LAG_DEG, t_a=T_A, t_b=T_B, **kw):
+def _adc_iq(lag_deg, grid_lag=km.ADC_LAG_DEG, t_a=T_A, t_b=T_B, delay_s=0.0, **kw):
+    """The ADC's chopped I and Q of _demod's outputs; delay_s 0 by default: _demod's
+    commutator has no delay of its own, which the interface's grid delay stands for."""
     outi, outq = _demod(TGRID, lag_deg, t_b=t_b, **kw)
-    i = km.chopped_adc_mean(TGRID, outi, F0, T_REF0, t_a, t_b, 4, lag_deg=grid_lag)
-    q = km.chopped_adc_mean(TGRID, outq, F0, T_REF0, t_a, t_b, 4, lag_deg=grid_lag)
+    i = km.chopped_adc_mean(TGRID, outi, F0, T_REF0, t_a, t_b, 4, lag_deg=grid_lag,
+                            delay_s=delay_s)
+    q = km.chopped_adc_mean(TGRID, outq, F0, T_REF0, t_a, t_b, 4, lag_deg=grid_lag,
+                            delay_s=delay_s)
     return i, q
 
 
@@ -295,7 +302,7 @@ def test_chopped_mean_order_and_halving():
 # --------------------------------------------------------------------------- ADC samples
 
 def test_adc_sample_times_grid():
-    times = km.adc_sample_times(F0, T_REF0, T_A, 4)
+    times = km.adc_sample_times(F0, T_REF0, T_A, 4, delay_s=0.0)
     assert times.size == 64
     assert times[0] >= T_A and times[0] - T_A < T / 16
     np.testing.assert_allclose(np.diff(times), T / 16, rtol=1e-9)
@@ -303,12 +310,31 @@ def test_adc_sample_times_grid():
     np.testing.assert_allclose(phase, 12.75, atol=1e-6)
     # a start exactly on a grid instant includes it
     on = T_REF0 + (12.75 / 360.0 + 37 / 16.0) * T
-    assert km.adc_sample_times(F0, T_REF0, on, 1)[0] == pytest.approx(on, abs=1e-15)
+    assert km.adc_sample_times(F0, T_REF0, on, 1, delay_s=0.0)[0] == pytest.approx(on, abs=1e-15)
     assert km.adc_sample_times(F0, T_REF0, on, 1, per_cycle=8).size == 8
+    # the default grid: every instant ADC_DELAY_S after its phase (doc/interface.md)
+    np.testing.assert_allclose(km.adc_sample_times(F0, T_REF0, T_A, 4) - times,
+                               km.ADC_DELAY_S, atol=1e-15)
     with pytest.raises(ValueError):
         km.adc_sample_times(F0, T_REF0, T_A, 0)
     with pytest.raises(ValueError):
         km.adc_sample_times(F0, float("nan"), T_A, 4)
+
+
+def test_grid_delay_meets_a_delayed_demodulator():
+    """A commutator whose output lags its clocks by the interface's delay: the default grid
+    (ADC_DELAY_S after each phase) reads its samples' zero where the continuous zero is; a grid
+    without the delay reads it about ADC_DELAY_S x f0 x 360 deg off."""
+    def iq(delay_grid):
+        t = TGRID - km.ADC_DELAY_S                 # the output is the ideal one, delayed
+        outi, outq = _demod(t, 1.5)
+        return (km.chopped_adc_mean(TGRID, outi, F0, T_REF0, T_A, T_B, 4, delay_s=delay_grid)[2],
+                km.chopped_adc_mean(TGRID, outq, F0, T_REF0, T_A, T_B, 4, delay_s=delay_grid)[2])
+    i, q = iq(km.ADC_DELAY_S)
+    assert abs(km.phase_error_deg(i, q)) < 2e-3
+    i0, q0 = iq(0.0)
+    skew = km.ADC_DELAY_S * F0 * 360.0
+    assert abs(km.phase_error_deg(i0, q0)) == pytest.approx(skew, rel=0.3)
 
 
 def test_adc_sample_mean():
@@ -474,3 +500,16 @@ def test_check_near():
     for y in (np.array([0.35, 0.66]), np.array([0.04, 0.35]), np.array([0.35, np.nan])):
         with pytest.raises(ValueError):
             km.check_near("y", y, 0.35, 0.3)
+
+
+def test_adc_delay_is_one_figure():
+    """The ADC grid's delay is one interface figure: the benches' sample instants
+    (korvane_meas.ADC_DELAY_S), the bench clock sources (gen_clocks.ADC_DELAY_NS) and the model
+    (korvane_pkg ADC_DELAY_S) carry the same value."""
+    import gen_clocks
+    root = Path(km.__file__).resolve().parent.parent
+    pkg = (root / "model" / "korvane_pkg.sv").read_text()
+    m = re.search(r"localparam real ADC_DELAY_S = ([0-9.eE+-]+);", pkg)
+    assert m, "korvane_pkg.sv has no ADC_DELAY_S"
+    assert float(m.group(1)) == pytest.approx(km.ADC_DELAY_S, rel=1e-9)
+    assert gen_clocks.ADC_DELAY_NS * 1e-9 == pytest.approx(km.ADC_DELAY_S, rel=1e-9)

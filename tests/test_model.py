@@ -72,17 +72,26 @@ def at_temps(name, *values):
     return {f"{name}_{t}": str(v) for t, v in zip(TEMP_TAGS, values)}
 
 
+IDEAL_PATHS = set()      # parameter files of ideal chains (run() sets the ADC's delay to 0)
+
+
 def ideal(tmp_path, name="ideal.txt", **changes):
     """Op-amp, difference amplifier and demodulator bandwidths huge at every temperature, no
     offset."""
     base = dict(**at_temps("ugf_hz", HUGE), **at_temps("fd_hz", HUGE), **at_temps("fdm_hz", HUGE),
                 vos_dm_v="0")
     base.update(changes)
-    return params(tmp_path, name, **base)
+    path = params(tmp_path, name, **base)
+    IDEAL_PATHS.add(path)
+    return path
 
 
 def run(path, *args, ok=True):
-    """Run the model; return its figures (dict). Every stdout line must be a figure or '#'."""
+    """Run the model; return its figures (dict). Every stdout line must be a figure or '#'.
+    A parameter file from ideal() (an ideal chain: no demodulator delay) runs with the ADC's
+    grid delay at 0 unless the arguments set it."""
+    if str(path) in IDEAL_PATHS and not any(a.startswith("+adc_delay_ns=") for a in args):
+        args = (*args, "+adc_delay_ns=0")
     proc = subprocess.run([BIN, f"+params={path}", *args], capture_output=True, text=True)
     if not ok:
         return proc
@@ -437,3 +446,21 @@ def test_bad_plusargs_fail():
     failing(TYPICAL, "+task=trim", "+fault=other")
     proc = subprocess.run([BIN, "+task=trim"], capture_output=True, text=True)
     assert proc.returncode != 0 and "params" in proc.stderr
+
+
+def test_adc_delay_meets_the_demodulator_delay(tmp_path):
+    """A demodulator whose closed-loop delay is the ADC's grid delay (fdm = 1 / (2 pi x 70 ns)):
+    with quadrature alone at the code whose lag is 1.5 deg, the continuous I is zero and so is
+    the ADC's I on the delayed grid; on a grid without the delay the samples' I reads the
+    demodulator's delay as lag (about 0.08 deg of 30 nA's quadrature)."""
+    fdm = 1.0 / (2.0 * math.pi * 70e-9)
+    path = params(tmp_path, "delay.txt", **at_temps("ugf_hz", HUGE), **at_temps("fd_hz", HUGE),
+                  **at_temps("fdm_hz", f"{fdm:.6g}"), vos_dm_v="0",
+                  **cf_table(cf_for_lag(1.5), 1e-18))
+    on = measure(path, 8, 27, 0.0, 30.0)
+    off = measure(path, 8, 27, 0.0, 30.0, "+adc_delay_ns=0")
+    q = abs(on["q_mv"])
+    assert abs(on["i_mv"]) < 2e-4 * q
+    assert math.degrees(abs(on["i_adc_mv"]) / abs(on["q_adc_mv"])) < 0.02
+    skew = abs(off["i_adc_mv"]) / abs(off["q_adc_mv"])      # tan of the samples' phase error
+    assert math.degrees(skew) == pytest.approx(70e-9 * F0 * 360.0, rel=0.3)

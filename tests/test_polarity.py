@@ -18,7 +18,8 @@ def _i(code):
     """Chopped I from the ADC samples, the measurement in step with the clock source (its
     polarity A window from T_A, polarity B from T_A + 4 T, where the source inverts)."""
     outi, _ = _demod(TGRID, LAG(code))
-    return km.chopped_adc_mean(TGRID, outi, F0, T_REF0, T_A, T_A + 4 * T, 4)[2]
+    # _demod has no delay of its own: the grid without the interface's delay
+    return km.chopped_adc_mean(TGRID, outi, F0, T_REF0, T_A, T_A + 4 * T, 4, delay_s=0.0)[2]
 
 
 def test_in_step_trims_to_code_2():
@@ -40,7 +41,8 @@ def test_two_cycles_out_of_step_cancels_i():
     # two cycles late, the "A" window holds two cycles of each polarity: its mean, and so the
     # half difference, falls toward zero while the in-step window reads the whole I
     outi, _ = _demod(TGRID, LAG(12))
-    mean = lambda t0: km.adc_sample_mean(TGRID, outi, km.adc_sample_times(F0, T_REF0, t0, 4))
+    mean = lambda t0: km.adc_sample_mean(TGRID, outi,
+                                         km.adc_sample_times(F0, T_REF0, t0, 4, delay_s=0.0))
     in_step = mean(T_A)
     late = mean(T_A + 2 * T)
     # 16-sample gain 0.6407 x 60 mV x sin(0.95 deg) = 0.637 mV, I < 0 (too much lag)
