@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Figures of the full-scale channel bench (benches/channel_fs.sp) from its three runs.
 
-Each run: rate alone at isig (20, 50, -50 nA), one cycle a polarity after a quarter-cycle settle;
+Each run: rate alone at isig (20, 50, -50 nA), one cycle a polarity after the first chopping boundary;
 scale = the continuous chopped mean of outi per nA (benches/korvane_meas.py). Prints scale_p20,
 scale_p50, scale_n50 (mV/nA), outd_pk_mv (the largest |outd - vcm| of the -50 nA run) and
 fs_dev_pct = 100 x the larger |scale(+-50 nA) / scale(20 nA) - 1|. Exits non-zero when a run's
@@ -16,7 +16,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import korvane_meas as km  # noqa: E402
 
-SETTLE = 0.25           # cycles before polarity A (benches/gen_clocks.py)
+SETTLE = km.CHOP_SETTLE   # cycles before polarity A (benches/gen_clocks.py)
 NCYC = 1                # cycles a polarity (benches/clocks_rate_track_short.inc)
 RUNS = {"p20": 20.0, "p50": 50.0, "n50": -50.0}
 NAMES = ["v(outi)", "v(outq)", "v(outd)", "v(t0)"]

@@ -3,7 +3,7 @@
 
 Run by signoff after the deck, in the project's root, with SIGNOFF_DIR the run's folder.
 Rate alone (20 nA): the drive reference has phase 0 at t = 0. Polarity A of the chopped clocks
-covers 4 cycles from T0/4, polarity B the 4 cycles after; every figure is a continuous chopped
+covers 4 cycles from the first chopping boundary (91.5 deg), polarity B the 4 cycles after; every figure is a continuous chopped
 mean (half the difference of the two polarities' means, benches/korvane_meas.py).
 Prints scale_mv_per_na, i_mv, q_mv and idd_ua; also i_adc_mv, I from the ADC samples.
 """
@@ -15,7 +15,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import korvane_meas as km  # noqa: E402
 
 RATE_NA = 20.0          # rate current of the deck (isig), nA
-SETTLE = 0.25           # cycles before polarity A (benches/gen_clocks.py)
+SETTLE = km.CHOP_SETTLE   # cycles before polarity A (benches/gen_clocks.py)
 NAMES = ["v(outi)", "v(outq)", "v(csi)", "v(csq)", "i(vdd)", "v(t0)"]
 
 

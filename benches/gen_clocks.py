@@ -10,8 +10,10 @@ typed. Conventions (doc/conventions.md):
 - the drive reference is sin(w t + phref): phref = 0 with rate alone (rate is in phase with the
   reference), phref = 90 deg with quadrature alone (quadrature lags the reference by 90 deg);
 - the I clock is high while sin(w t + phref - 1.5 deg) > 0, the Q clock lags it by 90 deg;
-- chopping: after a quarter-cycle settle, NCYC cycles of polarity A, then the clocks invert
-  (polarity B) for NCYC more; the I and Q figures are half the difference of the two means;
+- chopping: after a settle to the Q clock's rising edge (reference phase 91.5 deg, where the
+  inversion makes no edge on Q and a whole quarter-cycle pulse on I, doc/interface.md), NCYC
+  cycles of polarity A, then the clocks invert (polarity B) for NCYC more; the I and Q figures
+  are half the difference of the two means;
 - the ADC samples 16 times a cycle at reference phases 12.75 + k 22.5 deg, each instant ADC_DELAY_NS
   later (the demodulators' nominal delay, doc/interface.md): its track phase is high for 0.55 of a
   sample period before each instant, its reset phase from 0.05 to 0.40 after it.
@@ -34,7 +36,7 @@ channel bench (benches/channel_fs.sp), which need the continuous chopped means a
 import sys
 from pathlib import Path
 
-SETTLE = 0.25          # cycles of settling before polarity A
+SETTLE = 91.5 / 360.0  # cycles of settling before polarity A: the chopping boundary on a Q edge
 NCYC = 4               # whole cycles per polarity
 LAG_I = 1.5            # deg, I clock behind the reference
 LAG_Q = 91.5           # deg, Q clock behind the reference

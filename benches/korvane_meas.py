@@ -43,6 +43,9 @@ ADC_DELAY_S = 70e-9
 ADC_PER_CYCLE = 16
 #: Cycles of each clock polarity in one chopped measurement.
 CHOP_CYCLES = 4
+#: The benches' first chopping boundary (cycles after t = 0): on the Q clock's rising edge,
+#: reference phase 91.5 deg (benches/gen_clocks.py SETTLE, doc/interface.md).
+CHOP_SETTLE = 91.5 / 360.0
 #: Highest Cf code (4-bit array).
 CODE_MAX = 15
 
@@ -419,7 +422,7 @@ def _no_overlap(a0, a1, b0, b1):
             f"the polarity windows [{a0:.9g}, {a1:.9g}] and [{b0:.9g}, {b1:.9g}] overlap")
 
 
-def chop_windows(period, settle=0.25, ncyc=CHOP_CYCLES):
+def chop_windows(period, settle=CHOP_SETTLE, ncyc=CHOP_CYCLES):
     """The benches' chopping windows: polarity A for ncyc cycles after a settle (in cycles),
     polarity B for the ncyc cycles after it (benches/gen_clocks.py). Returns (f0, t_a, t_b, ncyc)."""
     period = _positive("period", period)

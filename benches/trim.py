@@ -52,7 +52,7 @@ QUAD_NA = 30.0
 RESET_CODE = 8
 TRIM_TEMP = 27.0
 ENDS = (-40.0, 85.0)
-SETTLE = 0.25            # cycles before polarity A (benches/gen_clocks.py)
+SETTLE = km.CHOP_SETTLE  # cycles before polarity A (benches/gen_clocks.py)
 # The ADC's grid lies the demodulators' nominal delay after its phases (doc/interface.md), so the
 # samples' zero of I is the continuous one: the search starts at the code whose AC lag is nearest
 # 1.5 - ADC_SHIFT_DEG deg, with no shift left (0 deg); the search itself does not depend on it.
@@ -337,7 +337,7 @@ def logic_trim(tr, start, floor):
         lines = ["# ADC codes of outi - vcm (LSB 20 uV) from the trim transients at 27 C "
                  "(benches/trim.py)"]
         for c in measured:
-            r = tr.done[(c, TRIM_TEMP)]
+            r = tr.done[(c, TRIM_TEMP, False)]
             lines += [f"code {c}", "A " + " ".join(map(str, r["codes_a"])),
                       "B " + " ".join(map(str, r["codes_b"]))]
         path.write_text("\n".join(lines) + "\n")
@@ -354,7 +354,7 @@ def logic_trim(tr, start, floor):
                                f"measuring {measured}")
         code = int(m[1])
         if m[0] == "code":
-            return code, {c: tr.done[(c, TRIM_TEMP)]["i_adc"] for c in measured}
+            return code, {c: tr.done[(c, TRIM_TEMP, False)]["i_adc"] for c in measured}
         if code in measured or not floor <= code <= km.CODE_MAX:
             raise RuntimeError(f"trim logic asked again for code {code} (measured {measured})")
         tr.run(code, TRIM_TEMP)

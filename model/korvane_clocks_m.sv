@@ -6,16 +6,18 @@
 //   I clock   high while sin(phase - 1.5 deg) > 0       (edges at 1.5 and 181.5 deg)
 //   Q clock   high while sin(phase - 91.5 deg) > 0      (edges at 91.5 and 271.5 deg)
 //   chopping  groups of four whole cycles, both clocks inverted on alternate groups; the group
-//             boundaries lie at t = T0/4 + 4 k T0 (reference phase 90 deg), where
-//             benches/gen_clocks.py puts its polarity change (SETTLE + NCYC cycles, rate alone:
-//             phref 0); the group from T0/4 is polarity A (chop_pol = 1, clocks as drawn), the
-//             quarter cycle before it the end of a polarity-B group. chop_start marks each
-//             boundary.
+//             boundaries lie on the Q clock's rising edge, t = (91.5 / 360) T0 + 4 k T0 (the
+//             interface's instant, doc/interface.md: the inversion then makes no edge on Q and a
+//             whole quarter-cycle pulse on I), where benches/gen_clocks.py puts its polarity
+//             change (SETTLE + NCYC cycles, rate alone: phref 0); the group from that instant is
+//             polarity A (chop_pol = 1, clocks as drawn), the part cycle before it the end of a
+//             polarity-B group. chop_start marks each boundary.
 //   ADC       a strobe 16 times a cycle at reference phases 12.75 + k 22.5 deg, midway between
-//             clock edges (doc/conventions.md).
+//             clock edges (doc/conventions.md); the ADC takes its sample ADC_DELAY_S later
+//             (korvane_adc_m).
 // STEPS must be a multiple of 480 (0.75 deg a step): then every edge, boundary and sample instant
 // falls exactly on a step boundary (1920: 0.1875 deg a step, I edge at step 8, Q at 488, first
-// sample at 68, one every 120, boundaries at 480 + 7680 k).
+// sample at 68, one every 120, boundaries at 488 + 7680 k).
 //
 // Stepped by the channel: restart() puts the source at t = 0, step() advances it one step. The
 // levels below hold for the step from t_n to t_n+1; chop_start and adc_strobe mark the instant t_n;
@@ -34,7 +36,7 @@ module korvane_clocks_m
   localparam int P_ADC = STEPS * 1275 / 36000;    // 12.75 deg: the first ADC instant of a cycle
   localparam int ADC_EVERY = STEPS / 16;          // 22.5 deg between ADC instants
   localparam int GROUP = 4 * STEPS;               // four whole cycles a polarity
-  localparam int BOUNDARY = STEPS / 4;            // 90 deg: the first boundary, T0/4
+  localparam int BOUNDARY = P_Q;                  // 91.5 deg: the first boundary, on the Q edge
 
   initial if (STEPS % 480 != 0) begin
     $fdisplay(32'h8000_0002, "korvane_clocks_m: STEPS = %0d is not a multiple of 480", STEPS);

@@ -25,7 +25,7 @@
 // Without +seed the part is the nominal one (no mismatch).
 //
 // A measurement is benches/korvane_meas.py's on a transistor record: from steady state, a
-// quarter-cycle settle, four cycles of one polarity, four of the other (the clock source's
+// settle to the first chopping boundary (91.5 deg), four cycles of one polarity, four of the other (the clock source's
 // groups); I and Q are half the difference of the two polarities' means, as continuous means
 // (the exact integral of each demodulator output over whole cycles) and as the ADC samples'
 // means (64 a polarity). Phase error = -atan2(I, Q) from the continuous means with quadrature
@@ -34,7 +34,7 @@ module korvane_model;
   import korvane_pkg::*;
 
   localparam int STEPS = 1920;            // 0.1875 deg a step
-  localparam int SETTLE = STEPS / 4;      // quarter-cycle settle
+  localparam int SETTLE = STEPS * 915 / 3600;  // settle to the first chopping boundary (91.5 deg)
   localparam int GROUP = 4 * STEPS;       // four whole cycles a polarity
   localparam int ADC_PER_GROUP = 64;
   localparam real TRIM_TEMP_C = 27.0;

@@ -71,7 +71,8 @@ module korvane_trim_bench;
   localparam real CLK_NS = 100.0;          // the logic's clock: 10 MHz
   localparam real QUAD_A = 30e-9;          // production trim: 30 nA of quadrature alone
   localparam real TEMP_C = 27.0;
-  localparam int SETTLE = STEPS / 4;       // the reference measurement: a quarter-cycle settle,
+  localparam int SETTLE = STEPS * 915 / 3600;  // the reference measurement: a settle to the first
+                                           // chopping boundary (91.5 deg),
   localparam int GROUP = 4 * STEPS;        // then a group of each polarity
   localparam int BOUND_CYCLES = 300;       // a trim finishes within this many cycles of f0
   localparam int TRIMS_PER_PART = 2;

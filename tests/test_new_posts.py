@@ -76,11 +76,11 @@ def test_sat_missing_or_empty_fails(tmp_path):
 # ------------------------------------------------------------------------ channel_fs
 
 def fs_record(path, rate_na, scale_mv_per_na, outd_pk=0.1, f0=2945.0, step=0.2e-6):
-    """outi of an ideal chopped chain: polarity A (from T0/4) holds +s x rate on average,
+    """outi of an ideal chopped chain: polarity A (from the first boundary) holds +s x rate on average,
     polarity B its negative, with a 2nd-harmonic ripple that whole cycles cancel."""
     period = 1.0 / f0
-    t = np.append(np.arange(0.0, 2.25 * period, step), 2.25 * period + step)
-    pol = np.where(t < 1.25 * period, 1.0, -1.0)
+    t = np.arange(0.0, 2.3 * period, step)
+    pol = np.where(t < (fs.SETTLE + 1.0) * period, 1.0, -1.0)
     mean = scale_mv_per_na * 1e-3 * rate_na
     outi = 0.35 + pol * mean + 0.01 * np.sin(4 * math.pi * f0 * t)
     outq = 0.35 + 0.002 * np.sin(2 * math.pi * f0 * t)
