@@ -50,6 +50,11 @@ cw_inn inn 0 20f
 .param g_vcn={vdd < 1.75 ? 1.0 : (vdd > 1.85 ? 1.03 : 1.02)}
 .param g_o1={vdd < 1.75 ? 0.71 : (vdd > 1.85 ? 0.62 : 0.66)}
 .param g_nz={vdd < 1.75 ? 0.71 : (vdd > 1.85 ? 0.62 : 0.66)}
+* the difference amplifier's korvane_opamp_lag: its pair's larger VSG lifts the tail, its long loads
+* lower nx
+.param g_la1={vdd < 1.75 ? 1.42 : (vdd > 1.85 ? 1.50 : 1.45)}
+.param g_ltail={vdd < 1.75 ? 1.62 : (vdd > 1.85 ? 1.43 : 1.52)}
+.param g_lnx={vdd < 1.75 ? 0.35 : (vdd > 1.85 ? 0.72 : 0.54)}
 .param g_b={vdd < 1.75 ? 0.59 : (vdd > 1.85 ? 1.07 : 0.84)}
 .nodeset v(xtp.xop_a1)={g_a1} v(xtp.xop_a2)={g_a2} v(xtp.xop_tail)={g_tail} v(xtp.xop_f1)={g_f1} v(xtp.xop_f2)={g_f2}
 + v(xtp.xop_nx)={g_nx} v(xtp.xop_vbn)={g_vbn} v(xtp.xop_vcn)={g_vcn} v(xtp.xop_o1)={g_o1} v(xtp.xop_nz)={g_nz}
@@ -59,8 +64,8 @@ cw_inn inn 0 20f
 + v(xtp.xop.nx)={g_nx} v(xtp.xop.vbn)={g_vbn} v(xtp.xop.vcn)={g_vcn} v(xtp.xop.o1)={g_o1} v(xtp.xop.nz)={g_nz}
 .nodeset v(xtn.xop.a1)={g_a1} v(xtn.xop.a2)={g_a2} v(xtn.xop.tail)={g_tail} v(xtn.xop.f1)={g_f1} v(xtn.xop.f2)={g_f2}
 + v(xtn.xop.nx)={g_nx} v(xtn.xop.vbn)={g_vbn} v(xtn.xop.vcn)={g_vcn} v(xtn.xop.o1)={g_o1} v(xtn.xop.nz)={g_nz}
-.nodeset v(xd.xop.a1)={g_a1} v(xd.xop.a2)={g_a2} v(xd.xop.tail)={g_tail} v(xd.xop.f1)={g_f1} v(xd.xop.f2)={g_f2}
-+ v(xd.xop.nx)={g_nx} v(xd.xop.vbn)={g_vbn} v(xd.xop.vcn)={g_vcn} v(xd.xop.o1)={g_o1} v(xd.xop.nz)={g_nz}
+.nodeset v(xd.xop.a1)={g_la1} v(xd.xop.a2)={g_la1} v(xd.xop.tail)={g_ltail} v(xd.xop.f1)={g_f1} v(xd.xop.f2)={g_f2}
++ v(xd.xop.nx)={g_lnx} v(xd.xop.vbn)={g_vbn} v(xd.xop.vcn)={g_vcn} v(xd.xop.o1)={g_o1} v(xd.xop.nz)={g_nz}
 .nodeset v(xdi.xop.a1)={g_a1} v(xdi.xop.a2)={g_a2} v(xdi.xop.tail)={g_tail} v(xdi.xop.f1)={g_f1} v(xdi.xop.f2)={g_f2}
 + v(xdi.xop.nx)={g_nx} v(xdi.xop.vbn)={g_vbn} v(xdi.xop.vcn)={g_vcn} v(xdi.xop.o1)={g_o1} v(xdi.xop.nz)={g_nz}
 .nodeset v(xdq.xop.a1)={g_a1} v(xdq.xop.a2)={g_a2} v(xdq.xop.tail)={g_tail} v(xdq.xop.f1)={g_f1} v(xdq.xop.f2)={g_f2}

@@ -94,18 +94,18 @@ bt0 t0 0 v={T0}
 * 0.1 V: the trim bench's checked operating points, benches/trim.py op_guess), so that Newton
 * converges from them without gmin stepping; the TIAs' under both of their names (flat in the
 * extracted TIA; a name that does not exist is ignored)
-.nodeset v(xdut.xtp.xop_a1)=1.63 v(xdut.xtp.xop_a2)=1.63 v(xdut.xtp.xop_tail)=1.18 v(xdut.xtp.xop_f1)=0.33 v(xdut.xtp.xop_f2)=0.33
-+ v(xdut.xtp.xop_nx)=0.75 v(xdut.xtp.xop_vbn)=0.81 v(xdut.xtp.xop_vcn)=1.0 v(xdut.xtp.xop_o1)=0.66 v(xdut.xtp.xop_nz)=0.66
-+ v(xdut.xtn.xop_a1)=1.63 v(xdut.xtn.xop_a2)=1.63 v(xdut.xtn.xop_tail)=1.18 v(xdut.xtn.xop_f1)=0.33 v(xdut.xtn.xop_f2)=0.33
-+ v(xdut.xtn.xop_nx)=0.75 v(xdut.xtn.xop_vbn)=0.81 v(xdut.xtn.xop_vcn)=1.0 v(xdut.xtn.xop_o1)=0.66 v(xdut.xtn.xop_nz)=0.66
-+ v(xdut.xtp.xop.a1)=1.63 v(xdut.xtp.xop.a2)=1.63 v(xdut.xtp.xop.tail)=1.18 v(xdut.xtp.xop.f1)=0.33 v(xdut.xtp.xop.f2)=0.33
-+ v(xdut.xtp.xop.nx)=0.75 v(xdut.xtp.xop.vbn)=0.81 v(xdut.xtp.xop.vcn)=1.0 v(xdut.xtp.xop.o1)=0.66 v(xdut.xtp.xop.nz)=0.66
-+ v(xdut.xtn.xop.a1)=1.63 v(xdut.xtn.xop.a2)=1.63 v(xdut.xtn.xop.tail)=1.18 v(xdut.xtn.xop.f1)=0.33 v(xdut.xtn.xop.f2)=0.33
-+ v(xdut.xtn.xop.nx)=0.75 v(xdut.xtn.xop.vbn)=0.81 v(xdut.xtn.xop.vcn)=1.0 v(xdut.xtn.xop.o1)=0.66 v(xdut.xtn.xop.nz)=0.66
-+ v(xdut.xd.xop.a1)=1.63 v(xdut.xd.xop.a2)=1.63 v(xdut.xd.xop.tail)=1.18 v(xdut.xd.xop.f1)=0.33 v(xdut.xd.xop.f2)=0.33
-+ v(xdut.xd.xop.nx)=0.75 v(xdut.xd.xop.vbn)=0.81 v(xdut.xd.xop.vcn)=1.0 v(xdut.xd.xop.o1)=0.66 v(xdut.xd.xop.nz)=0.66
-+ v(xdut.xdi.xop.a1)=1.63 v(xdut.xdi.xop.a2)=1.63 v(xdut.xdi.xop.tail)=1.18 v(xdut.xdi.xop.f1)=0.33 v(xdut.xdi.xop.f2)=0.33
-+ v(xdut.xdi.xop.nx)=0.75 v(xdut.xdi.xop.vbn)=0.81 v(xdut.xdi.xop.vcn)=1.0 v(xdut.xdi.xop.o1)=0.66 v(xdut.xdi.xop.nz)=0.66
-+ v(xdut.xdq.xop.a1)=1.63 v(xdut.xdq.xop.a2)=1.63 v(xdut.xdq.xop.tail)=1.18 v(xdut.xdq.xop.f1)=0.33 v(xdut.xdq.xop.f2)=0.33
-+ v(xdut.xdq.xop.nx)=0.75 v(xdut.xdq.xop.vbn)=0.81 v(xdut.xdq.xop.vcn)=1.0 v(xdut.xdq.xop.o1)=0.66 v(xdut.xdq.xop.nz)=0.66
+.nodeset v(xdut.xtp.xop_a1)=1.53 v(xdut.xtp.xop_a2)=1.53 v(xdut.xtp.xop_tail)=1.21 v(xdut.xtp.xop_f1)=0.33 v(xdut.xtp.xop_f2)=0.33
++ v(xdut.xtp.xop_nx)=0.62 v(xdut.xtp.xop_vbn)=0.81 v(xdut.xtp.xop_vcn)=1.02 v(xdut.xtp.xop_o1)=0.66 v(xdut.xtp.xop_nz)=0.66
++ v(xdut.xtn.xop_a1)=1.53 v(xdut.xtn.xop_a2)=1.53 v(xdut.xtn.xop_tail)=1.21 v(xdut.xtn.xop_f1)=0.33 v(xdut.xtn.xop_f2)=0.33
++ v(xdut.xtn.xop_nx)=0.62 v(xdut.xtn.xop_vbn)=0.81 v(xdut.xtn.xop_vcn)=1.02 v(xdut.xtn.xop_o1)=0.66 v(xdut.xtn.xop_nz)=0.66
++ v(xdut.xtp.xop.a1)=1.53 v(xdut.xtp.xop.a2)=1.53 v(xdut.xtp.xop.tail)=1.21 v(xdut.xtp.xop.f1)=0.33 v(xdut.xtp.xop.f2)=0.33
++ v(xdut.xtp.xop.nx)=0.62 v(xdut.xtp.xop.vbn)=0.81 v(xdut.xtp.xop.vcn)=1.02 v(xdut.xtp.xop.o1)=0.66 v(xdut.xtp.xop.nz)=0.66
++ v(xdut.xtn.xop.a1)=1.53 v(xdut.xtn.xop.a2)=1.53 v(xdut.xtn.xop.tail)=1.21 v(xdut.xtn.xop.f1)=0.33 v(xdut.xtn.xop.f2)=0.33
++ v(xdut.xtn.xop.nx)=0.62 v(xdut.xtn.xop.vbn)=0.81 v(xdut.xtn.xop.vcn)=1.02 v(xdut.xtn.xop.o1)=0.66 v(xdut.xtn.xop.nz)=0.66
++ v(xdut.xd.xop.a1)=1.45 v(xdut.xd.xop.a2)=1.45 v(xdut.xd.xop.tail)=1.52 v(xdut.xd.xop.f1)=0.33 v(xdut.xd.xop.f2)=0.33
++ v(xdut.xd.xop.nx)=0.54 v(xdut.xd.xop.vbn)=0.81 v(xdut.xd.xop.vcn)=1.0 v(xdut.xd.xop.o1)=0.66 v(xdut.xd.xop.nz)=0.66
++ v(xdut.xdi.xop.a1)=1.53 v(xdut.xdi.xop.a2)=1.53 v(xdut.xdi.xop.tail)=1.21 v(xdut.xdi.xop.f1)=0.33 v(xdut.xdi.xop.f2)=0.33
++ v(xdut.xdi.xop.nx)=0.62 v(xdut.xdi.xop.vbn)=0.81 v(xdut.xdi.xop.vcn)=1.02 v(xdut.xdi.xop.o1)=0.66 v(xdut.xdi.xop.nz)=0.66
++ v(xdut.xdq.xop.a1)=1.53 v(xdut.xdq.xop.a2)=1.53 v(xdut.xdq.xop.tail)=1.21 v(xdut.xdq.xop.f1)=0.33 v(xdut.xdq.xop.f2)=0.33
++ v(xdut.xdq.xop.nx)=0.62 v(xdut.xdq.xop.vbn)=0.81 v(xdut.xdq.xop.vcn)=1.02 v(xdut.xdq.xop.o1)=0.66 v(xdut.xdq.xop.nz)=0.66
 .nodeset v(xdut.bp)=0.85 v(xdut.bn)=0.85 v(xdut.bd)=0.85 v(xdut.bi)=0.85 v(xdut.bq)=0.85

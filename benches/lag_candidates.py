@@ -40,14 +40,13 @@ STEP_V, STEPS, HOLD, EDGE, READ = 0.01, 50, 20e-6, 1e-6, 1e-6
 OPAMP_GROUP = ".xd.xop."  # the difference amplifier's op-amp in device and noise vector names
 RES_GROUP = ".xnzd"       # its four resistors' restored noise
 
-# name, sizes, what; the last is simulated in the schematic only: its Cc units are over the
-# 30 um a side that the kit's MIM generator draws (wc 40.2: twice the area of 28.4)
+# name, sizes, what (korvane_opamp_lag's parameters; every candidate has its seventeen Cc units)
 CANDIDATES = (
-    ("A", dict(wp=16, lp=8, wt=36, ws=15, wc=28.4), "default: pair W/L 2, 128 um2"),
-    ("B", dict(wp=8, lp=4, wt=36, ws=15, wc=28.4), "pair W/L 2 at a quarter of the area"),
-    ("C", dict(wp=2, lp=1, wt=36, ws=15, wc=28.4), "pair W/L 2 at w 2 l 1"),
-    ("D", dict(wp=32, lp=8, wt=72, ws=30, wc=28.4), "twice the current, pair W/L 4, Cc as A"),
-    ("E", dict(wp=32, lp=8, wt=72, ws=30, wc=40.2), "D with twice the Cc area (wc over 30 um: schematic only)"),
+    ("A", dict(wp=40, lp=4, wt=300, ws=42, wc=28.4), "the design: pair W/L 10, 160 um2, tail 17 uA"),
+    ("B", dict(wp=20, lp=2, wt=300, ws=42, wc=28.4), "A's pair at a quarter of the area"),
+    ("C", dict(wp=16, lp=4, wt=300, ws=42, wc=28.4), "A with the pair at W/L 4, further into strong inversion"),
+    ("D", dict(wp=20, lp=4, wt=150, ws=21, wc=28.4), "half A's current and pair width"),
+    ("E", dict(wp=16, lp=8, wt=106, ws=15, wc=28.4), "the first cut: pair W/L 2, 128 um2, tail 6 uA"),
 )
 PROCESSES = {"ss": ("ss", "high", "high", "high__cap_high"),
              "tt": ("tt", "nom", "nom", "typical__cap_typical"),
@@ -406,7 +405,7 @@ def figures(proc, folder, log):
 
 
 def cc_pf(wc):
-    return 6 * wc * wc * 2.0e-3
+    return 17 * wc * wc * 2.0e-3
 
 
 def write_doc(path, res, nruns, wall, cpu):
@@ -438,12 +437,12 @@ def write_doc(path, res, nruns, wall, cpu):
         "so it must stay below 1.5 deg less the chain's other lags, which this bench does not "
         "simulate.",
         "",
-        "| cand. | wp | lp | wt | ws | wc | pair area (um2 each) | tail / sinks, nominal (uA) | Cc (pF, 6 wc^2 x 2 fF/um2) | what |",
+        "| cand. | wp | lp | wt | ws | wc | pair area (um2 each) | tail / sinks, nominal (uA) | Cc (pF, 17 wc^2 x 2 fF/um2) | what |",
         "|---|---|---|---|---|---|---|---|---|---|",
     ]
     for name, z, what in CANDIDATES:
         lines.append(f"| {name} | {z['wp']:g} | {z['lp']:g} | {z['wt']:g} | {z['ws']:g} | {z['wc']:g} "
-                     f"| {z['wp'] * z['lp']:g} | {5 * z['wt'] / 30:g} / {5 * z['ws'] / 10:g} "
+                     f"| {z['wp'] * z['lp']:g} | {5 * z['wt'] / 88:.3g} / {5 * z['ws'] / 10:g} "
                      f"| {cc_pf(z['wc']):.2f} | {what} |")
     lines += [
         "",

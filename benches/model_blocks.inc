@@ -150,11 +150,11 @@ rrs rsq 0 1meg
 .nodeset v(xdli.a2)=0.35 v(xdli.b2)=0.35 v(xdlq.a2)=0.35 v(xdlq.b2)=0.35 v(xdm.a2)=0.35 v(xdm.b2)=0.35
 .nodeset v(outmb)=0.35 v(xdmb.a2)=0.35 v(xdmb.b2)=0.35
 .nodeset v(ibt)=0.85 v(ibtl)=0.85 v(ibd)=0.85 v(ibdi)=0.85 v(ibdq)=0.85 v(ibm)=0.85 v(ibmb)=0.85
-.nodeset v(xtp.xop_a1)=1.63 v(xtp.xop_a2)=1.63 v(xtp.xop_tail)=1.18 v(xtp.xop_f1)=0.33 v(xtp.xop_f2)=0.33 v(xtp.xop_nx)=0.75 v(xtp.xop_vbn)=0.81 v(xtp.xop_vcn)=1.0 v(xtp.xop_o1)=0.66 v(xtp.xop_nz)=0.66
-.nodeset v(xtp.xop.a1)=1.63 v(xtp.xop.a2)=1.63 v(xtp.xop.tail)=1.18 v(xtp.xop.f1)=0.33 v(xtp.xop.f2)=0.33 v(xtp.xop.nx)=0.75 v(xtp.xop.vbn)=0.81 v(xtp.xop.vcn)=1.0 v(xtp.xop.o1)=0.66 v(xtp.xop.nz)=0.66
-.nodeset v(xtl.xop.a1)=1.63 v(xtl.xop.a2)=1.63 v(xtl.xop.tail)=1.18 v(xtl.xop.f1)=0.33 v(xtl.xop.f2)=0.33 v(xtl.xop.nx)=0.75 v(xtl.xop.vbn)=0.81 v(xtl.xop.vcn)=1.0 v(xtl.xop.o1)=0.66 v(xtl.xop.nz)=0.66
-.nodeset v(xdb.xop.a1)=1.63 v(xdb.xop.a2)=1.63 v(xdb.xop.tail)=1.18 v(xdb.xop.f1)=0.33 v(xdb.xop.f2)=0.33 v(xdb.xop.nx)=0.75 v(xdb.xop.vbn)=0.81 v(xdb.xop.vcn)=1.0 v(xdb.xop.o1)=0.66 v(xdb.xop.nz)=0.66
-.nodeset v(xdli.xop.a1)=1.63 v(xdli.xop.a2)=1.63 v(xdli.xop.tail)=1.18 v(xdli.xop.f1)=0.33 v(xdli.xop.f2)=0.33 v(xdli.xop.nx)=0.75 v(xdli.xop.vbn)=0.81 v(xdli.xop.vcn)=1.0 v(xdli.xop.o1)=0.66 v(xdli.xop.nz)=0.66
-.nodeset v(xdlq.xop.a1)=1.63 v(xdlq.xop.a2)=1.63 v(xdlq.xop.tail)=1.18 v(xdlq.xop.f1)=0.33 v(xdlq.xop.f2)=0.33 v(xdlq.xop.nx)=0.75 v(xdlq.xop.vbn)=0.81 v(xdlq.xop.vcn)=1.0 v(xdlq.xop.o1)=0.66 v(xdlq.xop.nz)=0.66
-.nodeset v(xdm.xop.a1)=1.63 v(xdm.xop.a2)=1.63 v(xdm.xop.tail)=1.18 v(xdm.xop.f1)=0.33 v(xdm.xop.f2)=0.33 v(xdm.xop.nx)=0.75 v(xdm.xop.vbn)=0.81 v(xdm.xop.vcn)=1.0 v(xdm.xop.o1)=0.66 v(xdm.xop.nz)=0.66
-.nodeset v(xdmb.xop.a1)=1.63 v(xdmb.xop.a2)=1.63 v(xdmb.xop.tail)=1.18 v(xdmb.xop.f1)=0.33 v(xdmb.xop.f2)=0.33 v(xdmb.xop.nx)=0.75 v(xdmb.xop.vbn)=0.81 v(xdmb.xop.vcn)=1.0 v(xdmb.xop.o1)=0.66 v(xdmb.xop.nz)=0.66
+.nodeset v(xtp.xop_a1)=1.53 v(xtp.xop_a2)=1.53 v(xtp.xop_tail)=1.21 v(xtp.xop_f1)=0.33 v(xtp.xop_f2)=0.33 v(xtp.xop_nx)=0.62 v(xtp.xop_vbn)=0.81 v(xtp.xop_vcn)=1.02 v(xtp.xop_o1)=0.66 v(xtp.xop_nz)=0.66
+.nodeset v(xtp.xop.a1)=1.53 v(xtp.xop.a2)=1.53 v(xtp.xop.tail)=1.21 v(xtp.xop.f1)=0.33 v(xtp.xop.f2)=0.33 v(xtp.xop.nx)=0.62 v(xtp.xop.vbn)=0.81 v(xtp.xop.vcn)=1.02 v(xtp.xop.o1)=0.66 v(xtp.xop.nz)=0.66
+.nodeset v(xtl.xop.a1)=1.45 v(xtl.xop.a2)=1.45 v(xtl.xop.tail)=1.52 v(xtl.xop.f1)=0.33 v(xtl.xop.f2)=0.33 v(xtl.xop.nx)=0.54 v(xtl.xop.vbn)=0.81 v(xtl.xop.vcn)=1.0 v(xtl.xop.o1)=0.66 v(xtl.xop.nz)=0.66
+.nodeset v(xdb.xop.a1)=1.45 v(xdb.xop.a2)=1.45 v(xdb.xop.tail)=1.52 v(xdb.xop.f1)=0.33 v(xdb.xop.f2)=0.33 v(xdb.xop.nx)=0.54 v(xdb.xop.vbn)=0.81 v(xdb.xop.vcn)=1.0 v(xdb.xop.o1)=0.66 v(xdb.xop.nz)=0.66
+.nodeset v(xdli.xop.a1)=1.53 v(xdli.xop.a2)=1.53 v(xdli.xop.tail)=1.21 v(xdli.xop.f1)=0.33 v(xdli.xop.f2)=0.33 v(xdli.xop.nx)=0.62 v(xdli.xop.vbn)=0.81 v(xdli.xop.vcn)=1.02 v(xdli.xop.o1)=0.66 v(xdli.xop.nz)=0.66
+.nodeset v(xdlq.xop.a1)=1.53 v(xdlq.xop.a2)=1.53 v(xdlq.xop.tail)=1.21 v(xdlq.xop.f1)=0.33 v(xdlq.xop.f2)=0.33 v(xdlq.xop.nx)=0.62 v(xdlq.xop.vbn)=0.81 v(xdlq.xop.vcn)=1.02 v(xdlq.xop.o1)=0.66 v(xdlq.xop.nz)=0.66
+.nodeset v(xdm.xop.a1)=1.53 v(xdm.xop.a2)=1.53 v(xdm.xop.tail)=1.21 v(xdm.xop.f1)=0.33 v(xdm.xop.f2)=0.33 v(xdm.xop.nx)=0.62 v(xdm.xop.vbn)=0.81 v(xdm.xop.vcn)=1.02 v(xdm.xop.o1)=0.66 v(xdm.xop.nz)=0.66
+.nodeset v(xdmb.xop.a1)=1.53 v(xdmb.xop.a2)=1.53 v(xdmb.xop.tail)=1.21 v(xdmb.xop.f1)=0.33 v(xdmb.xop.f2)=0.33 v(xdmb.xop.nx)=0.62 v(xdmb.xop.vbn)=0.81 v(xdmb.xop.vcn)=1.02 v(xdmb.xop.o1)=0.66 v(xdmb.xop.nz)=0.66

@@ -84,15 +84,15 @@ cw_inn inn 0 20f
 * that Newton converges from them without gmin stepping (the kit resistor's 'out of range'
 * message during gmin stepping voided this bench at ff, 1.7 V, -40 C); a name that does not
 * exist in the simulated view is ignored
-.nodeset v(xtp.xop_a1)=1.63 v(xtp.xop_a2)=1.63 v(xtp.xop_tail)=1.18 v(xtp.xop_f1)=0.33 v(xtp.xop_f2)=0.33 v(xtp.xop_nx)=0.75 v(xtp.xop_vbn)=0.81 v(xtp.xop_vcn)=1.0 v(xtp.xop_o1)=0.66 v(xtp.xop_nz)=0.66
-.nodeset v(xtp.xop.a1)=1.63 v(xtp.xop.a2)=1.63 v(xtp.xop.tail)=1.18 v(xtp.xop.f1)=0.33 v(xtp.xop.f2)=0.33 v(xtp.xop.nx)=0.75 v(xtp.xop.vbn)=0.81 v(xtp.xop.vcn)=1.0 v(xtp.xop.o1)=0.66 v(xtp.xop.nz)=0.66
-.nodeset v(xtn.xop_a1)=1.63 v(xtn.xop_a2)=1.63 v(xtn.xop_tail)=1.18 v(xtn.xop_f1)=0.33 v(xtn.xop_f2)=0.33 v(xtn.xop_nx)=0.75 v(xtn.xop_vbn)=0.81 v(xtn.xop_vcn)=1.0 v(xtn.xop_o1)=0.66 v(xtn.xop_nz)=0.66
-.nodeset v(xtn.xop.a1)=1.63 v(xtn.xop.a2)=1.63 v(xtn.xop.tail)=1.18 v(xtn.xop.f1)=0.33 v(xtn.xop.f2)=0.33 v(xtn.xop.nx)=0.75 v(xtn.xop.vbn)=0.81 v(xtn.xop.vcn)=1.0 v(xtn.xop.o1)=0.66 v(xtn.xop.nz)=0.66
-.nodeset v(xtl.xop_a1)=1.63 v(xtl.xop_a2)=1.63 v(xtl.xop_tail)=1.18 v(xtl.xop_f1)=0.33 v(xtl.xop_f2)=0.33 v(xtl.xop_nx)=0.75 v(xtl.xop_vbn)=0.81 v(xtl.xop_vcn)=1.0 v(xtl.xop_o1)=0.66 v(xtl.xop_nz)=0.66
-.nodeset v(xtl.xop.a1)=1.63 v(xtl.xop.a2)=1.63 v(xtl.xop.tail)=1.18 v(xtl.xop.f1)=0.33 v(xtl.xop.f2)=0.33 v(xtl.xop.nx)=0.75 v(xtl.xop.vbn)=0.81 v(xtl.xop.vcn)=1.0 v(xtl.xop.o1)=0.66 v(xtl.xop.nz)=0.66
-.nodeset v(xd.xop.a1)=1.63 v(xd.xop.a2)=1.63 v(xd.xop.tail)=1.18 v(xd.xop.f1)=0.33 v(xd.xop.f2)=0.33 v(xd.xop.nx)=0.75 v(xd.xop.vbn)=0.81 v(xd.xop.vcn)=1.0 v(xd.xop.o1)=0.66 v(xd.xop.nz)=0.66
-.nodeset v(xdi.xop.a1)=1.63 v(xdi.xop.a2)=1.63 v(xdi.xop.tail)=1.18 v(xdi.xop.f1)=0.33 v(xdi.xop.f2)=0.33 v(xdi.xop.nx)=0.75 v(xdi.xop.vbn)=0.81 v(xdi.xop.vcn)=1.0 v(xdi.xop.o1)=0.66 v(xdi.xop.nz)=0.66
-.nodeset v(xdq.xop.a1)=1.63 v(xdq.xop.a2)=1.63 v(xdq.xop.tail)=1.18 v(xdq.xop.f1)=0.33 v(xdq.xop.f2)=0.33 v(xdq.xop.nx)=0.75 v(xdq.xop.vbn)=0.81 v(xdq.xop.vcn)=1.0 v(xdq.xop.o1)=0.66 v(xdq.xop.nz)=0.66
+.nodeset v(xtp.xop_a1)=1.53 v(xtp.xop_a2)=1.53 v(xtp.xop_tail)=1.21 v(xtp.xop_f1)=0.33 v(xtp.xop_f2)=0.33 v(xtp.xop_nx)=0.62 v(xtp.xop_vbn)=0.81 v(xtp.xop_vcn)=1.02 v(xtp.xop_o1)=0.66 v(xtp.xop_nz)=0.66
+.nodeset v(xtp.xop.a1)=1.53 v(xtp.xop.a2)=1.53 v(xtp.xop.tail)=1.21 v(xtp.xop.f1)=0.33 v(xtp.xop.f2)=0.33 v(xtp.xop.nx)=0.62 v(xtp.xop.vbn)=0.81 v(xtp.xop.vcn)=1.02 v(xtp.xop.o1)=0.66 v(xtp.xop.nz)=0.66
+.nodeset v(xtn.xop_a1)=1.53 v(xtn.xop_a2)=1.53 v(xtn.xop_tail)=1.21 v(xtn.xop_f1)=0.33 v(xtn.xop_f2)=0.33 v(xtn.xop_nx)=0.62 v(xtn.xop_vbn)=0.81 v(xtn.xop_vcn)=1.02 v(xtn.xop_o1)=0.66 v(xtn.xop_nz)=0.66
+.nodeset v(xtn.xop.a1)=1.53 v(xtn.xop.a2)=1.53 v(xtn.xop.tail)=1.21 v(xtn.xop.f1)=0.33 v(xtn.xop.f2)=0.33 v(xtn.xop.nx)=0.62 v(xtn.xop.vbn)=0.81 v(xtn.xop.vcn)=1.02 v(xtn.xop.o1)=0.66 v(xtn.xop.nz)=0.66
+.nodeset v(xtl.xop_a1)=1.53 v(xtl.xop_a2)=1.53 v(xtl.xop_tail)=1.21 v(xtl.xop_f1)=0.33 v(xtl.xop_f2)=0.33 v(xtl.xop_nx)=0.62 v(xtl.xop_vbn)=0.81 v(xtl.xop_vcn)=1.02 v(xtl.xop_o1)=0.66 v(xtl.xop_nz)=0.66
+.nodeset v(xtl.xop.a1)=1.53 v(xtl.xop.a2)=1.53 v(xtl.xop.tail)=1.21 v(xtl.xop.f1)=0.33 v(xtl.xop.f2)=0.33 v(xtl.xop.nx)=0.62 v(xtl.xop.vbn)=0.81 v(xtl.xop.vcn)=1.02 v(xtl.xop.o1)=0.66 v(xtl.xop.nz)=0.66
+.nodeset v(xd.xop.a1)=1.45 v(xd.xop.a2)=1.45 v(xd.xop.tail)=1.52 v(xd.xop.f1)=0.33 v(xd.xop.f2)=0.33 v(xd.xop.nx)=0.54 v(xd.xop.vbn)=0.81 v(xd.xop.vcn)=1.0 v(xd.xop.o1)=0.66 v(xd.xop.nz)=0.66
+.nodeset v(xdi.xop.a1)=1.53 v(xdi.xop.a2)=1.53 v(xdi.xop.tail)=1.21 v(xdi.xop.f1)=0.33 v(xdi.xop.f2)=0.33 v(xdi.xop.nx)=0.62 v(xdi.xop.vbn)=0.81 v(xdi.xop.vcn)=1.02 v(xdi.xop.o1)=0.66 v(xdi.xop.nz)=0.66
+.nodeset v(xdq.xop.a1)=1.53 v(xdq.xop.a2)=1.53 v(xdq.xop.tail)=1.21 v(xdq.xop.f1)=0.33 v(xdq.xop.f2)=0.33 v(xdq.xop.nx)=0.62 v(xdq.xop.vbn)=0.81 v(xdq.xop.vcn)=1.02 v(xdq.xop.o1)=0.66 v(xdq.xop.nz)=0.66
 .nodeset v(bp)=0.85 v(bn)=0.85 v(bd)=0.85 v(bi)=0.85 v(bq)=0.85 v(ibl)=0.85
 
 * the copy of the load that the opening takes off out

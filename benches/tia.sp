@@ -59,10 +59,10 @@ xtcdr4 xd.np vcm korvane_rtc w=2.85 l=139.7
 .nodeset v(xtp.xop_nz)=0.65 v(xtp.xop_o1)=0.65 v(xd.xop.nz)=0.65 v(xd.xop.o1)=0.65
 * and the op-amps' inner nodes near their operating points (as benches/channel_open.inc), so
 * that Newton converges from them without gmin stepping
-.nodeset v(xtp.xop_a1)=1.63 v(xtp.xop_a2)=1.63 v(xtp.xop_tail)=1.18 v(xtp.xop_f1)=0.33 v(xtp.xop_f2)=0.33 v(xtp.xop_nx)=0.75
-+ v(xtp.xop_vbn)=0.81 v(xtp.xop_vcn)=1.0 v(xtp.xop.a1)=1.63 v(xtp.xop.a2)=1.63 v(xtp.xop.tail)=1.18 v(xtp.xop.f1)=0.33
-+ v(xtp.xop.f2)=0.33 v(xtp.xop.nx)=0.75 v(xtp.xop.vbn)=0.81 v(xtp.xop.vcn)=1.0 v(xd.xop.a1)=1.63 v(xd.xop.a2)=1.63
-+ v(xd.xop.tail)=1.18 v(xd.xop.f1)=0.33 v(xd.xop.f2)=0.33 v(xd.xop.nx)=0.75 v(xd.xop.vbn)=0.81 v(xd.xop.vcn)=1.0
+.nodeset v(xtp.xop_a1)=1.53 v(xtp.xop_a2)=1.53 v(xtp.xop_tail)=1.21 v(xtp.xop_f1)=0.33 v(xtp.xop_f2)=0.33 v(xtp.xop_nx)=0.62
++ v(xtp.xop_vbn)=0.81 v(xtp.xop_vcn)=1.02 v(xtp.xop.a1)=1.53 v(xtp.xop.a2)=1.53 v(xtp.xop.tail)=1.21 v(xtp.xop.f1)=0.33
++ v(xtp.xop.f2)=0.33 v(xtp.xop.nx)=0.62 v(xtp.xop.vbn)=0.81 v(xtp.xop.vcn)=1.02 v(xd.xop.a1)=1.45 v(xd.xop.a2)=1.45
++ v(xd.xop.tail)=1.52 v(xd.xop.f1)=0.33 v(xd.xop.f2)=0.33 v(xd.xop.nx)=0.54 v(xd.xop.vbn)=0.81 v(xd.xop.vcn)=1.0
 .nodeset v(ibt)=0.85 v(ibd)=0.85
 .control
 * operating point of every code and state: Newton from the .nodeset guesses, then ngspice's

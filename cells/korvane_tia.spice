@@ -10,7 +10,7 @@
 *
 * Transfer: v(out) - vcm = -i(in) Rf / (1 + j w Rf Cf), Cf = (6 + code) Cu.
 * Rf = 1.000 Mohm at tt (two res_xhigh_po halves, so the layout can interleave them).
-* Cu = 50 fF at tt (4.87 x 4.87 um), one MIM cell for every unit (so the edge term tracks).
+* Cu = 52 fF at tt (4.97 x 4.97 um), one MIM cell for every unit (so the edge term tracks).
 * The Rf Cf lag carries about half of the chain's 1.5 deg at 27 C; the difference amplifier's
 * lag, which rises with temperature, the rest (doc/lag_split.md). 6 fixed units and 1+2+4+8
 * switched ones span the Cf that the trim needs at 27 C over process, the MIM's spread (which
@@ -35,32 +35,32 @@ xrf1 in rfm vss sky130_fd_pr__res_xhigh_po w=0.35 l=67.83 ; Rf half 1: w 0.35 is
 xrf2 rfm fb vss sky130_fd_pr__res_xhigh_po w=0.35 l=67.83 ; Rf half 2: equal to half 1, so the layout can interleave them
 
 * fixed part: 6 units, always in
-xcf00 in fb sky130_fd_pr__cap_mim_m3_1 w=4.87 l=4.87 ; fixed unit: 4.87 x 4.87 um, 50 fF at tt; the same cell as every switched unit
-xcf01 in fb sky130_fd_pr__cap_mim_m3_1 w=4.87 l=4.87 ; fixed unit: 4.87 x 4.87 um, 50 fF at tt; the same cell as every switched unit
-xcf02 in fb sky130_fd_pr__cap_mim_m3_1 w=4.87 l=4.87 ; fixed unit: 4.87 x 4.87 um, 50 fF at tt; the same cell as every switched unit
-xcf03 in fb sky130_fd_pr__cap_mim_m3_1 w=4.87 l=4.87 ; fixed unit: 4.87 x 4.87 um, 50 fF at tt; the same cell as every switched unit
-xcf04 in fb sky130_fd_pr__cap_mim_m3_1 w=4.87 l=4.87 ; fixed unit: 4.87 x 4.87 um, 50 fF at tt; the same cell as every switched unit
-xcf05 in fb sky130_fd_pr__cap_mim_m3_1 w=4.87 l=4.87 ; fixed unit: 4.87 x 4.87 um, 50 fF at tt; the same cell as every switched unit
+xcf00 in fb sky130_fd_pr__cap_mim_m3_1 w=4.97 l=4.97 ; fixed unit: 4.97 x 4.97 um, 52 fF at tt; the same cell as every switched unit
+xcf01 in fb sky130_fd_pr__cap_mim_m3_1 w=4.97 l=4.97 ; fixed unit: 4.97 x 4.97 um, 52 fF at tt; the same cell as every switched unit
+xcf02 in fb sky130_fd_pr__cap_mim_m3_1 w=4.97 l=4.97 ; fixed unit: 4.97 x 4.97 um, 52 fF at tt; the same cell as every switched unit
+xcf03 in fb sky130_fd_pr__cap_mim_m3_1 w=4.97 l=4.97 ; fixed unit: 4.97 x 4.97 um, 52 fF at tt; the same cell as every switched unit
+xcf04 in fb sky130_fd_pr__cap_mim_m3_1 w=4.97 l=4.97 ; fixed unit: 4.97 x 4.97 um, 52 fF at tt; the same cell as every switched unit
+xcf05 in fb sky130_fd_pr__cap_mim_m3_1 w=4.97 l=4.97 ; fixed unit: 4.97 x 4.97 um, 52 fF at tt; the same cell as every switched unit
 
 * bit 0: 1 unit on plate s0
-xcb0u0 s0 fb sky130_fd_pr__cap_mim_m3_1 w=4.87 l=4.87 ; switched unit of its bit: the same 50 fF cell, a separate instance (own mismatch)
+xcb0u0 s0 fb sky130_fd_pr__cap_mim_m3_1 w=4.97 l=4.97 ; switched unit of its bit: the same 52 fF cell, a separate instance (own mismatch)
 * bit 1: 2 units on plate s1
-xcb1u0 s1 fb sky130_fd_pr__cap_mim_m3_1 w=4.87 l=4.87 ; switched unit of its bit: the same 50 fF cell, a separate instance (own mismatch)
-xcb1u1 s1 fb sky130_fd_pr__cap_mim_m3_1 w=4.87 l=4.87 ; switched unit of its bit: the same 50 fF cell, a separate instance (own mismatch)
+xcb1u0 s1 fb sky130_fd_pr__cap_mim_m3_1 w=4.97 l=4.97 ; switched unit of its bit: the same 52 fF cell, a separate instance (own mismatch)
+xcb1u1 s1 fb sky130_fd_pr__cap_mim_m3_1 w=4.97 l=4.97 ; switched unit of its bit: the same 52 fF cell, a separate instance (own mismatch)
 * bit 2: 4 units on plate s2
-xcb2u0 s2 fb sky130_fd_pr__cap_mim_m3_1 w=4.87 l=4.87 ; switched unit of its bit: the same 50 fF cell, a separate instance (own mismatch)
-xcb2u1 s2 fb sky130_fd_pr__cap_mim_m3_1 w=4.87 l=4.87 ; switched unit of its bit: the same 50 fF cell, a separate instance (own mismatch)
-xcb2u2 s2 fb sky130_fd_pr__cap_mim_m3_1 w=4.87 l=4.87 ; switched unit of its bit: the same 50 fF cell, a separate instance (own mismatch)
-xcb2u3 s2 fb sky130_fd_pr__cap_mim_m3_1 w=4.87 l=4.87 ; switched unit of its bit: the same 50 fF cell, a separate instance (own mismatch)
+xcb2u0 s2 fb sky130_fd_pr__cap_mim_m3_1 w=4.97 l=4.97 ; switched unit of its bit: the same 52 fF cell, a separate instance (own mismatch)
+xcb2u1 s2 fb sky130_fd_pr__cap_mim_m3_1 w=4.97 l=4.97 ; switched unit of its bit: the same 52 fF cell, a separate instance (own mismatch)
+xcb2u2 s2 fb sky130_fd_pr__cap_mim_m3_1 w=4.97 l=4.97 ; switched unit of its bit: the same 52 fF cell, a separate instance (own mismatch)
+xcb2u3 s2 fb sky130_fd_pr__cap_mim_m3_1 w=4.97 l=4.97 ; switched unit of its bit: the same 52 fF cell, a separate instance (own mismatch)
 * bit 3: 8 units on plate s3
-xcb3u0 s3 fb sky130_fd_pr__cap_mim_m3_1 w=4.87 l=4.87 ; switched unit of its bit: the same 50 fF cell, a separate instance (own mismatch)
-xcb3u1 s3 fb sky130_fd_pr__cap_mim_m3_1 w=4.87 l=4.87 ; switched unit of its bit: the same 50 fF cell, a separate instance (own mismatch)
-xcb3u2 s3 fb sky130_fd_pr__cap_mim_m3_1 w=4.87 l=4.87 ; switched unit of its bit: the same 50 fF cell, a separate instance (own mismatch)
-xcb3u3 s3 fb sky130_fd_pr__cap_mim_m3_1 w=4.87 l=4.87 ; switched unit of its bit: the same 50 fF cell, a separate instance (own mismatch)
-xcb3u4 s3 fb sky130_fd_pr__cap_mim_m3_1 w=4.87 l=4.87 ; switched unit of its bit: the same 50 fF cell, a separate instance (own mismatch)
-xcb3u5 s3 fb sky130_fd_pr__cap_mim_m3_1 w=4.87 l=4.87 ; switched unit of its bit: the same 50 fF cell, a separate instance (own mismatch)
-xcb3u6 s3 fb sky130_fd_pr__cap_mim_m3_1 w=4.87 l=4.87 ; switched unit of its bit: the same 50 fF cell, a separate instance (own mismatch)
-xcb3u7 s3 fb sky130_fd_pr__cap_mim_m3_1 w=4.87 l=4.87 ; switched unit of its bit: the same 50 fF cell, a separate instance (own mismatch)
+xcb3u0 s3 fb sky130_fd_pr__cap_mim_m3_1 w=4.97 l=4.97 ; switched unit of its bit: the same 52 fF cell, a separate instance (own mismatch)
+xcb3u1 s3 fb sky130_fd_pr__cap_mim_m3_1 w=4.97 l=4.97 ; switched unit of its bit: the same 52 fF cell, a separate instance (own mismatch)
+xcb3u2 s3 fb sky130_fd_pr__cap_mim_m3_1 w=4.97 l=4.97 ; switched unit of its bit: the same 52 fF cell, a separate instance (own mismatch)
+xcb3u3 s3 fb sky130_fd_pr__cap_mim_m3_1 w=4.97 l=4.97 ; switched unit of its bit: the same 52 fF cell, a separate instance (own mismatch)
+xcb3u4 s3 fb sky130_fd_pr__cap_mim_m3_1 w=4.97 l=4.97 ; switched unit of its bit: the same 52 fF cell, a separate instance (own mismatch)
+xcb3u5 s3 fb sky130_fd_pr__cap_mim_m3_1 w=4.97 l=4.97 ; switched unit of its bit: the same 52 fF cell, a separate instance (own mismatch)
+xcb3u6 s3 fb sky130_fd_pr__cap_mim_m3_1 w=4.97 l=4.97 ; switched unit of its bit: the same 52 fF cell, a separate instance (own mismatch)
+xcb3u7 s3 fb sky130_fd_pr__cap_mim_m3_1 w=4.97 l=4.97 ; switched unit of its bit: the same 52 fF cell, a separate instance (own mismatch)
 
 * switches to the summing node: Vgs = vdd - 0.35 V >= 1.35 V, Ron about 3 kohm at w=1 l=0.5, so
 * Ron x 8 Cu adds 0.0002 deg at f0; l = 0.5 (not 0.15) for low off-leakage at the summing node.

@@ -26,8 +26,9 @@ The demodulator's op-amp follows its commutator, so its offset (about 2 Vos at t
 1/f noise reach the output unmodulated. The clock source inverts both demodulator clocks on
 alternate groups of four whole cycles of f0 (polarity A, then B); every I and Q figure is half
 the difference of the two polarities' means, `(mean A - mean B) / 2`. The clock source owns the
-polarity (doc/trim_logic.md). In the transient benches a quarter-cycle settle precedes polarity
-A, and each polarity lasts four whole cycles (benches/gen_clocks.py: SETTLE, NCYC).
+polarity (doc/trim_logic.md). In the transient benches a settle to the first chopping boundary,
+on the Q clock's rising edge (91.5 deg, doc/interface.md), precedes polarity A, and each polarity
+lasts four whole cycles (benches/gen_clocks.py: SETTLE, NCYC; one cycle in the short sources).
 
 ## ADC samples
 The ADC takes 16 samples a cycle on a grid that lags the drive reference by 12.75 deg + k x 22.5
@@ -35,8 +36,10 @@ deg, so that every clock edge lies midway between two samples; then the 16-sampl
 demodulated quadrature is zero at zero phase error (a grid on the reference itself would read
 9.8 deg). The mean of a sine demodulated in phase is `(2/pi) A` continuously and
 `A / (8 sin(pi/16)) = 0.6407 A` over the 16 samples. The trim decides on the ADC samples; the
-phase-error figure uses the continuous chopped means. The grid's alignment within 0.05 deg is an
-interface requirement of the chip's ADC.
+phase-error figure uses the continuous chopped means. Each sample is taken 70 ns after its grid
+phase, the demodulators' nominal delay, so that the samples' zero of I is the continuous one
+(doc/interface.md). The grid's alignment within 0.05 deg is an interface requirement of the
+chip's ADC.
 
 ## Frequency and the sensor
 f0 = 1/(2 pi sqrt(Lx Cx)) = 2945.294 Hz, computed in every deck from `lx` and `cx` (a typed

@@ -6,7 +6,16 @@ shows why.
 
 ## The ADC: its sample grid
 The ADC takes 16 samples a cycle of f0 on a grid that lags the drive reference by
-12.75 deg + k x 22.5 deg, held within 0.05 deg (47 ns at f0). One degree of grid skew is about one
+12.75 deg + k x 22.5 deg, each sample 70 ns after its grid phase, held within 0.05 deg (47 ns at
+f0). The 70 ns is the demodulators' nominal closed-loop delay: the mean of their two clock states'
+delays at tt and 27 C, 53.9 and 84.9 ns (model bench, block run on the schematic: tau_ns_hi and
+tau_ns_lo; 51 to 92 ns from 85 to -40 C). A grid without it reads the samples' zero of I about
+0.07 deg of lag below the continuous zero, and the trim's decision lands there; with it the two
+agree within the delay's spread over the corners (tests/test_meas.py::test_grid_delay_meets_a_delayed_demodulator
+and tests/test_model.py::test_adc_delay_meets_the_demodulator_delay show both on known chains).
+The benches' sample instants (benches/korvane_meas.py ADC_DELAY_S), their clock sources
+(benches/gen_clocks.py ADC_DELAY_NS) and the model (korvane_pkg ADC_DELAY_S) carry the same figure
+(tests/test_meas.py::test_adc_delay_is_one_figure). One degree of grid skew is about one
 degree of phase error in the trim's decision. Shown by tests/test_meas.py::test_grid_shift_shows
 (a grid shifted by 5.6 deg reads 5.6 deg). An ADC that integrates over each sample period (next
 section) gives 16 samples whose mean over whole cycles is the continuous mean, and lifts this
@@ -56,7 +65,16 @@ groups of four whole cycles of f0 and tells the trim logic which polarity each g
 (chop_pol) and when a group starts (chop_start). A trim that counted its own groups out of step
 would trim the wrong way (doc/trim_logic.md; tests/test_polarity.py). chop_pol holds its value
 through each group, and a chop_start comes at least every 32767 clocks of 10 MHz (3.28 ms)
-while a trim runs, or the logic ends the trim with its error output. The I and Q clocks lag the
+while a trim runs, or the logic ends the trim with its error output.
+
+The polarity changes on the Q clock's rising edge, reference phase 91.5 deg: there the inversion
+makes no edge on Q (Q stays high through a change from B to A, low through one from A to B) and
+turns I over at the quarter cycle's start, so neither clock carries a pulse shorter than a quarter
+cycle. A change at 90 deg (1.41 us before that edge) left a runt of 1.41 us on clkq and an
+excursion of about 110 mV on outq, which settled 12 us before the next sample. The instant lies
+midway between two ADC samples (80.25 and 102.75 deg), so each group holds whole sets of samples.
+The bench clock sources (benches/gen_clocks.py SETTLE) and the model (korvane_clocks_m BOUNDARY)
+put their changes there. The I and Q clocks lag the
 drive reference by 1.5 and 91.5 deg, with CMOS levels and real edges (the benches: 2 ns source
 edges through a kit inverter).
 
