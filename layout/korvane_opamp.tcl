@@ -31,21 +31,21 @@ gen ${P}ib  sky130_fd_pr__pfet_01v8 {w 30 l 0.5 nf 1 guard 1 viagb 100}   ;# xmi
 gen ${P}pn  sky130_fd_pr__pfet_01v8 {w 30 l 0.5 nf 1 guard 1 viagb 100}   ;# xmpn 30
 gen ${P}ob  sky130_fd_pr__pfet_01v8 {w 30 l 0.5 nf 1 guard 1 viagb 100}   ;# xmob 30
 gen ${P}pb  sky130_fd_pr__pfet_01v8 {w 30 l 0.5 nf 1 guard 1 viagb 100}   ;# xmpb 30
-gen ${P}12  sky130_fd_pr__pfet_01v8 {w 150 l 0.5 nf 1 guard 1 viagb 100}  ;# xm12 150
-gen ${P}ld  sky130_fd_pr__pfet_01v8 {w 32 l 3 nf 4 guard 1 viagb 100}     ;# xm7 + xm8, 2 fingers x 32 each
+gen ${P}12  sky130_fd_pr__pfet_01v8 {w 120 l 0.5 nf 1 guard 1 viagb 100}  ;# xm12 120
+gen ${P}ld  sky130_fd_pr__pfet_01v8 {w 48 l 4.5 nf 4 guard 1 viagb 100}   ;# xm7 + xm8, 2 fingers x 48 each
 gen ${P}c9  sky130_fd_pr__pfet_01v8 {w 160 l 0.35 nf 2 guard 1 viagb 100} ;# xm9, 2 fingers x 160
 gen ${P}c10 sky130_fd_pr__pfet_01v8 {w 160 l 0.35 nf 2 guard 1 viagb 100} ;# xm10, 2 fingers x 160
 gen ${P}t   sky130_fd_pr__pfet_01v8 {w 144 l 0.5 nf 1 guard 1 viagb 100}  ;# xmt 144
-gen ${P}in  sky130_fd_pr__pfet_01v8 {w 100 l 0.5 nf 8 guard 1 viagl +6 viasrc +6} ;# xm1 + xm2, 4 fingers x 100 each (drains: the generator's odd strips)
+gen ${P}in  sky130_fd_pr__pfet_01v8 {w 100 l 0.7 nf 8 guard 1 viagl +6 viasrc +6} ;# xm1 + xm2, 4 fingers x 100 each (drains: the generator's odd strips)
 # NMOS
 gen ${P}snk sky130_fd_pr__nfet_01v8 {w 28 l 20 nf 4 guard 1 viagb 100 viadrn -10}    ;# xm3 + xm4, 2 fingers x 28 each
 gen ${P}nb  sky130_fd_pr__nfet_01v8 {w 10 l 20 nf 1 guard 1 viagb 100}    ;# xmnb 10
 gen ${P}cb  sky130_fd_pr__nfet_01v8 {w 3.7 l 20 nf 1 guard 1 viagb 100}   ;# xmcb 3.7
-gen ${P}11  sky130_fd_pr__nfet_01v8 {w 24 l 1 nf 1 guard 1 viagb 100}     ;# xm11 24
+gen ${P}11  sky130_fd_pr__nfet_01v8 {w 19.2 l 1 nf 1 guard 1 viagb 100}   ;# xm11 19.2
 gen ${P}5   sky130_fd_pr__nfet_01v8 {w 28 l 0.5 nf 1 guard 1 viagb 100}   ;# xm5 28
 gen ${P}6   sky130_fd_pr__nfet_01v8 {w 28 l 0.5 nf 1 guard 1 viagb 100}   ;# xm6 28
 # nulling resistor and the Miller capacitor (unit side cw: at most 30 um)
-set cw 28.3
+set cw 23.5
 gen ${P}rz  sky130_fd_pr__res_xhigh_po_2p85 {l 18 viagb 100}            ;# xrz
 gen ${P}cc  sky130_fd_pr__cap_mim_m3_1 [list w $cw l $cw nx 2 ny 1]     ;# xcc0, xcc1
 dict set G(${P}rz) l 18
