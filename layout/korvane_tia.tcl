@@ -2,15 +2,19 @@
 # subcell, Rf, the Cf array, its switches and tie inverters, from the kit's generators, wired by
 # hand. Run by `make layout` in batch Magic from build/layout, after korvane_opamp.tcl.
 #
-# Floor plan (left to right): the op-amp; the Cf array; five metal4 trunks (in, s3..s0);
-# the switch block, one row a bit; Rf. A channel of metal2 lines under the array carries in, fb,
-# vcm, vss and vdd from the op-amp's edge to the switch block and Rf.
-# Cf array: 11 x 5 MIM units of side cu (5.62 um), one generator cell; the inner 9 x 3 are the 27 units
-# (12 fixed, bit 3: 8, bit 2: 4, bit 1: 2, bit 0: 1), placed symmetric about the centre unit
-# (bit 0) in both axes, so every bit's centroid is the array's centre; the outer ring is 28
-# dummy units with both plates on fb. Bottom plates (metal3) abut along each row; the rows join
-# on a metal3 bar at the left (fb). Top plates reach metal3 lines in the gaps between rows on
-# metal4 stubs, one line a net, which end on the trunks right of the array.
+# Floor plan (left to right): the op-amp; Rf; the Cf array; five metal4 trunks (in, s3..s0);
+# the switch block, one row a bit, with the code pins cf3..cf0 on the cell's right edge. Rf sits
+# at the far side of the array from the switch block, so no code line runs over or beside it,
+# and the summing node reaches the switches only on its trunk and their source stubs. A channel
+# of metal2 lines under the array carries in, fb, vcm, vss and vdd from the op-amp's edge to Rf
+# and the switch block.
+# Cf array: 9 x 5 MIM units of side cu (4.87 um), one generator cell; the inner 7 x 3 are the 21
+# units (6 fixed, bit 3: 8, bit 2: 4, bit 1: 2, bit 0: 1), placed symmetric about the centre unit
+# (bit 0) in both axes, so every bit's centroid is the array's centre, bit 3 interleaved with
+# every other part along each row; the outer ring is 24 dummy units with both plates on fb.
+# Bottom plates (metal3) abut along each row; the rows join on a metal3 bar at the left (fb). Top
+# plates reach metal3 lines in the gaps between rows on metal4 stubs, one line a net, which end
+# on the trunks right of the array.
 # Rf: two halves of two 33.915 um segments each (w 0.35), interleaved A B B A under one ring.
 
 source [file join [file dirname [info script]] paint.tcl]
@@ -29,15 +33,14 @@ foreach n {vdd vss ib ibo inp inn out} {
 }
 
 # ---- devices ----
-# Cf unit side cu = 5.62 um (66.6 fF at tt, make passives): the array's wiring (the top-plate
-# lines in the gaps beside the fb bottom plates, the stubs, the neighbours' fb pads) adds to
-# each unit beside its MIM, and about one unit to the fixed part (extracted at tt: signoff
-# extract signoff/korvane_tia.toml korvane_tia); this unit keeps one code's step under 0.1 deg
-# at slow with that wiring, and a code spare at each end of the range.
+# Cf unit side cu = 4.87 um (50 fF at tt), the schematic's: the array's wiring (the top-plate
+# lines in the gaps beside the fb bottom plates, the stubs, the neighbours' fb pads, the in line
+# under the array) adds to each part beside its MIMs (signoff extract signoff/korvane_tia.toml
+# korvane_tia gives it).
 # Every array position below follows from cu and the generator's cell around it: capm centred
 # 0.73 left of the cell's centre; bottom plate (metal3) cu + 1.86 wide, cu + 0.4 high, its
-# metal4 pad from cu/2 + 0.395 right of the cell's centre; top-plate metal4 to cu/2 - 0.2.
-set cu 5.62
+# metal4 pad from cu/2 + 0.43 right of the cell's centre; top-plate metal4 to cu/2 - 0.2.
+set cu 4.87
 gen ${P}cu  sky130_fd_pr__cap_mim_m3_1 [list w $cu l $cu]                  ;# Cf unit (and dummy)
 gen ${P}rf  sky130_fd_pr__res_xhigh_po_0p35 {l 33.915 nx 4 viagb 100}      ;# xrf1, xrf2: 2 x 2 segments
 dict set G(${P}rf) l 33.915
@@ -52,19 +55,26 @@ load $C
 box values 0 0 0 0
 getcell korvane_opamp child 0 0
 
+# ---- Rf, beside the op-amp's port drops (xr + 1.5 to xr + 5.1, metal3), left of the array ----
+set ya0 20.0
+set rl 33.915
+put $C ${P}rf [expr {$xr + 7.5 + [gv ${P}rf bw] / 2}] [expr {$ya0 + $rl / 2 + 4.0}]
+set xrv [expr {[right ${P}rf] + 1.0}] ;# Rf's ring (vss) drops to the channel here
+
 # ---- Cf array ----
 set pxa [expr {$cu + 1.86}] ;# column pitch: bottom plates (metal3, cu + 1.86 wide) abut
 set pya [expr {$cu + 5.43}] ;# row pitch: unit + 2 x 1.34 (capm.11) + a gap of 2.75 for four metal3 lines
-set xa0 [expr {$xr + 8.0}]
-set ya0 20.0
+set xa0 [expr {$xrv + 3.0}]
 # centre of the unit cell at column c, row j (lower left corner of its bottom plate at
 # xa0 + c pxa, ya0 + j pya)
 proc ucx {c} { global xa0 pxa; expr {$xa0 + $pxa / 2 + $pxa * $c} }
 proc ucy {j} { global ya0 pya cu; expr {$ya0 + ($cu + 0.4) / 2 + $pya * $j} }
-set xa1 [expr {$xa0 + 11 * $pxa}]
-# assignment of the inner 9 x 3 (rows j = 1..3, columns c = 1..9): F fixed, 0..3 bit
-set rowA {F 3 F 2 3 2 F 3 F}
-set rowB {F F 3 1 0 1 3 F F}
+set xa1 [expr {$xa0 + 9 * $pxa}]
+# assignment of the inner 7 x 3 (rows j = 1..3, columns c = 1..7): F fixed, 0..3 bit; bit 3
+# takes every other place (columns 2, 4, 6 of rows 1 and 3; 1 and 7 of row 2), the fixed part
+# the four corners and columns 2 and 6 of row 2, bit 2 columns 3 and 5 of rows 1 and 3
+set rowA {F 3 2 3 2 3 F}
+set rowB {3 F 1 0 1 F 3}
 set A(1) $rowA; set A(2) $rowB; set A(3) $rowA
 # metal3 lines in the gaps: rows 3 and 2 reach up into the gap above them, row 1 down into the
 # gap below it; the lines of a gap (nets in order) from 1.54 um above the lower row's capm, 0.7 apart
@@ -79,11 +89,11 @@ proc liney {j net} {
 set TN {F 3 2 1 0}
 foreach net $TN { set XT($net) [expr {$xa1 + 1.5 + 1.2 * [lsearch $TN $net]}] }
 for {set j 0} {$j < 5} {incr j} {
-    for {set c 0} {$c < 11} {incr c} {
+    for {set c 0} {$c < 9} {incr c} {
         set x [ucx $c]; set y [ucy $j]
         box values [u $x] [u $y] [u $x] [u $y]
         getcell ${P}cu child 0 0
-        if {$j == 0 || $j == 4 || $c == 0 || $c == 10} {
+        if {$j == 0 || $j == 4 || $c == 0 || $c == 8} {
             # dummy: top plate (metal4) joined to its bottom plate's metal4 pad (fb)
             rect m4 [expr {$x + $cu / 2 - 0.985}] [expr {$y - 0.5}] [expr {$x + $cu / 2 + 0.515}] [expr {$y + 0.5}]
         } else {
@@ -199,8 +209,6 @@ foreach net {vcm vss vdd} {
 }
 
 # ---- Rf: strips 0 1 2 3 = A B B A (A: xrf1, in -> rfm; B: xrf2, rfm -> fb) ----
-set rl 33.915
-put $C ${P}rf [expr {$XV(vdd) + 6.0}] [expr {$ya0 + $rl / 2 + 4.0}]
 set rx [gv ${P}rf x]; set ry [gv ${P}rf y]
 proc rsx {i} { global rx; expr {$rx + ($i - 1.5) * 0.83} }
 set yt1 [expr {$ry + $rl / 2 + 0.4}]; set yt2 [expr {$ry + $rl / 2 + 1.6}]
@@ -213,7 +221,6 @@ v1 [rsx 1] $yb1; v1 [rsx 3] $yb1; hw m2 $yb1 [rsx 1] [rsx 3]
 v1 [rsx 0] $yb2; v2 [rsx 0] $yb2; vw m3 [rsx 0] $YC(in) $yb2; v2 [rsx 0] $YC(in)
 v1 [rsx 2] $yb2; v2 [rsx 2] $yb2; vw m3 [rsx 2] $YC(fb) $yb2; v2 [rsx 2] $YC(fb)
 ringbar ${P}rf
-set xrv [expr {[right ${P}rf] + 1.0}]
 hw m2 [ringy ${P}rf] [gv ${P}rf x] $xrv
 v2 $xrv [ringy ${P}rf]; vw m3 $xrv $YC(vss) [ringy ${P}rf]; v2 $xrv $YC(vss)
 
@@ -231,10 +238,10 @@ set xj [expr {$xr + 0.7}]
 foreach {onet} {ib ibo} { hw m2 $OY($onet) [expr {$xr - 0.5}] [expr {$xj + 0.2}]; v2 $xj $OY($onet) }
 vw m3 $xj $OY(ib) $OY(ibo)
 # channel lines
-hw m2 $YC(fb) $xfb [rsx 2]
-hw m2 $YC(in) $XF(in) [rsx 0]
+hw m2 $YC(fb) [rsx 2] $xfb
+hw m2 $YC(in) $XF(in) $XT(F)
 hw m2 $YC(vcm) $XF(vcm) $XV(vcm)
-hw m2 $YC(vss) $XF(vss) $xrv
+hw m2 $YC(vss) $XF(vss) $XV(vss)
 hw m2 $YC(vdd) $XF(vdd) $XV(vdd)
 
 # ---- ports: labels on metal2 painted in this cell ----
@@ -250,10 +257,23 @@ pin ib  [expr {$xr + 0.3}] $OY(ib)
 pin vcm [expr {$xr + 0.3}] $OY(inp)
 pin in  [expr {$xr + 0.3}] $OY(inn)
 pin out [expr {$xr + 0.3}] $OY(out)
-pin fb  [expr {$xfb + 1.0}] $YC(fb)
+pin fb  [expr {$xfb - 1.0}] $YC(fb)
 foreach k {3 2 1 0} { pin cf$k [expr {$CFX($k) - 0.2}] $CFY($k) }
 set i 1
 foreach net {vdd vss ib vcm in out fb cf3 cf2 cf1 cf0} { port $net index $i; port $net class inout; incr i }
+# the code nets (wires, vias and the gates they drive) against Rf's ring and the cell's right edge
+select top cell
+expand
+set xe [expr {[lindex [box values] 2] * 0.005}]
+select clear; select cell ${P}rf_0
+set xrr [expr {[lindex [select bbox] 2] * 0.005}]
+set dmin 1e9
+foreach k {3 2 1 0} {
+    select clear; findlabel cf$k; select net
+    set dmin [expr {min($dmin, [lindex [select bbox] 0] * 0.005 - $xrr)}]
+}
+select clear
+puts "korvane_tia: pins cf3..cf0 end at x [format %.2f [expr {$CFX(0)}]], the cell's right edge at [format %.2f $xe]; code nets [format %.2f $dmin] um right of Rf"
 # write this cell and its own generated cells only (the op-amp's files stay as its script wrote them)
 save $C
 foreach n [array names G ${P}*] { load $n; save $n }

@@ -186,8 +186,9 @@ noise analysis) and the density that a point sampler at 16 f0 would fold onto f0
 
 ![The drawn TIA](korvane_tia_layout.png)
 
-The drawn TIA (layout/korvane_tia.tcl): Rf's halves interleaved, the common-centroid Cf array in
-its ring of dummies, and the drawn op-amp.
+The drawn TIA (layout/korvane_tia.tcl): the drawn op-amp, Rf's halves interleaved beside it, the
+common-centroid Cf array in its ring of dummies, the switch block and the code pins cf3..cf0 on
+the right edge, on the far side of the array from Rf.
 
 ## Open items
 
