@@ -3,7 +3,8 @@
 #   make channel          the whole channel at typical: prints its figures
 #   make check            the measurement tests, then signoff run on every configuration
 #   make BENCH            one bench at one corner (CORNER=tt|slow|fast), e.g. make tia_loop CORNER=slow
-#   make floor            the floor table's sweep (tia_loop at fast, Cpad 2..10 pF)
+#   make floor            the floor table: tia_loop at Cpad 2..10 pF, three corners with 30
+#                         mismatch samples and the crossed corners (outside CI): doc/cf_array.md
 #   make clocks           regenerates the bench clock sources (benches/clocks_*.inc)
 #   make layout           draws korvane_opamp and korvane_tia in batch Magic into build/layout/
 #   make layout_png       doc/korvane_tia_layout.png from the built layout
@@ -41,9 +42,19 @@ $(BENCHES): layout logic_replay
 setup:
 	bash scripts/setup.sh
 
-# the floor table's sweep: tia_loop at the corner of least margin, Cpad 2..10 pF in 1 pF steps
+# the floor table (outside CI): tia_loop at Cpad 2..10 pF in 1 pF steps, every code, at tt, slow
+# and fast with FLOORSAMPLES mismatch samples each and at the crossed corners (nominal parts);
+# scripts/floor_table.py writes doc/cf_array.md's floor table and fails when FLOOR_TABLE
+# (benches/korvane_meas.py) differs from it
+FLOORDIR := build/signoff/floor
+FLOORSAMPLES ?= 30
+FLOORPADS := cpad=2p,3p,4p,5p,6p,7p,8p,9p,10p
+XFLOOR := x_ss_cold_hv,x_ff_hot_lv,x_ss_hot,x_ff_rchigh,x_ss_rclow,x_fs_hot_lv,x_sf_hot_lv,x_ff_cold_lv
 floor: layout
-	signoff sim $(CONFIG) tia_loop --corner fast --at cpad=2p,3p,4p,5p,6p,7p,8p,9p,10p --out build/signoff/floor_fast
+	rm -rf $(FLOORDIR); mkdir -p $(FLOORDIR)
+	-signoff sim $(CONFIG) tia_loop --corner tt,slow,fast --at $(FLOORPADS) --samples $(FLOORSAMPLES) -j $(SIGNOFF_J) --out $(FLOORDIR)/mc
+	-signoff sim $(XCONFIG) tia_loop --corner $(XFLOOR) --at $(FLOORPADS) --samples 0 -j $(SIGNOFF_J) --out $(FLOORDIR)/x
+	$(PYTHON) scripts/floor_table.py $(FLOORDIR)/mc $(FLOORDIR)/x
 
 clocks:
 	$(PYTHON) benches/gen_clocks.py

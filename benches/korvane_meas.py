@@ -56,7 +56,7 @@ CODE_MAX = 15
 #: least margin, for Cpad 2 to 10 pF in 1 pF steps (`make floor`; doc/cf_array.md records it):
 #: the margin rises with the code at every pad; code 0 keeps 70.5 deg at 2 pF, falling to 54.4
 #: at 8 pF, 52.5 at 9 pF and 50.8 at 10 pF, where code 1 keeps 53.7: the floor is 1 at 10 pF.
-FLOOR_TABLE = {2: 0, 3: 0, 4: 0, 5: 0, 6: 0, 7: 0, 8: 0, 9: 0, 10: 1}
+FLOOR_TABLE = {2: 0, 3: 0, 4: 0, 5: 1, 6: 1, 7: 2, 8: 2, 9: 3, 10: 3}
 
 # Fitting needs at least this many samples per cycle (largest step <= period / this).
 _MIN_STEPS_PER_CYCLE = 32

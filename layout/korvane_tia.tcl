@@ -8,7 +8,7 @@
 # and the summing node reaches the switches only on its trunk and their source stubs. A channel
 # of metal2 lines under the array carries in, fb, vcm, vss and vdd from the op-amp's edge to Rf
 # and the switch block.
-# Cf array: 9 x 5 MIM units of side cu (4.87 um), one generator cell; the inner 7 x 3 are the 21
+# Cf array: 9 x 5 MIM units of side cu (4.97 um), one generator cell; the inner 7 x 3 are the 21
 # units (6 fixed, bit 3: 8, bit 2: 4, bit 1: 2, bit 0: 1), placed symmetric about the centre unit
 # (bit 0) in both axes, so every bit's centroid is the array's centre, bit 3 interleaved with
 # every other part along each row; the outer ring is 24 dummy units with both plates on fb.
@@ -33,14 +33,14 @@ foreach n {vdd vss ib ibo inp inn out} {
 }
 
 # ---- devices ----
-# Cf unit side cu = 4.87 um (50 fF at tt), the schematic's: the array's wiring (the top-plate
+# Cf unit side cu = 4.97 um (52 fF at tt), the schematic's: the array's wiring (the top-plate
 # lines in the gaps beside the fb bottom plates, the stubs, the neighbours' fb pads, the in line
 # under the array) adds to each part beside its MIMs (signoff extract signoff/korvane_tia.toml
 # korvane_tia gives it).
 # Every array position below follows from cu and the generator's cell around it: capm centred
 # 0.73 left of the cell's centre; bottom plate (metal3) cu + 1.86 wide, cu + 0.4 high, its
 # metal4 pad from cu/2 + 0.43 right of the cell's centre; top-plate metal4 to cu/2 - 0.2.
-set cu 4.87
+set cu 4.97
 gen ${P}cu  sky130_fd_pr__cap_mim_m3_1 [list w $cu l $cu]                  ;# Cf unit (and dummy)
 gen ${P}rf  sky130_fd_pr__res_xhigh_po_0p35 {l 33.915 nx 4 viagb 100}      ;# xrf1, xrf2: 2 x 2 segments
 dict set G(${P}rf) l 33.915
