@@ -8,6 +8,8 @@
 #   make clocks           regenerates the bench clock sources (benches/clocks_*.inc)
 #   make layout           draws korvane_opamp and korvane_tia in batch Magic into build/layout/
 #   make layout_png       doc/korvane_tia_layout.png from the built layout
+#   make mim_overlap      Magic's extraction beside a lone Cf unit, with and without its overlap rule
+#   make ibias_tc         the model's drift with a +-100 ppm/K bias reference (outside CI)
 #   make crossings        the short benches and the trim at crossed corners (outside CI): doc/crossings.md
 #   make mc               30 mismatch samples at tt, slow and fast (outside CI): doc/mc.md
 #   make model            the channel's real-number model (Verilator): build/model/korvane_model
@@ -30,7 +32,7 @@ CONFIG := signoff/korvane.toml
 BENCHES := channel channel_fs trim tia_loop opamp_ugf opamp_sat diffamp_loop demod_loop noise startup passives step_check code_needed opamp_offset
 PYTHON ?= python3
 
-.PHONY: all setup check test signoff pending floor clocks crossings mc layout layout_png schematic cf_table model_params model_record plots trim_adc_check slips lag_candidates $(BENCHES)
+.PHONY: all setup check test signoff pending mim_overlap ibias_tc floor clocks crossings mc layout layout_png schematic cf_table model_params model_record plots trim_adc_check slips lag_candidates $(BENCHES)
 
 all: check
 
@@ -116,6 +118,41 @@ signoff: layout logic_replay model
 	  signoff run -j $(SIGNOFF_J) $$c || exit $$?; done
 
 check: test pending signoff
+
+# The bias reference's TC (outside CI; the datasheet's ibias requirement): the model bench at tt
+# with every bias source of its block runs at I0 (1 + tc (T - 27)), tc 0, +100 and -100 ppm/K
+# (benches/model.py KORVANE_IBIAS_TC_PPM); prints the model's drift of the chain lag and its
+# quadrature rejection over temperature for each
+IBTCDIR := build/signoff/ibias_tc
+ibias_tc: layout model
+	rm -rf $(IBTCDIR); mkdir -p $(IBTCDIR)
+	for tc in 0 100 -100; do \
+	  KORVANE_IBIAS_TC_PPM=$$tc signoff sim $(CONFIG) model --corner tt --out $(IBTCDIR)/tc$$tc > $(IBTCDIR)/tc$$tc.log 2>&1; \
+	  d=$$(grep -o 'model_drift_abs_deg=[-0-9.e+]*' $(IBTCDIR)/tc$$tc.log | head -1); \
+	  l=$$(grep -o 'quad_reject_db=[-0-9.e+]*' $(IBTCDIR)/tc$$tc.log | head -1); \
+	  test -n "$$d" || { echo "ibias_tc: the run at $$tc ppm/K printed no drift"; exit 1; }; \
+	  echo "ibias_tc $$tc ppm/K: $$d $$l"; done
+
+# Magic's extraction beside one lone Cf unit (outside CI; the 'tool:' row mim_double_count of
+# signoff/pending): the unit drawn by the kit's generator (layout/mim_unit.tcl) and extracted flat
+# with the kit's tech file, then with a private copy in build/ whose metal4-over-metal3 overlap
+# capacitance (defaultoverlap allm4 metal4 allm3 metal3) is 0; prints the capacitance found
+# between the two plates beside the MIM device each way
+MIMDIR := build/mim_overlap
+CU ?= 4.97
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+mim_overlap:
+	rm -rf $(MIMDIR); mkdir -p $(MIMDIR)/std $(MIMDIR)/zero
+	cd $(MIMDIR) && CU=$(CU) magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/mim_unit.tcl > draw.log 2>&1
+	sed 's/^\( *defaultoverlap *allm4 metal4 allm3 metal3\) .*/\1 0/' $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.tech > $(MIMDIR)/zero/sky130A.tech
+	sed 's|^tech load .*|tech load $(CURDIR)/$(MIMDIR)/zero/sky130A.tech|' $(MAGICRC) > $(MIMDIR)/zero/magicrc
+	for v in std zero; do cp $(MIMDIR)/lone.gds $(MIMDIR)/$$v/; done
+	cd $(MIMDIR)/std && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/mim_extract.tcl > ext.log 2>&1
+	cd $(MIMDIR)/zero && magic -dnull -noconsole -rcfile magicrc $(CURDIR)/layout/mim_extract.tcl > ext.log 2>&1
+	@for v in std zero; do \
+	  c=$$(awk '$$1 ~ /^C/ && $$2 ~ /^c1_/ && $$3 ~ /^m3_/ {print $$4}' $(MIMDIR)/$$v/flat.spice); \
+	  test -n "$$c" || { echo "mim_overlap: no plate-to-plate capacitor in $$v"; exit 1; }; \
+	  echo "mim_overlap $$v: $$c beside the $(CU) um unit"; done
 
 # Layout: the Magic scripts (layout/*.tcl) write build/layout/*.mag; a script error fails the target
 PDK_ROOT ?= /opt/pdk

@@ -2,7 +2,7 @@
 """The fractional trim code needed at 27 C, from benches/code_needed.sp's chain lags.
 
 Run by signoff after the deck, in the project's root, with SIGNOFF_DIR the run's folder (the
-deck's output is its run.log). The lag at f0 rises with the code (Cf = (12 + code) Cu); the code
+deck's output is its run.log). The lag at f0 rises with the code (Cf = (6 + code) Cu); the code
 needed is where it equals the clock lag (1.5 deg), by linear interpolation between the two codes
 around it, or by extrapolation from the end step when it lies beyond the array (a negative
 code_needed or one above 15 says so, and the spare at that end is negative).

@@ -65,6 +65,22 @@ CPAD = 10e-12
 CIN_EXTRA = 0.5e-12
 RATE_NA = channel_post.RATE_NA
 ENDS = trim.ENDS
+# make ibias_tc: a temperature coefficient of the bias reference (ppm/K, from the environment;
+# 0 in CI): every bias source of the block runs and of the op-amp bandwidth run takes
+# I0 (1 + tc (T - 27)) at each temperature, which moves every op-amp's current as a chip's
+# reference with that TC would
+IBIAS_TC_PPM = float(os.environ.get("KORVANE_IBIAS_TC_PPM", "0"))
+BIAS_SOURCES = {"ibt": 10e-6, "ibtl": 10e-6, "ibtll": 5e-6, "ibd": 10e-6, "ibdl": 5e-6,
+                "ibdi": 10e-6, "ibdq": 10e-6, "ibm": 10e-6, "ibmb": 10e-6}
+
+
+def bias_at(temp, sources):
+    """ngspice alter lines setting each bias source to its current at temp (none when the
+    reference's TC is 0)."""
+    if IBIAS_TC_PPM == 0.0:
+        return []
+    k = 1.0 + IBIAS_TC_PPM * 1e-6 * (temp - trim.TRIM_TEMP)
+    return [f"alter {name} dc = {i0 * k:.9g}" for name, i0 in sources.items()]
 TEMPS = (ENDS[0], trim.TRIM_TEMP, ENDS[1])
 # the parameters taken at each of TEMPS (NAME_m40, NAME_27, NAME_85 in the parameter file)
 PARAMS_AT_TEMPS = ("ugf_hz", "gd_p", "gd_n", "fd_hz", "gdm", "fdm_hz")
@@ -137,6 +153,7 @@ def blocks_control():
     out += blocks_temp(trim.TRIM_TEMP, range(16), True)
     for t in ENDS:
         out.append(f"option temp = {t:g}")
+        out += bias_at(t, BIAS_SOURCES)
         out += blocks_temp(t, [trim.RESET_CODE], False)
     out.append(".endc")
     return "\n".join(out)
@@ -279,7 +296,8 @@ def opamp_ugfs():
     if not m:
         raise RuntimeError("benches/opamp_ugf.sp: no .control part")
     order = (trim.TRIM_TEMP, *ENDS)
-    loop = "".join(f"option temp = {t:g}\n{m.group(1)}destroy all\nsetplot const\n" for t in order)
+    loop = "".join(f"option temp = {t:g}\n" + "".join(l + "\n" for l in bias_at(t, {"ibs": 10e-6}))
+                   + f"{m.group(1)}destroy all\nsetplot const\n" for t in order)
     body = body[:m.start(1)] + loop + body[m.end(1):]
     body = re.sub(r"^\.end\s*$", "", body, flags=re.M)
     log = trim.ngspice("ugf", corner_deck(title, body))

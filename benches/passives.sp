@@ -7,7 +7,7 @@ korvane passives: the kit values of the channel's resistors and capacitors at th
 *   rf_kohm    Rf of the TIA, two halves of w 0.35, l 67.83 (cells/korvane_tia.spice)
 *   rd_kohm    a difference-amplifier or demodulator resistor, w 2.85, l 139.7
 *   rz_kohm    the op-amps' nulling resistor xrz, w 2.85, l 18
-*   cu_ff      one Cf unit, 4.87 x 4.87 um (cells/korvane_tia.spice)
+*   cu_ff      one Cf unit, 4.97 x 4.97 um (cells/korvane_tia.spice)
 *   cc_ff      korvane_opamp's Miller capacitor, two 23.5 x 23.5 um units
 *   ccl_ff     korvane_opamp_lag's Miller capacitor, seventeen 28.4 x 28.4 um units
 .include benches/rrestore.inc
@@ -23,7 +23,7 @@ vz rza 0 0.1
 xrz rza 0 0 sky130_fd_pr__res_xhigh_po w=2.85 l=18
 xrrz rza 0 korvane_rrestore w=2.85 l=18 nseg=1 vt=0.05
 vcu cua 0 dc 0 ac 1
-xcu cua 0 sky130_fd_pr__cap_mim_m3_1 w=4.87 l=4.87
+xcu cua 0 sky130_fd_pr__cap_mim_m3_1 w=4.97 l=4.97
 vcc cca 0 dc 0 ac 1
 xcc0 cca 0 sky130_fd_pr__cap_mim_m3_1 w=23.5 l=23.5
 xcc1 cca 0 sky130_fd_pr__cap_mim_m3_1 w=23.5 l=23.5

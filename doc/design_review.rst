@@ -4,7 +4,9 @@ Design review table
 Every finding of the channel's design reviews: R1 to R10 (the first review, of the channel's
 design before any circuit), S1 (a second reading of it), R11 to R20 (a review of the landed
 schematic channel: netlists read, waveforms and operating points looked at, short decks run at
-one corner each), R21 (a reading of how the trim bench runs the trim logic), R30 to R34 (a
+one corner each), R21 (a reading of how the trim bench runs the trim logic), R22 to R29 (a review of the
+drawn first release: its op-amp's bandwidth figure, operating points, floor table, model, layout
+and clocks), R35 to R38 (a review of the temperature-tracking lag's sizing), R30 to R34 (a
 review of the trim logic, its benches and its flow: the RTL read, slips planted one at a time in
 copies of the RTL, a small Icarus test of bad inputs, the flow's netlist simulated at gate
 level). For each: the failing case, its severity, the fix or the reason for none, and
@@ -253,6 +255,95 @@ from the schematic or the extracted layout; doc/results.md holds the whole run's
      - Run: trim (benches/trim.py logic_trim: the Verilator build of rtl/ decides every step on
        the transients' ADC codes, two transients at 27 C a sample at tt); logic (starts from 8
        and from other codes at the three corners' model parameters). Covered.
+   * - R22
+     - The op-amp's bandwidth figure counted a gain shelf: the nulling resistor's zero (near
+       2.8 MHz) flattened the open-loop gain above 0 dB, so the first crossing (12.6 MHz at
+       slow, extracted) lay far above gm1/Cc (3.6 MHz), and the row tia_ugf read the crossing.
+     - medium
+     - benches/opamp_ugf.sp reports ugf_mhz as the lower of the first 0 dB crossing and the
+       single-pole extrapolation (the median of abs(A) f over the first -20 dB/decade run, 10 dB
+       clear of 1 and of A0), and prints both. The first release's op-amp then gave 3.55 MHz at
+       slow (a miss of the 4 MHz row); the redesigned op-amp (gm1 about 200 uS on 2.2 pF) gives
+       9.2 MHz at slow on the schematic.
+     - Test: tests/test_opamp_ugf.py (a two-stage case whose zero lifts a shelf: the method
+       gives gm1/Cc within 3% and never its crossing at 3.7 times that; the single-pole case;
+       runs that measure nothing print no figure). Run: opamp_ugf (row tia_ugf at slow,
+       doc/results.md). Covered.
+   * - R23
+     - The folding sinks kept about 30 mV of saturation margin at ff, 1.9 V, 85 C once the
+       cascode-bias resistor's TC was restored: its fixed drop shrank as the sinks' VDSAT grew.
+     - medium
+     - The cascode bias comes from a diode (xmcb, W/L 0.19 at the sinks' L) in place of the
+       resistor, so vcn less the cascodes' VGS follows the sinks' VDSAT over process and
+       temperature; the self-biased PMOS cascode's short devices widened. benches/opamp_sat.sp
+       prints every op-amp device's VDS - VDSAT at the channel's operating point in both clock
+       states, every resistor's TC restored.
+     - Run: opamp_sat at tt, slow and fast (in the whole run; doc/opamp.md records the least
+       margin of each device: schematic 73 / 36 / 77 mV at tt / slow / fast, the 36 mV at slow
+       the difference amplifier's weak-inversion tail). Covered; no row gates it.
+   * - R24
+     - The folded cascode was starved: sinks of 15 uA against a 24 uA tail left one cascode
+       branch off when the pair was fully steered; f1 and f2 carried 178 and 93 fF of wiring.
+     - low
+     - Sinks 28 uA against a 24 uA tail (4 uA left in a fully steered branch; 16 uA at
+       balance), taken from ib so they follow the tail; in korvane_opamp_lag 21 against 17 uA.
+       The drawn pair became eight fingers A A B B B B A A (a four-finger A B B A pair gives A
+       both outer drain strips: 144 against 87 fF with equal wiring), f1 and f2 each one
+       metal3 column of equal length.
+     - Extraction: signoff extract signoff/korvane_tia.toml korvane_opamp (f1 65.2 fF, f2
+       60.5 fF, every capacitor on the net). Run: opamp_sat (the cascodes' margins). Covered.
+   * - R25
+     - The floor table's 52 deg target held only at the pads where it was built; a pad between
+       its points, at its floor code, fell below 52 deg, one mismatch sample below 50.
+     - medium
+     - make floor sweeps tia_loop at every pad from 2 to 10 pF in 1 pF steps and every code, at
+       tt, slow and fast with 30 mismatch samples each and at the eight crossed corners
+       (nominal parts), on the extracted op-amp and TIA; scripts/floor_table.py takes the
+       least margin over all of them and sets each pad's floor to the least code whose margin
+       over floor..15 is at least 52 deg, writes doc/cf_array.md's table, and fails when
+       FLOOR_TABLE differs.
+     - Record: make floor (doc/cf_array.md). Run: tia_loop (row tia_pm at 2 and 10 pF, at the
+       floor). The crossed corners run without mismatch. Covered.
+   * - R26
+     - The model took the difference amplifier's and the demodulator's poles and gains at 27 C
+       only (tt: fd 1.988 / 1.775 / 1.714 MHz and fdm 2.042 / 1.831 / 1.774 MHz at -40 / 27 /
+       85 C), so its drift agreement was partly cancellation.
+     - low
+     - benches/model.py takes gd_p, gd_n, fd, gdm and fdm at -40, 27 and 85 C in the block
+       run's temperature loop (operating points and AC only); the model interpolates every
+       three-temperature value through korvane_pkg::at_temp, so the difference amplifier's
+       temperature-following lag reaches the model from its block simulations.
+     - Tests: tests/test_model.py (fd, fdm and the gains follow temperature; the old file form
+       is refused), tests/test_model_bench.py. Run: model (rows model_agree and model_drift,
+       each corner). Covered.
+   * - R27
+     - The 'tool:' row mim_double_count quoted 3.4 fF, a 5.77 um unit's figure, where a lone
+       5.62 um unit extracts 3.24 fF beside the device.
+     - low
+     - The row quotes the unit now drawn: a lone 4.97 um unit extracts 2.59 fF beside the device
+       (5.0% of its 52 fF), 0.22 fF with the metal4-over-metal3 overlap set to 0 in a private
+       copy of the tech file.
+     - Record: make mim_overlap (layout/mim_unit.tcl, layout/mim_extract.tcl). Covered.
+   * - R28
+     - The TIA's code pins faced Rf from about 1 um; Magic extracts no capacitance to a
+       resistor body, so coupling from the code lines into Rf would not show.
+     - low
+     - The code pins cf0..cf3 sit on the TIA's right edge, beyond the switch block, on the far
+       side of the array from Rf, which sits left of the array; the nearest code wire is
+       75.1 um from Rf's guard ring. doc/interface.md says so.
+     - Layout: layout/korvane_tia.tcl (its log prints the pins' place and the distance to
+       Rf); extraction: each cf line has 0.04 fF to in. Covered.
+   * - R29
+     - The chopping boundary fell 1.41 us before a Q edge (90 deg): clkq and outq carried a
+       runt of 1.41 us and about 110 mV.
+     - low
+     - The boundary lies on the Q clock's rising edge (91.5 deg), where the inversion makes no
+       edge on Q and starts a whole quarter-cycle pulse on I, midway between two ADC samples:
+       an interface requirement of the clock source (doc/interface.md), in the bench clock
+       sources (benches/gen_clocks.py SETTLE) and the model (korvane_clocks_m BOUNDARY).
+     - Runs: channel, trim and model use the new sources. Tests: tests/test_meas.py,
+       tests/test_model.py, tests/test_logic.py. Covered; the runt's absence was not measured
+       on its own.
    * - R30
      - A lost ADC strobe or railed samples silently give a wrong code: the logic summed whatever
        samples a group held, so the demodulator's offset at outi cancelled only when both
@@ -310,3 +401,50 @@ from the schematic or the extracted layout; doc/results.md holds the whole run's
      - benches/model.py runs make model (a no-op when current, one corner at a time through a
        lock file) before it runs the model.
      - Run: model (each corner). Covered.
+   * - R35
+     - A slow difference amplifier could not drive the demodulators: at a full-scale negative
+       rate with both demodulators at -1, outd sources 2.75 uA; a class-A output at 1 uA a side
+       sources 2.08 uA, so outd would clip at 76% of full scale.
+     - medium
+     - The difference amplifier's op-amp (korvane_opamp_lag, korvane_opamp's schematic with its
+       own sizes) takes its lag from its first stage alone, on its own 5 uA input ib from the
+       bias tree's sixth output; its output stage and cascode bias run from ibo (10 uA) at
+       10 uA, more than three times the peak. The TIAs and demodulators tie ib and ibo.
+     - Run: channel_fs (project row full_scale: the rate scale factor at +50 and -50 nA within
+       1% of the 20 nA one; slow, schematic: 0.004%); make lag_candidates (the drive margin at
+       +-100 mV of outd, ss -40 C 1.7 V and ff 85 C 1.9 V; doc/lag_split.md). Covered.
+   * - R36
+     - The slow difference amplifier's lag did not follow T as assumed: weak inversion at a
+       reduced current gave ratios 0.89 to 0.99 and 1.04 to 1.18, against 0.777 and 1.193 for
+       a lag proportional to T; the split was not known to 0.1 deg.
+     - medium
+     - The element is chosen by measurement: make lag_candidates measures the loaded
+       difference amplifier's lag at f0 for five sizings at ss, tt and ff and -40, 27 and 85 C,
+       every resistor's TC restored, with its drive margin, headroom and noise. The chosen pair
+       (W/L 10, 160 um2 each, 17 uA tail in a weak-inversion mirror that keeps its current at
+       ss, 1.7 V, -40 C, 27.7 pF of Cc) gives the chain's other lags L(-40)/L(27) 0.855 to
+       0.877 and L(85)/L(27) 1.110 to 1.128 (schematic, code_needed at three temperatures);
+       the split puts about 0.8 deg there and 0.7 deg in Rf Cf.
+     - Record: make lag_candidates (doc/lag_split.md). Run: trim (rows drift and
+       phase_trim_stretch, each corner with four mismatch samples). Covered.
+   * - R37
+     - The re-centred array had no spare once the difference amplifier's own spread was
+       counted: its lag moves with its Cc (MIM), so the code needed spans Rf's, the MIM's and
+       that lag's spread.
+     - medium
+     - 4-bit array of 52 fF units (4.97 um), 6 fixed: the AC needed code at 27 C is 2.2 /
+       6.8 / 13.7 at slow / tt / fast on the schematic, the step at slow 0.074 deg; make
+       cf_table gives the extracted table at every corner and crossing (doc/cf_array.md).
+     - Record: make cf_table (doc/cf_array.md), make mc. Run: code_needed and trim. Covered.
+   * - R38
+     - The 10 pF floor is set at fast, the need at slow: a corner-blind floor code that holds
+       52 deg at fast holds slow above the code it needs unless the TIA op-amp is fast enough.
+     - medium
+     - The TIA op-amp's gain-bandwidth rose from 3.6 to 9 to 11 MHz (gm1/Cc: tail 24 uA in
+       weak inversion on 2.2 pF; sinks and cascodes carrying the tail; a lead capacitor across
+       each demodulator's feedback resistor keeps their loop margin). A faster op-amp (1.9 pF)
+       left the demodulators under 45 deg at fast, so the floor stays at code 3 for 10 pF and
+       slow, which needs about code 2 there, is held about one code (0.07 deg) above its need.
+     - Record: make floor and make cf_table (doc/cf_array.md: the floor at each pad against
+       slow's need at 10 pF). Run: trim at slow (row phase_trim_stretch). Partly met: slow is
+       not free at 10 pF; the cost is in the phase error, inside the stretch row.

@@ -19,8 +19,8 @@ package korvane_pkg;
   // cap_mim_m3_1 0.47 %/sqrt(area / um^2).
   localparam real SIGMA_RF = 0.0067;   // each TIA's Rf: two 0.35 x 67.83 um halves (23.7 um^2,
                                        // 0.95 % each), in series: 0.95 % / sqrt(2)
-  localparam real SIGMA_CU = 0.00097;  // each Cf unit of each TIA: a 4.87 x 4.87 um MIM,
-                                       // 0.47 % / 4.87
+  localparam real SIGMA_CU = 0.00095;  // each Cf unit of each TIA: a 4.97 x 4.97 um MIM,
+                                       // 0.47 % / 4.97
   localparam real SIGMA_GD = 0.0023;   // Gd_p and Gd_n each, drawn apart: one of the difference
                                        // amplifier's 2.85 x 139.7 um resistors, 4.64 % /
                                        // sqrt(398 um^2) (its four resistors drawn one by one

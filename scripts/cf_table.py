@@ -8,7 +8,7 @@ For each corner's run of benches/code_needed.sp (spec/code_needed/CORNER_temp_27
 reads the chain lag of every code (lag_cNN) and prints the fractional code needed (the lag is
 1.5 deg there), the mean and the largest lag step between neighbouring codes, the spare at each
 end of the array, and the code needed and the largest step less Magic's plate-overlap double
-count (doc/cf_array.md): 3.24 fF a unit on the 12 + code units in, divided by one code's
+count (doc/cf_array.md): 2.59 fF a unit on the 6 + code units in, divided by one code's
 extracted capacitance at that corner (the corner's MIM, CU_FF, plus the bit-0 unit's wiring and
 the overlap); the step scales by the unit's capacitance without the overlap. A run without
 all 16 lags, or lags that do not rise, stops the script.
@@ -22,9 +22,9 @@ sys.path.insert(0, str(ROOT / "benches"))
 from code_needed_post import code_needed  # noqa: E402  (the bench's own interpolation)
 RUN = ROOT / "build" / "signoff" / "cf_table" / "spec" / "code_needed"
 DOC = ROOT / "doc" / "cf_array.md"
-OVERLAP_FF = 3.24          # Magic's plate overlap beside one unit (doc/cf_array.md)
-WIRE_FF = 2.4              # the bit-0 unit's wiring at tt (doc/cf_array.md)
-CU_FF = {"high": 76.7, "low": 57.3, "nom": 66.6}   # make passives: cap high / low / nominal
+OVERLAP_FF = 2.59          # Magic's plate overlap beside one unit (make mim_overlap, doc/cf_array.md)
+WIRE_FF = 1.87             # the bit-0 unit's wiring at tt (doc/cf_array.md)
+CU_FF = {"high": 60.65, "low": 44.95, "nom": 52.43}   # make passives: cap high / low / nominal
 CORNERS = {  # name: (what, MIM spread), as signoff/crossings/korvane_crossings.toml defines them
     "tt": ("tt, 1.8 V", "nom"), "slow": ("ss, 1.7 V, res/cap high", "high"),
     "fast": ("ff, 1.9 V, res/cap low", "low"),
@@ -50,7 +50,7 @@ def main():
             raise SystemExit(f"cf_table: {log}: the lags do not rise with the code")
         n = code_needed(lag)
         unit = CU_FF[spread] + WIRE_FF + OVERLAP_FF
-        real = n + OVERLAP_FF * (12 + n) / unit
+        real = n + OVERLAP_FF * (6 + n) / unit
         rows.append(f"| {name} | {what} | {n:.2f} | {n:.2f} | {15 - n:.2f} | {sum(steps) / 15:.4f} | "
                     f"{max(steps):.4f} | {real:.2f} | {15 - real:.2f} | "
                     f"{max(steps) * (unit - OVERLAP_FF) / unit:.4f} |")

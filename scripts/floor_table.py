@@ -57,7 +57,8 @@ def floor_of(least):
     return None
 
 
-def main(folders):
+def compute(folders):
+    """({pad: floor}, [table rows]) from the runs under folders."""
     runs = read_runs(folders)
     rows, table = [], {}
     for pad in sorted(runs):
@@ -75,6 +76,11 @@ def main(folders):
         samples = max(r[1] for r in runs[pad])
         rows.append(f"| {pad:g} | {least[0]:.1f} ({where[0]}) | {f} | {least[over]:.1f} at code {over} "
                     f"({where[over]}) | {len(runs[pad])} | {len(corners)}, {samples} |")
+    return table, rows
+
+
+def main(folders):
+    table, rows = compute(folders)
     text = DOC.read_text()
     if BEGIN not in text or END not in text:
         raise SystemExit("floor_table: doc/cf_array.md lacks the floor table markers")

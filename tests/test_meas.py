@@ -382,10 +382,13 @@ def test_floor_code_rounds_up():
 
 
 def test_floor_table_from_tia_loop():
+    # the table itself comes from make floor (scripts/floor_table.py checks it against the runs);
+    # here its form: every pad from 2 to 10 pF, a floor that never falls as the pad grows
     assert sorted(km.FLOOR_TABLE) == list(range(2, 11))
-    assert [km.FLOOR_TABLE[c] for c in range(2, 11)] == [0, 0, 0, 0, 0, 0, 0, 0, 1]
-    assert km.floor_code(6.5) == 0
-    assert km.floor_code(9.5) == 1          # between 9 and 10 pF: the 10 pF floor
+    floors = [km.FLOOR_TABLE[c] for c in range(2, 11)]
+    assert floors == sorted(floors) and 0 <= floors[0] and floors[-1] <= km.CODE_MAX
+    assert km.floor_code(6.5) == km.FLOOR_TABLE[7]
+    assert km.floor_code(9.5) == km.FLOOR_TABLE[10]   # between 9 and 10 pF: the 10 pF floor
 
 
 # ------------------------------------------------------------------------------- trims

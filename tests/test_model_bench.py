@@ -194,11 +194,11 @@ class FakeTransients:
     def __init__(self):
         self.done = {}
 
-    def run(self, code, temp):
+    def run(self, code, temp, short=False):
         level = 600 - 110 * code
-        self.done[(code, temp)] = {"i_adc": level * 20e-6, "codes_a": [level] * 64,
-                                   "codes_b": [-level] * 64}
-        return self.done[(code, temp)]
+        self.done[(code, temp, short)] = {"i_adc": level * 20e-6, "codes_a": [level] * 64,
+                                          "codes_b": [-level] * 64}
+        return self.done[(code, temp, short)]
 
 
 def fake_replay(tmp_path, body):

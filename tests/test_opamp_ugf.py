@@ -130,24 +130,24 @@ def run_deck(text, work, name):
     return figures, log
 
 
-@pytest.fixture(scope="module")
-def case(tmp_path_factory):
-    work = tmp_path_factory.mktemp("opamp_ugf")
-    figures, log = run_deck(CASE.read_text(), work, CASE.name)
+def run_case(tmp_path_factory, deck, tag):
+    """A case deck's figures (each of the method's figures required) and its output table."""
+    work = tmp_path_factory.mktemp(tag)
+    figures, log = run_deck(deck.read_text(), work, deck.name)
     for name in ("ugf_mhz", "ugf_cross_mhz", "gbw_mhz", "ph_ugf_deg", "a0_db"):
         assert name in figures, f"{name} missing:\n{log[-3000:]}"
-    data = np.loadtxt(work / "opamp_ugf_out.dat")
-    f = data[:, 0]
-    return figures, f, data[:, 1] + 1j * data[:, 2], data[:, 3] + 1j * data[:, 4]
+    return figures, np.loadtxt(work / "opamp_ugf_out.dat")
+
+
+@pytest.fixture(scope="module")
+def case(tmp_path_factory):
+    figures, data = run_case(tmp_path_factory, CASE, "opamp_ugf")
+    return figures, data[:, 0], data[:, 1] + 1j * data[:, 2], data[:, 3] + 1j * data[:, 4]
 
 
 @pytest.fixture(scope="module")
 def shelf(tmp_path_factory):
-    work = tmp_path_factory.mktemp("opamp_ugf_shelf")
-    figures, log = run_deck(SHELF.read_text(), work, SHELF.name)
-    for name in ("ugf_mhz", "ugf_cross_mhz", "gbw_mhz", "ph_ugf_deg", "a0_db"):
-        assert name in figures, f"{name} missing:\n{log[-3000:]}"
-    data = np.loadtxt(work / "opamp_ugf_out.dat")
+    figures, data = run_case(tmp_path_factory, SHELF, "opamp_ugf_shelf")
     return figures, data[:, 0], data[:, 1] + 1j * data[:, 2]
 
 

@@ -8,8 +8,9 @@ project's own; the limits they serve are the specification's, in signoff/korvane
 - The sensor's motional current into `inp` is `i = A sin(w t)`, and the equal and opposite
   current flows into `inn`. Time zero of every transient bench is a rising zero crossing of it.
 - Rate is in phase with the drive reference; quadrature lags it by 90 deg.
-- Each TIA gives `v(out) - vcm = -Rf i / (1 + j w Rf Cf)`, `Cf = (12 + code) Cu`:
-  `vtp` lags `-i(inp)` by `atan(w Rf Cf)`, about 1.3 deg at the reset code 8.
+- Each TIA gives `v(out) - vcm = -Rf i / (1 + j w Rf Cf)`, `Cf = (6 + code) Cu`:
+  `vtp` lags `-i(inp)` by `atan(w Rf Cf)`, about 0.7 deg at the reset code 8; the difference
+  amplifier adds about 0.8 deg more, which rises with temperature (doc/lag_split.md).
 - The difference amplifier gives `outd = vcm + Gd (vtn - vtp)` with `Gd = 1`: `outd` is in phase
   with the `inp` current (less the chain lag).
 - Each demodulator has gain +1 while its clock is high and -1 while it is low.

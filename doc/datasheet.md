@@ -11,11 +11,16 @@ Two resistive transimpedance amplifiers (TIAs), one per pickoff electrode, turn 
 motional currents into voltages; a difference amplifier takes their difference; two synchronous
 demodulators, clocked in phase (I) and in quadrature (Q) with the drive, give the rate (I) and
 quadrature (Q) outputs to the chip's ADC. Each TIA's feedback capacitor, which keeps it stable
-against the 2 to 10 pF of pad capacitance, adds about 1.3 deg of lag at resonance that moves
-with process and temperature and would leak quadrature into the rate output. Here it is a 4-bit
-array, Cf = (12 + code) x Cu, shared by both TIAs and set in production by demodulating
-quadrature alone and minimising the I output (the trim logic, rtl/korvane_trim.sv). A bias tree
-copies one 10 uA reference to the five op-amps.
+against the 2 to 10 pF of pad capacitance, adds lag at resonance that moves with process and
+temperature and would leak quadrature into the rate output. Here it is a 4-bit array,
+Cf = (6 + code) x Cu, shared by both TIAs and set in production by demodulating quadrature alone
+and minimising the I output (the trim logic, rtl/korvane_trim.sv). The chain's 1.5 deg at 27 C is
+split between that Rf Cf lag (about 0.7 deg, falling with temperature as Rf's TC) and the
+difference amplifier's lag (about 0.8 deg, rising with temperature: its op-amp,
+korvane_opamp_lag, is the channel's op-amp schematic with its input pair sized into strong
+inversion and its own first-stage current), so that the trimmed lag holds over temperature
+(doc/lag_split.md). A bias tree copies one 10 uA reference to the five op-amps and gives the
+difference amplifier's first stage 5 uA more.
 
 ```
               cf[3:0] (shared, reset code 8)              clki           clkq
@@ -23,7 +28,8 @@ copies one 10 uA reference to the five op-amps.
 inp ──[TIA p]── vtp ──┐                                 ┌─[DEMOD I]─ outi ─> ADC sampling input
                       ├─[DIFFAMP]── outd = vcm + (vtn - vtp)
 inn ──[TIA n]── vtn ──┘                                 └─[DEMOD Q]─ outq ─> ADC sampling input
-ibias ─[BIAS]─ 10 uA to each of the five op-amps      vcm (0.35 V) ─> TIA + inputs, references
+ibias ─[BIAS]─ 10 uA to each op-amp, 5 uA more to the    vcm (0.35 V) ─> TIA + inputs, references
+               difference amplifier's first stage
 
 trim logic (rtl/korvane_trim.sv): ADC samples of I, chop_pol, chop_start, floor code ─> cf[3:0]
 ```
@@ -38,7 +44,7 @@ alternate groups of four cycles (chopping). Rate scale factor (2/pi) x 2 Rf Gd =
 | pin | direction | function |
 |---|---|---|
 | vdd, vss | supply | 1.7 to 1.9 V |
-| ibias | in | bias reference: 10 uA into the pin |
+| ibias | in | bias reference: 10 uA into the pin; its TC at most +-100 ppm/K (below) |
 | vcm | in | 0.35 V common-mode reference from the chip; decoupled inside by 5 pF of MIM |
 | inp, inn | in | pickoff electrodes, held at vcm by the TIAs |
 | cf3..cf0 | in | Cf code, CMOS levels, shared by both TIAs; reset code 8 |
@@ -82,8 +88,9 @@ fast (ff, 1.9 V, 85 C, low). Eight crossed corners (doc/crossings.md) are record
 
 In production, at 27 C:
 1. Measure the pad capacitance and set floor_code from the floor table (benches/korvane_meas.py
-   FLOOR_TABLE: code 0 from 2 to 9 pF, code 1 at 10 pF; the least code whose TIA loop keeps
-   52 deg of margin, 2 deg above the specification's 50 for mismatch).
+   FLOOR_TABLE: code 0 from 2 to 4 pF, 1 at 5 and 6 pF, 2 at 7 and 8 pF, 3 at 9 and 10 pF; the
+   least code whose TIA loop keeps 52 deg of margin over that code and every code above, at
+   every corner, crossed corner and mismatch sample of make floor, doc/cf_array.md).
 2. Apply quadrature alone (zero rate), with the clock source chopping (four cycles of each
    polarity a group).
 3. Pulse start. The logic sets cf to max(start_code, floor_code), waits for a group start, lets
@@ -103,17 +110,18 @@ In production, at 27 C:
 4. Phase error is the chain lag minus 1.5 deg; it is reported at the reset code (before) and at
    the chosen code (after).
 
-The trim decides on the ADC samples, whose zero of I sits about 0.09 deg of lag below the
-continuous one (the demodulator's closed-loop delay, about 87 ns at tt: benches/model.py's block
-simulation); the chosen code is therefore about one code below the continuous zero. This is the
-main term of the phase error after trim at 27 C.
+The trim decides on the ADC samples. The ADC's grid lies 70 ns after its phases, the
+demodulators' nominal closed-loop delay (interface requirements, below), so the samples' zero of
+I is the continuous one within the delay's spread over the corners (51 to 92 ns), and the chosen
+code is the one nearest the continuous zero. At 10 pF of pad the floor (code 3) sits about one
+code above what the slow corner needs at 27 C, which holds slow's trim there (doc/cf_array.md).
 
 ## Interface requirements
 
 Details and the runs behind them: doc/interface.md.
 - ADC sample grid: 16 samples a cycle of f0, lagging the drive reference by
-  12.75 deg + k x 22.5 deg, within 0.05 deg (47 ns). One degree of skew is one degree of phase
-  error in the trim's decision.
+  12.75 deg + k x 22.5 deg, each sample 70 ns after its grid phase, within 0.05 deg (47 ns). One
+  degree of skew is one degree of phase error in the trim's decision.
 - ADC type: integrating over each sample period, or oversampling and decimating. The outputs are
   wideband (about 300 uV rms at outi, flat to a few hundred kHz); a point sampler at 16 f0 would
   fold about 1.95 uV/rtHz onto f0 at outi (about 1 pA/rtHz at the input, seven times the
@@ -123,9 +131,13 @@ Details and the runs behind them: doc/interface.md.
   alternate groups of four whole cycles, drives chop_pol (1 = polarity A) and pulses chop_start
   at each group boundary; the trim logic never counts its own groups to find a polarity. Each
   group holds exactly 64 ADC strobes (four cycles of 16) and keeps one chop_pol; a group
-  boundary comes at least every 32767 clocks (3.28 ms) during a trim.
+  boundary comes at least every 32767 clocks (3.28 ms) during a trim, on the Q clock's rising
+  edge (reference phase 91.5 deg), where the inversion leaves no runt on either clock.
 - vcm: 0.35 V from the chip through at most about 50 ohm.
 - ibias: 10 uA into the pin; start-up within 19 us of vdd, vcm and ibias (ramped over 10 us).
+  Its temperature coefficient must stay within +-100 ppm/K: the difference amplifier's lag
+  follows its first stage's current (a copy of ibias), so the pin's TC moves the chain's drift
+  (the drift a +-100 ppm/K pin causes: the ibias TC record below).
 
 ## Electrical characteristics
 

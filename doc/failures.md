@@ -384,3 +384,73 @@ Each entry: what failed, its cause, its fix. Figures name the run that showed th
   139 s. The margin is 2.7 to 9.2 CPU-minutes, too thin to trust on a slower day; the trim
   bench's transients are where more would come from (not done in this change).
 
+
+## Stretch rows: attempt 4, the temperature-tracking lag
+- What was built: the split that attempts 2 and 3 pointed to. The difference amplifier's op-amp
+  (korvane_opamp_lag) sets about 0.8 deg of the chain's 1.5 deg with a lag that rises with
+  temperature; the Rf Cf lag carries about 0.7 deg; the Cf array is re-centred (6 fixed and 15
+  switched units of 52 fF); the TIA op-amp is about three times faster (R22, R38), so the
+  smaller Cf keeps its loop margin.
+- Measured before sizing (schematic, code_needed at -40, 27 and 85 C, the chain lag less the
+  Rf Cf part): L(-40)/L(27) 0.855 to 0.877 and L(85)/L(27) 1.110 to 1.128 over ss, tt and ff,
+  against Rf's 1.177 to 1.187 and 0.857 to 0.875; by arithmetic on those the split at 0.8 /
+  0.7 deg leaves +0.013 / +0.005 deg at tt, +0.001 / +0.021 at slow, +0.030 / -0.005 at fast.
+- Result (the trim bench on the schematic, two mismatch samples at each corner, before the layout
+  was redrawn): phase error 0.012 to 0.045 deg at the corners' own temperatures, drift 0.025 to
+  0.043 deg; the model bench at tt: leak_temp 64.3 dB (was 47.4). The whole run's figures, on
+  the extracted op-amp and TIA, are in doc/results.md.
+
+## The first faster op-amp doubled the channel's noise
+- What: with the tail cut to 16 uA, sinks above it (R24) and Cc 2.2 pF, the noise row read
+  212 fA/rtHz at tt (limit 200; was 135), and 239 once the difference amplifier's slow op-amp
+  was in (`signoff sim signoff/korvane.toml noise --corner tt --schematic`).
+- Cause: the sky130 MOSFETs' 1/f noise in this model grows with the drain current and falls as
+  1/L^2, not with the gate area (sinks made wider at the same L and current did not move it).
+  The cascodes now carry 12 to 16 uA (was 3), so the loads' and sinks' noise rose, while gm1
+  fell with the tail; in the difference amplifier's op-amp gm1 is small by design, so its sinks
+  (74% of its noise at f0) and loads dominated the path.
+- Fix: the TIA op-amp's tail back at 24 uA (gm1 200 uS) with Cc 2.2 pF, its loads L 4.5 and
+  pair L 0.7; the lag op-amp at 17 uA with 27.7 pF of Cc (twice the current for the same lag),
+  its loads L 10. 172 fA/rtHz at tt (schematic).
+
+## The demodulators' loop margin fell with the faster op-amp
+- What: demod_pm 26.8 deg at fast with the first faster op-amp (schematic); 43.9 deg once the
+  pair's L went to 0.7.
+- Cause: the op-amp's input capacitance (its large weak-inversion pair) with the demodulator's
+  50 kohm (xr1 || xr2) puts a pole near 2 to 4 MHz, under the loop's crossing at 4 to 5 MHz.
+- Fix: a MIM lead capacitor across each demodulator's feedback resistor (0.6 pF), with a
+  smaller pair (400 um x 0.7) and Rz 12.9 kohm: 49.5 deg at fast (schematic). A further cut of
+  Cc to 1.9 pF left 44.2 deg with 0.75 pF of lead: not kept.
+
+## The difference amplifier's tail left saturation at ss, 1.7 V, -40 C
+- What: the strong-inversion pair (W/L 2, 128 um2) needs about 1.27 V of VSG above vcm at the
+  slow corner; its tail mirror (L 0.5, 6 uA) then kept 0.08 V and lost a quarter of its current
+  cold (make lag_candidates, doc/lag_split.md: the cold ratio at 1.7 V 0.95 against 0.885 at
+  1.8 V).
+- Fix: the pair at W/L 10 (gm/Id about 12 /V) and the tail a wide weak-inversion mirror (W/L
+  600 from a W/L 176 diode), which keeps its current with that little VSD: 36 mV of margin at
+  slow, the least of every op-amp device (make opamp_sat).
+
+## The new op-amp's runs fell back on gmin stepping
+- What: tia_loop took about 2 CPU-minutes a run (96 gmin-stepping notes in one log), and the TIA
+  bench of signoff/korvane_tia.toml stopped on false operating points at code 5 (tt) and 2
+  (slow).
+- Cause: the benches' .nodeset guesses were the first release's op-amp's; the new op-amp's and
+  the lag op-amp's inner nodes sit up to 0.3 V away, so Newton failed from every guess.
+- Fix: guesses from the new operating points at each supply (benches/channel_open.inc, and the
+  decks with their own lines), the lag op-amp's apart: 13 s a run and no gmin stepping.
+
+## A four-finger A B B A input pair gave f1 1.5 times f2
+- What: with the drain wiring matched, f1 extracted 144 fF against 87 fF on f2.
+- Cause: in A B B A, A owns both outer drain strips, B one shared middle one.
+- Fix: eight fingers A A B B B B A A, each drain with two inner strips: 65.2 against 60.5 fF
+  (signoff extract signoff/korvane_tia.toml korvane_opamp).
+
+## The 10 pF floor holds slow above its need
+- What: the floor at 10 pF is code 3 (make floor: the least margin over the codes, on the
+  extracted TIA, is 52 deg from code 3 at fast), while slow needs about code 2 at 27 C (make
+  cf_table, extracted): slow's trim at 10 pF stops about one code (0.07 deg) above its zero.
+- Cause: the floor is corner-blind and set at fast and 85 C, where Rf is least; the need is
+  smallest at slow. A faster TIA op-amp lowers the floor, as 1/sqrt(GBW), but the demodulators
+  share it and lost their margin at 1.9 pF of Cc.
+- Where it stands: not fixed; the cost is inside the phase error rows (doc/results.md).

@@ -78,10 +78,21 @@ put their changes there. The I and Q clocks lag the
 drive reference by 1.5 and 91.5 deg, with CMOS levels and real edges (the benches: 2 ns source
 edges through a kit inverter).
 
+## The Cf code lines
+cf0..cf3 are static CMOS levels, shared by both TIAs. On the drawn TIA (layout/korvane_tia.tcl)
+their pins sit on the cell's right edge, beyond the switch block, on the far side of the Cf array
+from Rf, which lies left of the array; the nearest code wire is 75.1 um from Rf's guard ring and
+each code line extracts 0.04 fF to the summing node in (signoff extract signoff/korvane_tia.toml
+korvane_tia). The top cell must route the code lines to that edge and never over or beside Rf:
+Magic extracts no capacitance to a resistor's body, so coupling into Rf would not show in any
+extracted figure.
+
 ## The reference vcm and the bias current
 vcm is 0.35 V from the chip, through at most about 50 ohm (the benches' source), decoupled inside
 the channel by 5 pF of MIM. ibias is 10 uA into the pin (the benches: a current source with
-10 Mohm and 1 pF); the bias tree copies it to the five op-amps. Start-up: with vdd, vcm and ibias
+10 Mohm and 1 pF); the bias tree copies it to the five op-amps, and half of it to the difference
+amplifier's first stage, whose current sets that amplifier's lag. The pin's own temperature
+coefficient must stay within +-100 ppm/K (make ibias_tc gives the drift it causes). Start-up: with vdd, vcm and ibias
 ramped from zero over 10 us, every op-amp output is within 5 mV of vcm after 12 to 19 us at the
 three corners (the row startup; schematic before drawing: 12.1 to 18.8 us; extracted, whole run:
 12.2 to 18.9 us).
