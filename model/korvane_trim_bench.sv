@@ -104,7 +104,8 @@ module korvane_trim_bench;
 
   korvane_channel_m #(.STEPS(STEPS)) u_ch (
     .corner(corner_m), .part(part_m), .code(code_m), .temp_c(TEMP_C), .rate_a(0.0),
-    .quad_a(QUAD_A), .swap_iq(1'b0), .i_inp(i_inp_t), .outd(outd_t), .rf_p_ohm(rf_t)
+    .quad_a(QUAD_A), .swap_iq(1'b0), .adc_delay_s(ADC_DELAY_S), .i_inp(i_inp_t), .outd(outd_t),
+    .rf_p_ohm(rf_t)
   );
 
   // the reference: the same part at any code, in steady state, in zero time
@@ -113,7 +114,8 @@ module korvane_trim_bench;
 
   korvane_channel_m #(.STEPS(STEPS)) u_ref (
     .corner(corner_m), .part(part_m), .code(ref_code_m), .temp_c(TEMP_C), .rate_a(0.0),
-    .quad_a(QUAD_A), .swap_iq(1'b0), .i_inp(i_inp_r), .outd(outd_r), .rf_p_ohm(rf_r)
+    .quad_a(QUAD_A), .swap_iq(1'b0), .adc_delay_s(ADC_DELAY_S), .i_inp(i_inp_r), .outd(outd_r),
+    .rf_p_ohm(rf_r)
   );
 
   task automatic update_model();

@@ -1,0 +1,48 @@
+# The op-amps: korvane_opamp and korvane_opamp_lag
+
+One schematic, two sizings (cells/korvane_opamp.spice, cells/korvane_opamp_lag.spice): a
+PMOS-input folded cascode (NMOS folding sinks, NMOS cascodes, a self-biased PMOS cascode mirror
+load) and a common-source second stage, Miller-compensated with a nulling resistor. Two bias
+inputs, each a PMOS diode from vdd: ib sets the tail and the folding sinks, ibo the cascode bias
+and the second stage. korvane_opamp serves both TIAs and both demodulators, which tie ib and ibo
+to one 10 uA sink of the bias tree (5 uA each); korvane_opamp_lag serves the difference
+amplifier, with its first stage on its own 5 uA (the bias tree's sixth output) and its output
+stage on 10 uA.
+
+| | korvane_opamp | korvane_opamp_lag |
+|---|---|---|
+| tail, pair | 24 uA; 400 / 0.7 um each, weak inversion (gm1 about 200 uS) | 17 uA; 40 / 4 um each, W/L 10 (gm/Id about 12 /V) |
+| folding sinks | 28 uA each, 56 / 20 um | 21 uA each, 42 / 20 um |
+| cascodes at balance | 16 uA each | 12.5 uA each |
+| mirror loads | 96 / 4.5 um | 80 / 10 um |
+| second stage | 20 uA | 10 uA |
+| Cc, Rz | 2.2 pF (two 23.5 um MIM units), 12.9 kohm | 27.7 pF (seventeen 28.4 um units), 12.9 kohm |
+| what sets it | the TIA's speed at fast and 85 C (doc/cf_array.md, the floor) and the demodulators' margin | the difference amplifier's lag, 2 w0 Cc / gm1 (doc/lag_split.md) |
+
+Why the sinks carry more than the tail: a fully steered pair puts the whole tail into one sink;
+with the sinks 4 uA above the tail, that cascode branch keeps 4 uA and never turns off. The
+sinks follow the tail (both are copies of ib), so this holds at any bias current.
+
+Why a diode sets the cascode bias: vcn less the cascodes' VGS sets the sinks' VDS. A resistor's
+fixed drop above the sinks' diode left about 30 mV of margin at ff, 1.9 V, 85 C, where the
+resistor (its TC restored) is least and the sinks' VDSAT most. A long low-W/L NMOS diode (xmcb)
+on its own 5 uA gives vcn one sink VDSAT and about 0.1 V above the cascodes' VGS, and follows the
+sinks over process and temperature.
+
+## Saturation margins
+
+benches/opamp_sat.sp (make opamp_sat; in CI at tt, slow and fast): every op-amp device's
+VDS - VDSAT at the channel's operating point, both demodulator clock states, every resistor's TC
+restored; the least over the five op-amps for each device. The TIAs' op-amps are flattened in
+the extracted TIA and lose their names; they sit at the demodulators' DC point (inputs and
+output at vcm), whose cell the bench reads.
+
+<!-- the whole run's figures: below -->
+
+## Bandwidth
+
+The TIA op-amp's gain-bandwidth is read as the lower of its first 0 dB crossing into the TIA's
+load and the single-pole extrapolation from its -20 dB/decade region (benches/opamp_ugf.sp): its
+nulling resistor's zero lifts the gain above 0 dB beyond gm1/Cc, so the crossing alone overstates
+it (doc/design_review.rst R22). The first release's op-amp gave 3.55 MHz at slow and 3.83 MHz at
+fast by this reading (extracted); the whole run's figures for this one are below.
