@@ -50,13 +50,12 @@ CHOP_SETTLE = 91.5 / 360.0
 CODE_MAX = 15
 
 #: Least Cf code for each pad capacitance (pF -> code), in 1 pF steps: the least code whose TIA
-#: loop margin is at least 52 deg (the specification's 50, and 2 deg for mismatch: about three
-#: sigma of the margin in make mc), judged with code 15 too (the trim may pick any code above).
-#: Built from the tia_loop bench on the extracted op-amp and TIA at the fast corner, the one of
-#: least margin, for Cpad 2 to 10 pF in 1 pF steps (`make floor`; doc/cf_array.md records it):
-#: the margin rises with the code at every pad; code 0 keeps 70.5 deg at 2 pF, falling to 54.4
-#: at 8 pF, 52.5 at 9 pF and 50.8 at 10 pF, where code 1 keeps 53.7: the floor is 1 at 10 pF.
-FLOOR_TABLE = {2: 0, 3: 0, 4: 0, 5: 1, 6: 1, 7: 2, 8: 2, 9: 3, 10: 3}
+#: loop margin, over that code and every code above it (the trim may pick any), is at least
+#: 52 deg (the specification's 50, and 2 deg for what the sweep leaves out), at tt, slow and fast
+#: with 30 mismatch samples each and at the eight crossed corners, on the extracted op-amp and
+#: TIA (`make floor`, scripts/floor_table.py; doc/cf_array.md records the table). The least
+#: margin is always at fast, 10 pF: 52.2 deg at code 3.
+FLOOR_TABLE = {2: 0, 3: 0, 4: 1, 5: 1, 6: 2, 7: 2, 8: 3, 9: 3, 10: 3}
 
 # Fitting needs at least this many samples per cycle (largest step <= period / this).
 _MIN_STEPS_PER_CYCLE = 32

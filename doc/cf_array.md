@@ -105,14 +105,14 @@ those runs, writes this table and fails when FLOOR_TABLE differs:
 
 | Cpad (pF) | least margin at code 0 (deg, where) | floor | least margin over floor..15 (deg) | runs | corners, samples a corner |
 |---|---|---|---|---|---|
-| 2 | 60.9 (fast) | 0 | 60.9 at code 0 (fast) | 3 | 3, 0 |
-| 3 | 56.5 (fast) | 0 | 56.5 at code 0 (fast) | 3 | 3, 0 |
-| 4 | 52.7 (fast) | 0 | 52.7 at code 0 (fast) | 3 | 3, 0 |
-| 5 | 49.5 (fast) | 1 | 55.0 at code 1 (fast) | 3 | 3, 0 |
-| 6 | 46.8 (fast) | 1 | 52.4 at code 1 (fast) | 3 | 3, 0 |
-| 7 | 44.5 (fast) | 2 | 54.6 at code 2 (fast) | 3 | 3, 0 |
-| 8 | 42.5 (fast) | 2 | 52.6 at code 2 (fast) | 3 | 3, 0 |
-| 9 | 40.6 (fast) | 3 | 55.0 at code 3 (fast) | 3 | 3, 0 |
-| 10 | 39.1 (fast) | 3 | 53.4 at code 3 (fast) | 3 | 3, 0 |
+| 2 | 59.7 (fast sample 29) | 0 | 59.7 at code 0 (fast sample 29) | 101 | 11, 30 |
+| 3 | 55.3 (fast sample 29) | 0 | 55.3 at code 0 (fast sample 29) | 101 | 11, 30 |
+| 4 | 51.6 (fast sample 29) | 1 | 56.9 at code 1 (fast sample 29) | 101 | 11, 30 |
+| 5 | 48.4 (fast sample 29) | 1 | 53.9 at code 1 (fast sample 29) | 101 | 11, 30 |
+| 6 | 45.7 (fast sample 29) | 2 | 55.8 at code 2 (fast sample 29) | 101 | 11, 30 |
+| 7 | 43.4 (fast sample 29) | 2 | 53.5 at code 2 (fast sample 29) | 101 | 11, 30 |
+| 8 | 41.4 (fast sample 29) | 3 | 55.7 at code 3 (fast sample 29) | 101 | 11, 30 |
+| 9 | 39.7 (fast sample 29) | 3 | 53.9 at code 3 (fast sample 29) | 101 | 11, 30 |
+| 10 | 38.1 (fast sample 29) | 3 | 52.2 at code 3 (fast sample 29) | 101 | 11, 30 |
 
 <!-- END floor_table -->
