@@ -1,5 +1,10 @@
 # Korvane: crossed corners
 
+> **Recorded on the first release's circuit** (commit 8b01226 and before: the first op-amp, the
+> 12-unit Cf array, no temperature-tracking lag). `make crossings` was not run again for the
+> second release's circuit; its crossed corners for the new circuit are recorded so far only in
+> doc/cf_array.md (the code needed, `make cf_table`) and in the floor table (`make floor`).
+
 The specification's rows hold at three corners (signoff/korvane.limits.toml: tt; slow = ss,
 1.7 V, -40 C, res/cap high; fast = ff, 1.9 V, 85 C, res/cap low). Its ranges allow more
 combinations: supply 1.7 to 1.9 V, -40 to 85 C, process tt/ss/ff/sf/fs, resistors and

@@ -397,8 +397,13 @@ Each entry: what failed, its cause, its fix. Figures name the run that showed th
   0.7 deg leaves +0.013 / +0.005 deg at tt, +0.001 / +0.021 at slow, +0.030 / -0.005 at fast.
 - Result (the trim bench on the schematic, two mismatch samples at each corner, before the layout
   was redrawn): phase error 0.012 to 0.045 deg at the corners' own temperatures, drift 0.025 to
-  0.043 deg; the model bench at tt: leak_temp 64.3 dB (was 47.4). The whole run's figures, on
-  the extracted op-amp and TIA, are in doc/results.md.
+  0.043 deg; the model bench at tt: leak_temp 64.3 dB (was 47.4).
+- Result, the whole run (clean-clone CI of a012376, extracted op-amp and TIA, four mismatch
+  samples a corner): phase error after trim 0.001 to 0.147 deg (worst slow sample 1: the floor
+  holds slow's trim at code 3 at 10 pF, about 1.4 codes above its need, doc/cf_array.md), drift
+  0.026 to 0.049 deg (was 0.228), quadrature rejection over temperature 53.3 dB at slow, 65.1 at
+  best (model; was 45.7). Both stretch rows are met; the rejection misses its goal of 55 dB at
+  slow.
 
 ## The first faster op-amp doubled the channel's noise
 - What: with the tail cut to 16 uA, sinks above it (R24) and Cc 2.2 pF, the noise row read

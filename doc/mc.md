@@ -1,5 +1,11 @@
 # Korvane: mismatch record
 
+> **Recorded on the first release's circuit** (commit 8b01226 and before). `make mc` was not run
+> again for the second release's circuit; its mismatch is recorded so far in the floor table
+> (`make floor`: the TIA loop margin over 30 samples at tt, slow and fast, doc/cf_array.md), in
+> the model's 1000-part record (doc/model.md) and in the trim bench's four samples a corner
+> (doc/results.md).
+
 Thirty fixed-seed mismatch samples (the kit's mismatch models; sample N has seed N) at each of
 the three corners of the specification (tt: tt, 1.8 V, 27 C; slow: ss, 1.7 V, -40 C, res/cap
 high; fast: ff, 1.9 V, 85 C, res/cap low), of three short figures that bound the design:

@@ -1,5 +1,8 @@
 # The trim bench's ADC input: held in track against switching
 
+> **Recorded on the first release's circuit** (commit 8b01226 and before). `make trim_adc_check`
+> was not run again for the second release's circuit.
+
 The trim bench (benches/trim.py) simulates the whole channel for each code and temperature it
 needs. On each output sits the ADC's sampling input of benches/adc.inc: a 2 pF capacitor behind a
 transmission gate, reset to vcm after each sample. Switching, it has four edges per sample and 64
