@@ -123,9 +123,13 @@ from the schematic or the extracted layout; doc/results.md holds the whole run's
        da7780b took 45.2 minutes and 140.8 CPU-minutes (user 138.9, sys 1.9), exit 0, SIGNOFF
        PASS on both configurations (doc/failures.md); a second one, of 1a697fb (docs only after
        da7780b), 47.9 minutes and 147.3 CPU-minutes (user 145.2, sys 2.0), the same verdicts.
-       Covered, with 2.7 to 9.2 CPU-minutes to spare: thin, and the trim bench's transients
-       (about 100 to 140 s each in these runs against 57 s alone) are where more would come
-       from.
+       That left 2.7 to 9.2 CPU-minutes to spare. With the second release's circuit the trim
+       bench's runs at the temperature ends take one cycle a polarity (they need the continuous
+       chopped means only: benches/clocks_quad_track_short.inc), and the benches' operating
+       points start from guesses made for the new op-amps (no gmin stepping); with the
+       full-scale bench and the model's three-temperature block runs added, the clean-clone run
+       of a012376 took 40.9 minutes and 119.4 CPU-minutes (user 117.3, sys 2.1), exit 0,
+       SIGNOFF PASS on both configurations. Covered, with 30.6 CPU-minutes to spare.
    * - S1
      - The chopping polarity had no owner: a trim logic four cycles out of step with the
        clock source trims a code-2 part to 14 or 15 (about 1.1 deg); two cycles out of step, I

@@ -383,6 +383,11 @@ Each entry: what failed, its cause, its fix. Figures name the run that showed th
   CPU-minutes (user 145.2, sys 2.0), exit 0, the same verdicts; its trim transients took 85 to
   139 s. The margin is 2.7 to 9.2 CPU-minutes, too thin to trust on a slower day; the trim
   bench's transients are where more would come from (not done in this change).
+- Later: the trim bench's runs at the temperature ends now take one cycle a polarity (the
+  phase from the continuous chopped means needs no 64-sample groups), and the new op-amps'
+  operating points come from their own guesses without gmin stepping. The clean-clone run of
+  a012376 (the second release's circuit, the full-scale bench added) took 40.9 minutes and
+  119.4 CPU-minutes (user 117.3, sys 2.1), exit 0, SIGNOFF PASS on both configurations.
 
 
 ## Stretch rows: attempt 4, the temperature-tracking lag

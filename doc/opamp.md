@@ -37,7 +37,24 @@ restored; the least over the five op-amps for each device. The TIAs' op-amps are
 the extracted TIA and lose their names; they sit at the demodulators' DC point (inputs and
 output at vcm), whose cell the bench reads.
 
-<!-- the whole run's figures: below -->
+`signoff sim signoff/korvane.toml opamp_sat --corner tt,slow,fast` (the bench has no row, so the
+whole run does not run it; run after the clean-clone CI run of a012376), the least margin of each
+device over the op-amps and both clock states, mV:
+
+| device | tt | slow | fast |
+|---|---|---|---|
+| folding sinks xm3, xm4 (korvane_opamp) | 73.3 | 60.6 | 77.2 |
+| cascodes xm5, xm6 | 140.6 (xm5) | 37.0 (xm5, korvane_opamp_lag) | 147.3 (xm6) |
+| mirror loads xm7, xm8 | 131.6 | 94.6 | 157.9 |
+| tail xmt | 222.8 | 36.1 (korvane_opamp_lag) | 404 |
+| second stage xm11 | 251.7 | 271.8 | 234.8 |
+| least, schematic | 73.3 | 36.1 | 77.2 |
+| least, extracted op-amp | 73.5 | 36.1 | 77.2 |
+
+The schematic rows name the devices; the extracted op-amp's devices are Magic's x0..xN, so only
+its least is given (the same devices, within 0.2 mV). The least at slow is the difference
+amplifier's weak-inversion tail and its cascode on the diode side (korvane_opamp_lag's long
+loads leave nx low at 1.7 V); the TIA and demodulator op-amp keeps 60.6 mV there.
 
 ## Bandwidth
 
@@ -45,4 +62,16 @@ The TIA op-amp's gain-bandwidth is read as the lower of its first 0 dB crossing 
 load and the single-pole extrapolation from its -20 dB/decade region (benches/opamp_ugf.sp): its
 nulling resistor's zero lifts the gain above 0 dB beyond gm1/Cc, so the crossing alone overstates
 it (doc/design_review.rst R22). The first release's op-amp gave 3.55 MHz at slow and 3.83 MHz at
-fast by this reading (extracted); the whole run's figures for this one are below.
+fast by this reading (extracted). This one, in the whole run (clean-clone CI of a012376,
+extracted): 12.8 MHz at slow (the row tia_ugf, at least 4), and by `signoff sim ... opamp_ugf
+--corner fast`, 10.1 MHz at fast and 85 C, where the TIA's floor is set.
+
+## Its other figures in the whole run (extracted, clean-clone CI of a012376)
+
+| row | limit | least or worst | where |
+|---|---|---|---|
+| TIA loop margin at the floor code and 15, 2 and 10 pF | at least 50 deg | 53.4 deg | fast, 10 pF |
+| demodulators' loop margin, either clock state | at least 45 deg | 50.0 deg | fast |
+| difference amplifier's loop margin | at least 45 deg | 90.4 deg | fast |
+| input-referred current noise at f0 | at most 200 fA/rtHz | 172.2 fA/rtHz | tt |
+| supply current of the channel | at most 500 uA | 472.4 uA | tt |
