@@ -10,6 +10,7 @@
 #   make layout_png       doc/korvane_tia_layout.png from the built layout
 #   make mim_overlap      Magic's extraction beside a lone Cf unit, with and without its overlap rule
 #   make ibias_tc         the model's drift with a +-100 ppm/K bias reference (outside CI)
+#   make lag_ratios       the split's measured temperature ratios at ss, tt and ff (outside CI)
 #   make crossings        the short benches and the trim at crossed corners (outside CI): doc/crossings.md
 #   make mc               30 mismatch samples at tt, slow and fast (outside CI): doc/mc.md
 #   make model            the channel's real-number model (Verilator): build/model/korvane_model
@@ -32,7 +33,7 @@ CONFIG := signoff/korvane.toml
 BENCHES := channel channel_fs trim tia_loop opamp_ugf opamp_sat diffamp_loop demod_loop noise startup passives step_check code_needed opamp_offset
 PYTHON ?= python3
 
-.PHONY: all setup check test signoff pending mim_overlap ibias_tc floor clocks crossings mc layout layout_png schematic cf_table model_params model_record plots trim_adc_check slips lag_candidates $(BENCHES)
+.PHONY: all setup check test signoff pending mim_overlap ibias_tc lag_ratios floor clocks crossings mc layout layout_png schematic cf_table model_params model_record plots trim_adc_check slips lag_candidates $(BENCHES)
 
 all: check
 
@@ -132,6 +133,13 @@ ibias_tc: layout model
 	  l=$$(grep -o 'quad_reject_db=[-0-9.e+]*' $(IBTCDIR)/tc$$tc.log | head -1); \
 	  test -n "$$d" || { echo "ibias_tc: the run at $$tc ppm/K printed no drift"; exit 1; }; \
 	  echo "ibias_tc $$tc ppm/K: $$d $$l"; done
+
+# The split's measured temperature ratios (outside CI): the trim's AC pre-search at ss, tt and ff
+# at -40, 27 and 85 C, extracted; scripts/lag_ratios.py writes doc/cf_array.md's table
+lag_ratios: layout
+	rm -rf build/signoff/lag_ratios
+	signoff sim $(CONFIG) code_needed --corner tt,slow,fast --at temp=-40,27,85 --samples 0 -j $(SIGNOFF_J) --out build/signoff/lag_ratios
+	$(PYTHON) scripts/lag_ratios.py build/signoff/lag_ratios
 
 # Magic's extraction beside one lone Cf unit (outside CI; the 'tool:' row mim_double_count of
 # signoff/pending): the unit drawn by the kit's generator (layout/mim_unit.tcl) and extracted flat

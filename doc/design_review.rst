@@ -268,7 +268,7 @@ from the schematic or the extracted layout; doc/results.md holds the whole run's
        single-pole extrapolation (the median of abs(A) f over the first -20 dB/decade run, 10 dB
        clear of 1 and of A0), and prints both. The first release's op-amp then gave 3.55 MHz at
        slow (a miss of the 4 MHz row); the redesigned op-amp (gm1 about 200 uS on 2.2 pF) gives
-       9.2 MHz at slow on the schematic.
+       12.8 MHz at slow in the whole run (extracted, clean-clone CI of a012376).
      - Test: tests/test_opamp_ugf.py (a two-stage case whose zero lifts a shelf: the method
        gives gm1/Cc within 3% and never its crossing at 3.7 times that; the single-pole case;
        runs that measure nothing print no figure). Run: opamp_ugf (row tia_ugf at slow,
@@ -415,7 +415,7 @@ from the schematic or the extracted layout; doc/results.md holds the whole run's
        bias tree's sixth output; its output stage and cascode bias run from ibo (10 uA) at
        10 uA, more than three times the peak. The TIAs and demodulators tie ib and ibo.
      - Run: channel_fs (project row full_scale: the rate scale factor at +50 and -50 nA within
-       1% of the 20 nA one; slow, schematic: 0.004%); make lag_candidates (the drive margin at
+       1% of the 20 nA one; the whole run: 0.0042% at slow, extracted); make lag_candidates (the drive margin at
        +-100 mV of outd, ss -40 C 1.7 V and ff 85 C 1.9 V; doc/lag_split.md). Covered.
    * - R36
      - The slow difference amplifier's lag did not follow T as assumed: weak inversion at a
@@ -426,11 +426,13 @@ from the schematic or the extracted layout; doc/results.md holds the whole run's
        difference amplifier's lag at f0 for five sizings at ss, tt and ff and -40, 27 and 85 C,
        every resistor's TC restored, with its drive margin, headroom and noise. The chosen pair
        (W/L 10, 160 um2 each, 17 uA tail in a weak-inversion mirror that keeps its current at
-       ss, 1.7 V, -40 C, 27.7 pF of Cc) gives the chain's other lags L(-40)/L(27) 0.855 to
-       0.877 and L(85)/L(27) 1.110 to 1.128 (schematic, code_needed at three temperatures);
-       the split puts about 0.8 deg there and 0.7 deg in Rf Cf.
-     - Record: make lag_candidates (doc/lag_split.md). Run: trim (rows drift and
-       phase_trim_stretch, each corner with four mismatch samples). Covered.
+       ss, 1.7 V, -40 C, 27.7 pF of Cc) gives the chain's other lags L(-40)/L(27) 0.858 to
+       0.879 and L(85)/L(27) 1.116 to 1.127 (extracted, make lag_ratios); the split puts 0.71
+       to 0.91 deg there and 0.59 to 0.79 deg in Rf Cf, which leaves by arithmetic +0.002 to
+       +0.031 deg at -40 C and -0.008 to +0.021 deg at 85 C.
+     - Record: make lag_candidates (doc/lag_split.md), make lag_ratios (doc/cf_array.md). Run:
+       trim (rows drift, 0.049 deg at worst, and phase_trim_stretch, each corner with four
+       mismatch samples). Covered.
    * - R37
      - The re-centred array had no spare once the difference amplifier's own spread was
        counted: its lag moves with its Cc (MIM), so the code needed spans Rf's, the MIM's and
@@ -444,11 +446,13 @@ from the schematic or the extracted layout; doc/results.md holds the whole run's
      - The 10 pF floor is set at fast, the need at slow: a corner-blind floor code that holds
        52 deg at fast holds slow above the code it needs unless the TIA op-amp is fast enough.
      - medium
-     - The TIA op-amp's gain-bandwidth rose from 3.6 to 9 to 11 MHz (gm1/Cc: tail 24 uA in
-       weak inversion on 2.2 pF; sinks and cascodes carrying the tail; a lead capacitor across
-       each demodulator's feedback resistor keeps their loop margin). A faster op-amp (1.9 pF)
-       left the demodulators under 45 deg at fast, so the floor stays at code 3 for 10 pF and
-       slow, which needs about code 2 there, is held about one code (0.07 deg) above its need.
-     - Record: make floor and make cf_table (doc/cf_array.md: the floor at each pad against
-       slow's need at 10 pF). Run: trim at slow (row phase_trim_stretch). Partly met: slow is
-       not free at 10 pF; the cost is in the phase error, inside the stretch row.
+     - The TIA op-amp's gain-bandwidth rose from 3.6 (slow) and 3.8 MHz (fast) to 12.8 and
+       10.1 MHz (extracted; gm1/Cc: tail 24 uA in weak inversion on 2.2 pF; sinks and cascodes
+       carrying the tail; a lead capacitor across each demodulator's feedback resistor keeps
+       their loop margin). A faster op-amp (1.9 pF) left the demodulators under 45 deg at fast,
+       so the floor stays at code 3 for 10 pF and slow, which needs code 1.64 there
+       (extracted), is held about 1.4 codes (0.1 deg) above its need.
+     - Record: make floor and make cf_table (doc/cf_array.md: the floor is code 3 at 10 pF where
+       slow needs 1.64, extracted). Run: trim at slow (row phase_trim_stretch: the whole run's
+       worst, 0.147 deg at slow sample 1, is that excess). Partly met: slow is not free at
+       10 pF; the cost sits inside the stretch row.

@@ -91,9 +91,10 @@ Verilator 5, Icarus Verilog, Yosys and OpenROAD with its flow scripts under `$FL
 signoff/korvane.toml (the channel, kind models) and signoff/korvane_tia.toml (the drawn TIA alone,
 kind analog: DRC, LVS, extraction and its locked row); the last line of each is its verdict: only
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that all that failed is on the pending list,
-signoff/pending, which `make check` prints: what is not met yet (the stretch rows, with their
-best figures and the attempts made), and a 'tool:' row where the sign-off tool itself is wrong
-(Magic's extraction counts each MIM's plate overlap twice: doc/cf_array.md).
+signoff/pending, which `make check` prints: what is not met yet (nothing today), and a 'tool:'
+row where the sign-off tool itself is wrong (Magic's extraction counts each MIM's plate overlap
+twice: doc/cf_array.md). Both stretch rows are met since the second release's temperature-tracking
+lag (doc/failures.md, attempt 4).
 Besides the analog benches, signoff/korvane.toml runs the model bench (the model against the
 whole transistor channel at each corner), the logic bench (the Icarus reset test, the unit bench,
 and the self-checking bench around the model with its bad-input cases: lost and added ADC
@@ -151,7 +152,9 @@ doc/korvane_tia_layout.png shows the TIA (`make layout_png`).
   datasheet's characteristics), tabulate.py (doc/crossings.md and doc/mc.md), plots.py (the
   datasheet's curves), model_record.py (doc/model.md), cf_table.py, slips.py (doc/logic_slips.md).
 - doc/: conventions.md (the channel's signs, chopping and ADC grid), interface.md (what the chip
-  must give the channel), results.md, cf_array.md (the drawn Cf array), crossings.md, mc.md,
+  must give the channel), results.md, cf_array.md (the drawn Cf array, the needed code and the
+  floor), opamp.md (the two op-amp sizings), lag_split.md (the difference amplifier's lag over
+  process and temperature, generated), crossings.md, mc.md, trim_adc.md,
   design_review.rst (every review finding and what covers it), failures.md (design failures:
   what, cause, fix), trim_logic.md, logic_slips.md, datasheet.md, model.md (the model's records), the
   datasheet's curves (plot_*.png), korvane_tia_layout.png and korvane_trim_layout.png.

@@ -123,8 +123,8 @@ Details and the runs behind them: doc/interface.md.
   12.75 deg + k x 22.5 deg, each sample 70 ns after its grid phase, within 0.05 deg (47 ns). One
   degree of skew is one degree of phase error in the trim's decision.
 - ADC type: integrating over each sample period, or oversampling and decimating. The outputs are
-  wideband (about 300 uV rms at outi, flat to a few hundred kHz); a point sampler at 16 f0 would
-  fold about 1.95 uV/rtHz onto f0 at outi (about 1 pA/rtHz at the input, seven times the
+  wideband (about 400 uV rms at outi, flat to a few hundred kHz); a point sampler at 16 f0 would
+  fold about 2.6 uV/rtHz onto f0 at outi (about 1.3 pA/rtHz at the input, 7.6 times the
   channel's own noise). No filter may follow the demodulators.
 - ADC code for the trim logic: round((outi - vcm) / 20 uV), 16 bits two's complement, saturated.
 - Chopping polarity: owned by the chip's clock source. It inverts both demodulator clocks on
@@ -136,8 +136,12 @@ Details and the runs behind them: doc/interface.md.
 - vcm: 0.35 V from the chip through at most about 50 ohm.
 - ibias: 10 uA into the pin; start-up within 19 us of vdd, vcm and ibias (ramped over 10 us).
   Its temperature coefficient must stay within +-100 ppm/K: the difference amplifier's lag
-  follows its first stage's current (a copy of ibias), so the pin's TC moves the chain's drift
-  (the drift a +-100 ppm/K pin causes: the ibias TC record below).
+  follows its first stage's current (a copy of ibias), so the pin's TC moves the chain's drift.
+  `make ibias_tc` (the model bench at tt, every bias source of its block simulations at
+  I0 (1 + tc (T - 27)); model, extracted op-amp and TIA): the model's drift of the chain lag from
+  27 C to either end is 0.0238 deg with a constant reference, 0.0268 deg at +100 ppm/K and
+  0.0207 deg at -100 ppm/K (+-0.003 deg); the quadrature rejection over temperature 65.1, 64.2
+  and 66.0 dB.
 
 ## Electrical characteristics
 

@@ -458,8 +458,9 @@ Each entry: what failed, its cause, its fix. Figures name the run that showed th
 
 ## The 10 pF floor holds slow above its need
 - What: the floor at 10 pF is code 3 (make floor: the least margin over the codes, on the
-  extracted TIA, is 52 deg from code 3 at fast), while slow needs about code 2 at 27 C (make
-  cf_table, extracted): slow's trim at 10 pF stops about one code (0.07 deg) above its zero.
+  extracted TIA, is 52.2 deg from code 3 at fast, mismatch included), while slow needs code
+  1.64 at 27 C (make cf_table, extracted): slow's trim at 10 pF stops about 1.4 codes (0.1 deg)
+  above its zero (the whole run's worst phase error, 0.147 deg at slow, carries it).
 - Cause: the floor is corner-blind and set at fast and 85 C, where Rf is least; the need is
   smallest at slow. A faster TIA op-amp lowers the floor, as 1/sqrt(GBW), but the demodulators
   share it and lost their margin at 1.9 pF of Cc.

@@ -32,20 +32,20 @@ or oversample and decimate, so that the outputs' noise above fs/2 = 8 f0 does no
 band. A point sampler at 16 f0 = 47.1 kS/s would fold it.
 
 Figures of the noise bench (benches/noise.sp with benches/noise_post.py, Cpad 10 pF, reset code 8,
-I clock held high; ngspice .noise, an estimate: ngspice has no periodic noise analysis), at tt:
-schematic from `make noise CORNER=tt` before the op-amp and TIA were drawn, extracted from the
-whole run `signoff run signoff/korvane.toml` (the drawn op-amp and TIA extracted):
+I clock held high; ngspice .noise, an estimate: ngspice has no periodic noise analysis), at tt,
+extracted, from the whole run (the clean-clone CI run of a012376; the first release's circuit
+gave 300 uV rms, 1.95 uV/rtHz and 135 fA/rtHz):
 
-| figure | schematic | extracted |
-|---|---|---|
-| outi integrated noise, 1 Hz to 100 MHz (outi_rms_uv) | 299.7 uV rms | 299.9 uV rms |
-| of it above fs/2 (outi_rms_above_uv) | 297.5 uV rms | 297.7 uV rms |
-| density at outi that a point sampler at 16 f0 folds onto f0 (fold_outi_uv) | 1.95 uV/rtHz | 1.95 uV/rtHz |
-| the same, referred to the input (fold_in_pa) | 0.98 pA/rtHz | 0.98 pA/rtHz |
-| the channel's own input-referred density at f0 with an integrating ADC (in_fa, the noise row) | 135.4 fA/rtHz | 135.4 fA/rtHz |
+| figure | extracted |
+|---|---|
+| outi integrated noise, 1 Hz to 100 MHz (outi_rms_uv) | 397.4 uV rms |
+| of it above fs/2 (outi_rms_above_uv) | 395.0 uV rms |
+| density at outi that a point sampler at 16 f0 folds onto f0 (fold_outi_uv) | 2.59 uV/rtHz |
+| the same, referred to the input (fold_in_pa) | 1.30 pA/rtHz |
+| the channel's own input-referred density at f0 with an integrating ADC (in_fa, the noise row) | 172.2 fA/rtHz |
 
 With an integrating or oversampling ADC the input-referred density is the noise row's figure (at
-most 200 fA/rtHz); with a point sampler it would be about seven times that.
+most 200 fA/rtHz); with a point sampler it would be about 7.6 times that.
 
 ## The ADC's codes to the trim logic
 The trim logic (rtl/korvane_trim.sv, doc/trim_logic.md) takes each ADC sample of outi as a
@@ -92,7 +92,8 @@ vcm is 0.35 V from the chip, through at most about 50 ohm (the benches' source),
 the channel by 5 pF of MIM. ibias is 10 uA into the pin (the benches: a current source with
 10 Mohm and 1 pF); the bias tree copies it to the five op-amps, and half of it to the difference
 amplifier's first stage, whose current sets that amplifier's lag. The pin's own temperature
-coefficient must stay within +-100 ppm/K (make ibias_tc gives the drift it causes). Start-up: with vdd, vcm and ibias
+coefficient must stay within +-100 ppm/K: `make ibias_tc` (model, tt) gives a drift of the chain
+lag of 0.0238 deg with a constant reference and 0.0268 / 0.0207 deg at +100 / -100 ppm/K. Start-up: with vdd, vcm and ibias
 ramped from zero over 10 us, every op-amp output is within 5 mV of vcm after 12 to 19 us at the
 three corners (the row startup; schematic before drawing: 12.1 to 18.8 us; extracted, whole run:
 12.2 to 18.9 us).
