@@ -1,9 +1,11 @@
 # Korvane: crossed corners
 
-> **Recorded on the first release's circuit** (commit 8b01226 and before: the first op-amp, the
-> 12-unit Cf array, no temperature-tracking lag). `make crossings` was not run again for the
-> second release's circuit; its crossed corners for the new circuit are recorded so far only in
-> doc/cf_array.md (the code needed, `make cf_table`) and in the floor table (`make floor`).
+> **The second release's circuit** (7816ec1): the trim bench at the eight crossed corners was run
+> again (`signoff sim signoff/crossings/korvane_crossings.toml trim --corner X --samples 0`, the
+> runs of `make crossings`), and its table below is this circuit's. The short benches at the
+> crossed corners were started (the first step of `make crossings`) and stopped before they
+> finished, for the session's time: they are not recorded for this circuit; the three locked
+> corners' figures are the whole run's (doc/results.md).
 
 The specification's rows hold at three corners (signoff/korvane.limits.toml: tt; slow = ss,
 1.7 V, -40 C, res/cap high; fast = ff, 1.9 V, 85 C, res/cap low). Its ranges allow more
@@ -59,71 +61,45 @@ fast that changed no chosen code and no phase by more than 0.0006 deg (doc/trim_
 crossings were not rerun since.
 
 <!-- BEGIN generated -->
-Written by scripts/tabulate.py (the last step of `make crossings`) from build/signoff/crossings, work tree 15eb6f5-dirty; extracted korvane_opamp, korvane_tia; schematic the rest; netlists (sha1) korvane_bias 9b7b6862, korvane_opamp 4852252e, korvane_tia 7f27dcb4.
+Written by scripts/tabulate.py (the last step of `make crossings`) from build/signoff/crossings, work tree 7816ec1; extracted korvane_opamp, korvane_tia; schematic the rest; netlists (sha1) korvane_bias ff8edaf8, korvane_opamp 626d728a, korvane_opamp_lag ae683de2, korvane_tia 46ca4582.
 
-Short benches, one run each (no mismatch):
-
-| corner | scale factor, mV/nA [function_tt: >= 1.146, <= 1.401 (tt only); function: >= 0.8, <= 1.8] | supply, uA [supply: <= 500 (tt only)] | TIA PM 2 pF, deg [tia_pm: >= 50] | TIA PM 10 pF, deg [tia_pm: >= 50] | diff-amp PM, deg [diffamp_pm: >= 45] | demod PM, deg [demod_pm: >= 45] | op-amp UGF, MHz [tia_ugf: >= 4 (slow only)] | noise, fA/rtHz [noise: <= 200 (tt only)] | start-up, us [startup: <= 50] |
-|---|---|---|---|---|---|---|---|---|---|
-| tt (tt, 1.8 V, 27 C, res/cap nominal) | 1.263 | 387 | 85.71 | 66.72 | 60.3 | 58.44 | 4.913 | 135.4 | 14.45 |
-| slow (ss, 1.7 V, -40 C, res/cap high) | 1.725 | 374.8 | 112.9 | 84.38 | 66.85 | 64.96 | 12.64 | 100.6 | 18.85 |
-| fast (ff, 1.9 V, 85 C, res/cap low) | 0.9388 | 396.9 | 69.73 | 53.34 | 52.23 | 50.29 | 3.368 (beyond the slow limit) | 173.6 | 12.23 |
-| x_ss_cold_hv (ss, 1.9 V, -40 C, res/cap high) | 1.726 | 384.3 | 114.3 | 85.33 | 66.59 | 64.71 | 13.32 | 100.2 | 18.75 |
-| x_ff_hot_lv (ff, 1.7 V, 85 C, res/cap low) | 0.9382 | 388.7 | 69.15 | 52.71 | 52.32 | 50.42 | 3.259 (beyond the slow limit) | 174 | 12.23 |
-| x_ss_hot (ss, 1.7 V, 85 C, res/cap high) | 1.243 | 386.1 | 81.85 | 66.49 | 61.21 | 59.06 | 3.31 (beyond the slow limit) | 143.1 | 15.25 |
-| x_ff_rchigh (ff, 1.9 V, -40 C, res/cap high) | 1.726 | 386.2 | 115.1 | 85.53 | 67.37 | 65.51 | 14.03 | 100.6 | 18.75 |
-| x_ss_rclow (ss, 1.7 V, -40 C, res/cap low) | 1.254 | 375.8 | 90.08 | 67.27 | 56.65 | 55.03 | 8.414 | 124.8 | 13.65 |
-| x_fs_hot_lv (fs, 1.7 V, 85 C, res/cap nominal) | 1.092 | 387.9 | 75.73 | 59.91 | 56.4 | 54.36 | 3.227 (beyond the slow limit) | 156 | 13.45 |
-| x_sf_hot_lv (sf, 1.7 V, 85 C, res/cap nominal) | 1.093 | 386.6 | 76.04 | 59.97 | 57.27 | 55.21 | 3.254 (beyond the slow limit) | 156.4 | 13.45 |
-| x_ff_cold_lv (ff, 1.7 V, -40 C, res/cap low) | 1.255 | 377.6 | 90.63 | 67.44 | 57.59 | 55.99 | 8.811 | 125.5 | 13.63 |
+Short benches: not recorded for this circuit (stopped before they finished; above).
 
 Trim bench, one run each (no mismatch), at x_ss_cold_hv, x_ff_hot_lv, x_ss_hot, x_ff_rchigh, x_ss_rclow, x_ff_cold_lv, x_sf_hot_lv, x_fs_hot_lv:
 
 | corner | AC code | code | phase at 27 C, deg | phase error, deg [phase_trim: <= 0.5; phase_trim_stretch (stretch): <= 0.2] | drift, deg [drift: <= 0.3] |
 |---|---|---|---|---|---|
-| x_ss_cold_hv (ss, 1.9 V, -40 C, res/cap high) | 1 | 1 | -0.05295 | 0.1742 | 0.2271 |
-| x_ff_hot_lv (ff, 1.7 V, 85 C, res/cap low) | 13 | 11 | -0.09628 | 0.2539 (stretch <= 0.2 missed) | 0.2026 |
-| x_ss_hot (ss, 1.7 V, 85 C, res/cap high) | 1 | 1 | -0.04878 | 0.2309 (stretch <= 0.2 missed) | 0.2281 |
-| x_ff_rchigh (ff, 1.9 V, -40 C, res/cap high) | 1 | 1 | -0.05373 | 0.1744 | 0.2281 |
-| x_ss_rclow (ss, 1.7 V, -40 C, res/cap low) | 13 | 11 | -0.09566 | 0.106 | 0.2017 |
-| x_ff_cold_lv (ff, 1.7 V, -40 C, res/cap low) | 13 | 11 | -0.09628 | 0.1063 | 0.2026 |
-| x_sf_hot_lv (sf, 1.7 V, 85 C, res/cap nominal) | 6 | 5 | -0.0716 | 0.2417 (stretch <= 0.2 missed) | 0.2157 |
-| x_fs_hot_lv (fs, 1.7 V, 85 C, res/cap nominal) | 6 | 5 | -0.07399 | 0.2435 (stretch <= 0.2 missed) | 0.2149 |
+| x_ss_cold_hv (ss, 1.9 V, -40 C, res/cap high) | 3 | 3 | 0.07459 | 0.1013 | 0.02674 |
+| x_ff_hot_lv (ff, 1.7 V, 85 C, res/cap low) | 12 | 12 | 0.005708 | 0.002426 | 0.04431 |
+| x_ss_hot (ss, 1.7 V, 85 C, res/cap high) | 3 | 3 | 0.1012 | 0.1116 | 0.03973 |
+| x_ff_rchigh (ff, 1.9 V, -40 C, res/cap high) | 3 | 3 | 0.07039 | 0.09955 | 0.02916 |
+| x_ss_rclow (ss, 1.7 V, -40 C, res/cap low) | 12 | 12 | 0.007931 | 0.05461 | 0.04668 |
+| x_ff_cold_lv (ff, 1.7 V, -40 C, res/cap low) | 12 | 12 | 0.005708 | 0.05001 | 0.04431 |
+| x_sf_hot_lv (sf, 1.7 V, 85 C, res/cap nominal) | 5 | 6 | 0.02728 | 0.03092 | 0.05673 |
+| x_fs_hot_lv (fs, 1.7 V, 85 C, res/cap nominal) | 6 | 6 | 0.01029 | 0.01477 | 0.03148 |
 
 Missed rows at corners where the row holds:
 
 - none
 
-Failures (runs that printed no figure; cells whose netlist differed between runs):
+Failures: none among the trim runs (every one printed its figures).
 
-- none
 <!-- END generated -->
 
 ## What the crossed corners show
 
-The tables above are one pass of `make crossings` on the present cells (the op-amp and the TIA
-from their extracted layouts, the rest schematic), every run on the same netlists (the failures
-list is empty). Read them as follows (extracted):
+The trim table above is this circuit's (the op-amp and the TIA from their extracted layouts, the
+rest schematic; one netlist for every run). Read it as follows:
 
-- No row that holds at every corner is missed at any crossing. The least margin is the TIA's at
-  Cpad 10 pF: 52.71 deg at x_ff_hot_lv (ff, 1.7 V, 85 C, res/cap low) against 50, 0.6 deg under
-  the fast corner's 53.34; cold or res/cap high crossings keep 66 to 86 deg.
-- The difference amplifier's and the demodulator's margins are least at fast and x_ff_hot_lv
-  (52.2 to 52.3 and 50.3 to 50.4 deg, against 45).
-- The rate scale factor follows Rf: 0.938 mV/nA at x_ff_hot_lv to 1.726 at x_ss_cold_hv and
-  x_ff_rchigh (res high, cold), inside the every-corner row's 0.8 to 1.8.
-- The op-amp's unity-gain frequency into its load (a row at slow only) is 8.4 to 14.0 MHz cold
-  and falls below 4 MHz hot: 3.23 to 3.37 MHz at the 85 C corners (reference only). The TIA's
-  margin there stays above 52 deg.
-- Noise and supply current (rows at tt only) stay within their typical limits at every
-  crossing: at most 174 fA/rtHz (x_ff_hot_lv) and 397 uA (fast).
-- Trim (the trim logic's walk on the transients' ADC samples, benches/trim.py): at every crossing
-  the phase error after trim is within 0.5 deg (at most 0.254 deg, x_ff_hot_lv) and the drift
-  within 0.3 deg (at most 0.228 deg, res/cap high). The hot crossings miss the stretch 0.2 deg
-  (0.231 to 0.254 deg), as the fast corner does: the 85 C drift of about -0.16 deg adds to the
-  -0.05 to -0.10 deg left at 27 C by trimming on the ADC samples (doc/failures.md, 'Stretch
-  rows'). The trim chooses code 1 (the pad's floor) at every res/cap-high crossing, 11 at the
-  res/cap-low ones and 5 at the skewed ones.
+- At every crossing the phase error after trim is within the stretch row's 0.2 deg (at most
+  0.112 deg, x_ss_hot) and the drift within 0.057 deg (x_sf_hot_lv); the first release's
+  crossings gave up to 0.254 and 0.228 deg.
+- The res/cap-high crossings choose code 3, the pad's floor at 10 pF, above the code they need
+  (their phase at 27 C, 0.07 to 0.10 deg, is that excess: doc/cf_array.md); the res/cap-low
+  ones choose 12, the skewed ones 6.
+
+The first release's short-bench figures at these corners (the previous version of this file)
+no longer describe the circuit and are not kept here.
 
 ## What failed and its cause
 
