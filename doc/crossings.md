@@ -55,10 +55,8 @@ row that holds at fewer corners (supply, noise at tt; the op-amp's bandwidth at 
 compared at the others for reference only, and a figure beyond its limit there is marked
 "beyond". A run that printed no figure fails the target.
 
-The tables below were made at work tree 15eb6f5, when the trim bench's decks still carried the
-ADC's switching sampling input; the trim bench now holds that input in track. At tt, slow and
-fast that changed no chosen code and no phase by more than 0.0006 deg (doc/trim_adc.md). The
-crossings were not rerun since.
+The trim table below was made at work tree 7816ec1 (the trim bench's decks hold the ADC input in
+track, as in CI; its runs at the temperature ends take one cycle a polarity).
 
 <!-- BEGIN generated -->
 Written by scripts/tabulate.py (the last step of `make crossings`) from build/signoff/crossings, work tree 7816ec1; extracted korvane_opamp, korvane_tia; schematic the rest; netlists (sha1) korvane_bias ff8edaf8, korvane_opamp 626d728a, korvane_opamp_lag ae683de2, korvane_tia 46ca4582.
