@@ -14,8 +14,9 @@ xmpn vbn ib vdd vdd sky130_fd_pr__pfet_01v8 w=88 l=0.5 ad=25.52 as=25.52 pd=176.
 xmnb vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1 ; sinks' diode at 5 uA, as in korvane_opamp
 xmpb vcn ibo vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58 nf=1 ; half of ibo into the cascodes' diode
 xmcb vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=3.7 l=20 ad=1.07 as=1.07 pd=8.58 ps=8.58 nf=1 ; cascodes' diode, as in korvane_opamp
-* tail 17 uA (wt / 88 x ib): W/L 600 in weak inversion, so it keeps its current with the 0.08 V
-* left to it at ss, 1.7 V, -40 C under the pair's VSG
+* tail wt / 88 x ib = 17 uA by its ratio, 14.8 uA in place at tt (13.1 at ss, 1.7 V, -40 C: its
+* VSD under the pair's VSG is about 0.1 V, make lag_candidates): W/L 600 in weak inversion, so it
+* keeps most of its current with so little VSD
 xmt tail ib vdd vdd sky130_fd_pr__pfet_01v8 w={wt} l=0.5 ad={0.29*wt} as={0.29*wt} pd={2*wt+0.58} ps={2*wt+0.58} nf=1
 * input pair: W/L 10, gm/Id about 12 /V at 8.5 uA; 160 um2 each for 1/f noise
 xm1 f1 inn tail tail sky130_fd_pr__pfet_01v8 w={wp} l={lp} ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58} nf=1

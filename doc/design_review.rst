@@ -425,8 +425,8 @@ from the schematic or the extracted layout; doc/results.md holds the whole run's
      - The element is chosen by measurement: make lag_candidates measures the loaded
        difference amplifier's lag at f0 for five sizings at ss, tt and ff and -40, 27 and 85 C,
        every resistor's TC restored, with its drive margin, headroom and noise. The chosen pair
-       (W/L 10, 160 um2 each, 17 uA tail in a weak-inversion mirror that keeps its current at
-       ss, 1.7 V, -40 C, 27.7 pF of Cc) gives the chain's other lags L(-40)/L(27) 0.858 to
+       (W/L 10, 160 um2 each, a 17 uA tail by its ratio, 13.1 to 15.4 uA in place, in a
+       weak-inversion mirror that keeps most of its current at ss, 1.7 V, -40 C, 27.7 pF of Cc) gives the chain's other lags L(-40)/L(27) 0.858 to
        0.879 and L(85)/L(27) 1.116 to 1.127 (extracted, make lag_ratios); the split puts 0.71
        to 0.91 deg there and 0.59 to 0.79 deg in Rf Cf, which leaves by arithmetic +0.002 to
        +0.031 deg at -40 C and -0.008 to +0.021 deg at 85 C.

@@ -11,7 +11,7 @@ stage on 10 uA.
 
 | | korvane_opamp | korvane_opamp_lag |
 |---|---|---|
-| tail, pair | 24 uA; 400 / 0.7 um each, weak inversion (gm1 about 200 uS) | 17 uA; 40 / 4 um each, W/L 10 (gm/Id about 12 /V) |
+| tail, pair | 24 uA; 400 / 0.7 um each, weak inversion (gm1 about 200 uS) | 17 uA by its ratio, 14.8 uA in place at tt (doc/lag_split.md); 40 / 4 um each, W/L 10 (gm1 86 uS) |
 | folding sinks | 28 uA each, 56 / 20 um | 21 uA each, 42 / 20 um |
 | cascodes at balance | 16 uA each | 12.5 uA each |
 | mirror loads | 96 / 4.5 um | 80 / 10 um |
