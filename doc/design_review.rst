@@ -129,7 +129,9 @@ from the schematic or the extracted layout; doc/results.md holds the whole run's
        points start from guesses made for the new op-amps (no gmin stepping); with the
        full-scale bench and the model's three-temperature block runs added, the clean-clone run
        of a012376 took 40.9 minutes and 119.4 CPU-minutes (user 117.3, sys 2.1), exit 0,
-       SIGNOFF PASS on both configurations. Covered, with 30.6 CPU-minutes to spare.
+       SIGNOFF PASS on both configurations; a second, of 7816ec1 (a post script that no row
+       runs, and docs), 36.1 minutes and 104.2 CPU-minutes (user 102.3, sys 1.9), the same
+       figures and verdicts. Covered, with 30.6 to 45.8 CPU-minutes to spare.
    * - S1
      - The chopping polarity had no owner: a trim logic four cycles out of step with the
        clock source trims a code-2 part to 14 or 15 (about 1.1 deg); two cycles out of step, I

@@ -387,7 +387,8 @@ Each entry: what failed, its cause, its fix. Figures name the run that showed th
   phase from the continuous chopped means needs no 64-sample groups), and the new op-amps'
   operating points come from their own guesses without gmin stepping. The clean-clone run of
   a012376 (the second release's circuit, the full-scale bench added) took 40.9 minutes and
-  119.4 CPU-minutes (user 117.3, sys 2.1), exit 0, SIGNOFF PASS on both configurations.
+  119.4 CPU-minutes (user 117.3, sys 2.1), exit 0, SIGNOFF PASS on both configurations; that of
+  7816ec1, 36.1 minutes and 104.2 CPU-minutes (user 102.3, sys 1.9), the same.
 
 
 ## Stretch rows: attempt 4, the temperature-tracking lag
