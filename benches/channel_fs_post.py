@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 """Figures of the full-scale channel bench (benches/channel_fs.sp) from its three runs.
 
-Each run: rate alone at isig (20, 50, -50 nA), one cycle a polarity after the first chopping boundary;
-scale = the continuous chopped mean of outi per nA (benches/korvane_meas.py). Prints scale_p20,
+Each run: rate alone at isig (20, 50, -50 nA), one cycle a polarity after the first chopping
+boundary; scale = the continuous chopped mean of outi per nA (benches/korvane_meas.py). Prints scale_p20,
 scale_p50, scale_n50 (mV/nA), outd_pk_mv (the largest |outd - vcm| of the -50 nA run) and
 fs_dev_pct = 100 x the larger |scale(+-50 nA) / scale(20 nA) - 1|. Exits non-zero when a run's
 file is missing or garbled, or a scale is not positive.

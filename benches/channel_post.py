@@ -3,8 +3,9 @@
 
 Run by signoff after the deck, in the project's root, with SIGNOFF_DIR the run's folder.
 Rate alone (20 nA): the drive reference has phase 0 at t = 0. Polarity A of the chopped clocks
-covers 4 cycles from the first chopping boundary (91.5 deg), polarity B the 4 cycles after; every figure is a continuous chopped
-mean (half the difference of the two polarities' means, benches/korvane_meas.py).
+covers 4 cycles from the first chopping boundary (91.5 deg), polarity B the 4 cycles after;
+every figure is a continuous chopped mean (half the difference of the two polarities' means,
+benches/korvane_meas.py).
 Prints scale_mv_per_na, i_mv, q_mv and idd_ua; also i_adc_mv, I from the ADC samples.
 """
 import os

@@ -1,10 +1,11 @@
 """The op-amps' saturation margins from benches/opamp_sat.sp's `show` tables (one per clock
 state): every MOSFET whose name holds '.xop.' or '.xop_' (the op-amp instance in each block, in
 the schematic and in the extracted TIA), margin = |vds| - vdsat (ngspice prints both with the
-device type's sign removed; an extracted device may carry its source and drain swapped). Prints sat_min_mv (the least over both states and every op-amp
-device), the device and state that hold it, and sat_<block>_<device>_mv for each op-amp device
-of the least state (the least over the op-amps). Reads the run folder $SIGNOFF_DIR (or its
-argument). Exits non-zero when a table is missing, garbled or holds no op-amp device."""
+device type's sign removed; an extracted device may carry its source and drain swapped). Prints
+sat_min_mv (the least over both states and every op-amp device), the device and state that
+hold it (sat_min_at, a line signoff does not read as a figure), and sat_<device>_mv for each
+op-amp device of the least state, the least over the op-amps. Reads the run folder
+$SIGNOFF_DIR (or its argument). Exits non-zero when a table is missing, garbled or holds no op-amp device."""
 import os
 import re
 import sys

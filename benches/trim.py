@@ -26,8 +26,8 @@ benches/clocks_quad.inc instead.
 4. The chosen code at the corner's temperature, at -40 C and at 85 C: phase error
    -atan2(I, Q) from the continuous chopped means; drift = the larger change from 27 C. At 27 C
    the trim's own transient gives it; at each temperature end a short transient, one cycle a
-   polarity (benches/clocks_quad_track_short.inc), which needs no 64-sample groups and takes
-   about a third of the time (its difference from the four-cycle run: doc/results.md).
+   polarity (benches/clocks_quad_track_short.inc: 2.25 cycles simulated against 8.25), which
+   needs no 64-sample groups. Its phase against a four-cycle run's was not recorded on its own.
 Prints phase_pre_deg (the AC chain lag at the reset code, 27 C, less 1.5 deg), floor, code,
 code_ac, phase_err_deg, phase_err_abs_deg, drift_abs_deg, the I of each measured code, the count
 of transients and the wall time of the longest (tran_s_max, s).

@@ -106,7 +106,6 @@ module korvane_channel_m
   endfunction
 
   // One time step, from t_n to t_n+1.
-
   function automatic step_t advance();
     step_t st;
     // outd - vcm at the step's two ends

@@ -25,8 +25,8 @@
 // Without +seed the part is the nominal one (no mismatch).
 //
 // A measurement is benches/korvane_meas.py's on a transistor record: from steady state, a
-// settle to the first chopping boundary (91.5 deg), four cycles of one polarity, four of the other (the clock source's
-// groups); I and Q are half the difference of the two polarities' means, as continuous means
+// settle to the first chopping boundary (91.5 deg), four cycles of one polarity, four of the
+// other (the clock source's groups); I and Q are half the difference of the two polarities' means, as continuous means
 // (the exact integral of each demodulator output over whole cycles) and as the ADC samples'
 // means (64 a polarity). Phase error = -atan2(I, Q) from the continuous means with quadrature
 // alone: the chain's lag less 1.5 deg.
