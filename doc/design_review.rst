@@ -9,8 +9,8 @@ drawn first release: its op-amp's bandwidth figure, operating points, floor tabl
 and clocks), R35 to R38 (a review of the temperature-tracking lag's sizing), R30 to R34 (a
 review of the trim logic, its benches and its flow: the RTL read, slips planted one at a time in
 copies of the RTL, a small Icarus test of bad inputs, the flow's netlist simulated at gate
-level). For each: the failing case, its severity, the fix or the reason for none, and
-the test or run that covers it. "Run" names a signoff bench (``signoff sim
+level), R39 (the datasheet's floor table). For each: the failing case, its severity, the fix or
+the reason for none, and the test or run that covers it. "Run" names a signoff bench (``signoff sim
 signoff/korvane.toml BENCH --corner C``, or ``make BENCH CORNER=C``) or the whole ``signoff run
 signoff/korvane.toml``; "test" a pytest file run by ``make test``. Figures say whether they come
 from the schematic or the extracted layout; doc/results.md holds the whole run's figures.
@@ -458,3 +458,9 @@ from the schematic or the extracted layout; doc/results.md holds the whole run's
        slow needs 1.64, extracted). Run: trim at slow (row phase_trim_stretch: the whole run's
        worst, 0.147 deg at slow sample 1, is that excess). Partly met: slow is not free at
        10 pF; the cost sits inside the stretch row.
+   * - R39
+     - Datasheet trim step 1 retyped the floor table one code low at 4, 6 and 8 pF, where its
+       stated 52 deg margin fails.
+     - low
+     - Step 1 gives FLOOR_TABLE.
+     - Record: make floor (doc/cf_array.md). The copy is compared with nothing.

@@ -88,7 +88,7 @@ fast (ff, 1.9 V, 85 C, low). Eight crossed corners (doc/crossings.md) are record
 
 In production, at 27 C:
 1. Measure the pad capacitance and set floor_code from the floor table (benches/korvane_meas.py
-   FLOOR_TABLE: code 0 from 2 to 4 pF, 1 at 5 and 6 pF, 2 at 7 and 8 pF, 3 at 9 and 10 pF; the
+   FLOOR_TABLE: code 0 at 2 and 3 pF, 1 at 4 and 5 pF, 2 at 6 and 7 pF, 3 from 8 to 10 pF; the
    least code whose TIA loop keeps 52 deg of margin over that code and every code above, at
    every corner, crossed corner and mismatch sample of make floor, doc/cf_array.md).
 2. Apply quadrature alone (zero rate), with the clock source chopping (four cycles of each
